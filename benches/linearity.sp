@@ -1,0 +1,125 @@
+watcds linearity: 16 columns from dark to beyond saturation, delta-difference output against exposure
+
+.include cells/channel.spice
+.include cells/subtractor.spice
+.include benches/include/drive16.inc
+.include benches/include/supplies.inc
+VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
+
+* exposure in multiples of the saturation charge over the 1.2 us from frame reset release to shs falling;
+* the steps are finer near the knee
+.param qsat=14f twin=1.2u
+.param x0=0
+.param x1=0.1
+.param x2=0.2
+.param x3=0.3
+.param x4=0.4
+.param x5=0.5
+.param x6=0.6
+.param x7=0.7
+.param x8=0.8
+.param x9=0.85
+.param x10=0.9
+.param x11=0.95
+.param x12=1.0
+.param x13=1.1
+.param x14=1.25
+.param x15=1.5
+
+* pixels, photocurrent on in every phase, 2 pF column lines
+XPD0 0 pd0 dantenna l=5u w=5u
+XPD1 0 pd1 dantenna l=5u w=5u
+XPD2 0 pd2 dantenna l=5u w=5u
+XPD3 0 pd3 dantenna l=5u w=5u
+XPD4 0 pd4 dantenna l=5u w=5u
+XPD5 0 pd5 dantenna l=5u w=5u
+XPD6 0 pd6 dantenna l=5u w=5u
+XPD7 0 pd7 dantenna l=5u w=5u
+XPD8 0 pd8 dantenna l=5u w=5u
+XPD9 0 pd9 dantenna l=5u w=5u
+XPD10 0 pd10 dantenna l=5u w=5u
+XPD11 0 pd11 dantenna l=5u w=5u
+XPD12 0 pd12 dantenna l=5u w=5u
+XPD13 0 pd13 dantenna l=5u w=5u
+XPD14 0 pd14 dantenna l=5u w=5u
+XPD15 0 pd15 dantenna l=5u w=5u
+* The photocurrent fades below 0.3 V, short of the forward bias that would take it over,
+* because the kit junction model stalls ngspice near 0.08 V.
+BPH0 pd0 0 I=(x0*qsat/twin)*(1-exp(-max(v(pd0)-0.2,0)/50m))
+BPH1 pd1 0 I=(x1*qsat/twin)*(1-exp(-max(v(pd1)-0.2,0)/50m))
+BPH2 pd2 0 I=(x2*qsat/twin)*(1-exp(-max(v(pd2)-0.2,0)/50m))
+BPH3 pd3 0 I=(x3*qsat/twin)*(1-exp(-max(v(pd3)-0.2,0)/50m))
+BPH4 pd4 0 I=(x4*qsat/twin)*(1-exp(-max(v(pd4)-0.2,0)/50m))
+BPH5 pd5 0 I=(x5*qsat/twin)*(1-exp(-max(v(pd5)-0.2,0)/50m))
+BPH6 pd6 0 I=(x6*qsat/twin)*(1-exp(-max(v(pd6)-0.2,0)/50m))
+BPH7 pd7 0 I=(x7*qsat/twin)*(1-exp(-max(v(pd7)-0.2,0)/50m))
+BPH8 pd8 0 I=(x8*qsat/twin)*(1-exp(-max(v(pd8)-0.2,0)/50m))
+BPH9 pd9 0 I=(x9*qsat/twin)*(1-exp(-max(v(pd9)-0.2,0)/50m))
+BPH10 pd10 0 I=(x10*qsat/twin)*(1-exp(-max(v(pd10)-0.2,0)/50m))
+BPH11 pd11 0 I=(x11*qsat/twin)*(1-exp(-max(v(pd11)-0.2,0)/50m))
+BPH12 pd12 0 I=(x12*qsat/twin)*(1-exp(-max(v(pd12)-0.2,0)/50m))
+BPH13 pd13 0 I=(x13*qsat/twin)*(1-exp(-max(v(pd13)-0.2,0)/50m))
+BPH14 pd14 0 I=(x14*qsat/twin)*(1-exp(-max(v(pd14)-0.2,0)/50m))
+BPH15 pd15 0 I=(x15*qsat/twin)*(1-exp(-max(v(pd15)-0.2,0)/50m))
+XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX3 pd3 col3 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX4 pd4 col4 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX5 pd5 col5 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX6 pd6 col6 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX7 pd7 col7 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX8 pd8 col8 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX9 pd9 col9 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX10 pd10 col10 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX11 pd11 col11 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX12 pd12 col12 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX13 pd13 col13 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX14 pd14 col14 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX15 pd15 col15 pix_rst_n pix_rsel vrst avdd 0 pixel
+CCOL0 col0 0 2p
+CCOL1 col1 0 2p
+CCOL2 col2 0 2p
+CCOL3 col3 0 2p
+CCOL4 col4 0 2p
+CCOL5 col5 0 2p
+CCOL6 col6 0 2p
+CCOL7 col7 0 2p
+CCOL8 col8 0 2p
+CCOL9 col9 0 2p
+CCOL10 col10 0 2p
+CCOL11 col11 0 2p
+CCOL12 col12 0 2p
+CCOL13 col13 0 2p
+CCOL14 col14 0 2p
+CCOL15 col15 0 2p
+
+XCH col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
++ pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
++ d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15
++ d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 d_cb5 d_cb6 d_cb7 d_cb8 d_cb9 d_cb10 d_cb11 d_cb12 d_cb13 d_cb14 d_cb15
++ ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
+COUT out 0 5p
+
+.control
+set num_threads=1
+save v(out) v(d_strobe) v(vddl)
+compose exposure values 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 1.0 1.1 1.25 1.5
+tran 0.2n 5.6u uic
+let vth = v(vddl)[0]/2
+let k = 0
+while k < 16
+  let first = 2*k + 1
+  let second = 2*k + 2
+  let x = exposure[k]
+  meas tran t1 when v(d_strobe)=vth rise=$&first
+  meas tran t2 when v(d_strobe)=vth rise=$&second
+  meas tran read1 find v(out) at=t1
+  meas tran read2 find v(out) at=t2
+  let dds = read1 - read2
+  echo "$&x $&dds" >> linearity.dat
+  let k = k + 1
+end
+.endc
+
+.end

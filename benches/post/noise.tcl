@@ -1,0 +1,71 @@
+# Readout noise of both reads from the noise bench's .noise spectra
+
+source [file join [file dirname [info script]] .. .. scripts measure.tcl]
+
+proc read_params {path keys} {
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot open: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set params {}
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "$path:$line_number: expected \"key value\", found [llength $fields] fields"
+        }
+        lassign $fields key value
+        if {[dict exists $params $key]} {
+            error "$path:$line_number: $key given twice"
+        }
+        dict set params $key [measure::number "$path:$line_number: $key" $value]
+    }
+
+    foreach key $keys {
+        if {![dict exists $params $key]} {
+            error "$path: $key is missing"
+        }
+        if {[dict get $params $key] <= 0} {
+            error "$path: $key must be positive, got [dict get $params $key]"
+        }
+    }
+    return $params
+}
+
+proc main {} {
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set keys {temp_c c_hold_f gain period_s sample_period_s}
+    set params [read_params [file join $folder noise_params.dat] $keys]
+    foreach key $keys {
+        set $key [dict get $params $key]
+    }
+    lassign [measure::read_table [file join $folder noise_sample.dat] 2] sample_freqs sample_densities
+    lassign [measure::read_table [file join $folder noise_read.dat] 2] read_freqs read_densities
+
+    # CS and CR each hold kT/C
+    set ktc [expr {$gain * sqrt(2.0) * [measure::ktc_noise $temp_c $c_hold_f]}]
+
+    # follower and sink noise, held on CS and then on CR one sample period later
+    set sample [measure::weighted_noise $sample_freqs $sample_densities $sample_period_s]
+
+    set read [measure::weighted_noise $read_freqs $read_densities $period_s]
+    set total [expr {sqrt($ktc ** 2 + $sample ** 2 + $read ** 2)}]
+
+    foreach name {ktc sample read total} {
+        puts [format "%s_uv = %.6g" $name [expr {[set $name] * 1e6}]]
+    }
+}
+
+if {[catch main message]} {
+    puts stderr "noise: $message"
+    exit 1
+}

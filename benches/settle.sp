@@ -1,0 +1,116 @@
+watcds settle: each read at its strobe against the same columns read with a ten times longer column scan
+
+.include cells/channel.spice
+.include cells/subtractor.spice
+.include benches/include/drive4_pair.inc
+.include benches/include/supplies.inc
+VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
+
+* saturated and dark columns in turn, the largest steps on the buses
+.param qsat=14f twin=4u
+.param isat={3*qsat/twin}
+
+* channel under test
+XPD0 0 pd0 dantenna l=5u w=5u
+XPD1 0 pd1 dantenna l=5u w=5u
+XPD2 0 pd2 dantenna l=5u w=5u
+XPD3 0 pd3 dantenna l=5u w=5u
+* The photocurrent fades below 0.3 V, short of the forward bias that would take it over,
+* because the kit junction model stalls ngspice near 0.08 V.
+BPH0 pd0 0 I=isat*(1-exp(-max(v(pd0)-0.2,0)/50m))
+BPH2 pd2 0 I=isat*(1-exp(-max(v(pd2)-0.2,0)/50m))
+XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
+XPIX3 pd3 col3 pix_rst_n pix_rsel vrst avdd 0 pixel
+CCOL0 col0 0 2p
+CCOL1 col1 0 2p
+CCOL2 col2 0 2p
+CCOL3 col3 0 2p
+XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
++ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3
++ ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
+COUT out 0 5p
+
+* reference copy, driven by the sequencer with the stretched column scan
+XRPD0 0 rpd0 dantenna l=5u w=5u
+XRPD1 0 rpd1 dantenna l=5u w=5u
+XRPD2 0 rpd2 dantenna l=5u w=5u
+XRPD3 0 rpd3 dantenna l=5u w=5u
+BRPH0 rpd0 0 I=isat*(1-exp(-max(v(rpd0)-0.2,0)/50m))
+BRPH2 rpd2 0 I=isat*(1-exp(-max(v(rpd2)-0.2,0)/50m))
+XRPIX0 rpd0 rcol0 rpix_rst_n rpix_rsel vrst avdd 0 pixel
+XRPIX1 rpd1 rcol1 rpix_rst_n rpix_rsel vrst avdd 0 pixel
+XRPIX2 rpd2 rcol2 rpix_rst_n rpix_rsel vrst avdd 0 pixel
+XRPIX3 rpd3 rcol3 rpix_rst_n rpix_rsel vrst avdd 0 pixel
+CRCOL0 rcol0 0 2p
+CRCOL1 rcol1 0 2p
+CRCOL2 rcol2 0 2p
+CRCOL3 rcol3 0 2p
+IRBIAS avdd ribias 10u
+XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_ref_shs d_ref_shr
++ d_ref_sel0 d_ref_sel1 d_ref_sel2 d_ref_sel3 d_ref_cb0 d_ref_cb1 d_ref_cb2 d_ref_cb3
++ ribias vref rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
+CROUT rout 0 5p
+
+.control
+set num_threads=1
+save v(out) v(rout) v(d_strobe) v(d_ref_strobe) v(vddl) v(d_sel0) v(d_ref_sel0)
++ v(xch.xstrip0.xc0.hs) v(xch.xstrip0.xc0.hr) v(xch.xstrip0.xc1.hs) v(xch.xstrip0.xc1.hr)
++ v(xch.xstrip0.xc2.hs) v(xch.xstrip0.xc2.hr) v(xch.xstrip0.xc3.hs) v(xch.xstrip0.xc3.hr)
++ v(xref.xstrip0.xc0.hs) v(xref.xstrip0.xc0.hr) v(xref.xstrip0.xc1.hs) v(xref.xstrip0.xc1.hr)
++ v(xref.xstrip0.xc2.hs) v(xref.xstrip0.xc2.hr) v(xref.xstrip0.xc3.hs) v(xref.xstrip0.xc3.hr)
+tran 0.2n 13.4u uic
+let vth = v(vddl)[0]/2
+
+* both copies must hold the same samples before the scan
+meas tran tscan when v(d_sel0)=vth rise=1
+meas tran trscan when v(d_ref_sel0)=vth rise=1
+let held = 0
+let k = 0
+while k < 4
+  meas tran hs_dut find v(xch.xstrip0.xc$&k.hs) at=tscan
+  meas tran hs_ref find v(xref.xstrip0.xc$&k.hs) at=trscan
+  meas tran hr_dut find v(xch.xstrip0.xc$&k.hr) at=tscan
+  meas tran hr_ref find v(xref.xstrip0.xc$&k.hr) at=trscan
+  let step = abs(hs_dut - hs_ref)
+  if step > held
+    let held = step
+  end
+  let step = abs(hr_dut - hr_ref)
+  if step > held
+    let held = step
+  end
+  let k = k + 1
+end
+let held_mv = held*1000
+echo "hold_difference_mv = $&held_mv"
+
+* each read at its strobe, and the drift over the 5 ns after it
+let worst = 0
+let drift = 0
+let k = 1
+while k <= 8
+  meas tran ts when v(d_strobe)=vth rise=$&k
+  meas tran tr when v(d_ref_strobe)=vth rise=$&k
+  let tlate = ts + 5n
+  meas tran read find v(out) at=ts
+  meas tran reference find v(rout) at=tr
+  meas tran late find v(out) at=tlate
+  let step = abs(read - reference)
+  if step > worst
+    let worst = step
+  end
+  let step = abs(late - read)
+  if step > drift
+    let drift = step
+  end
+  let k = k + 1
+end
+let error = worst*1000
+let drift_mv = drift*1000
+echo "error_mv = $&error"
+echo "hold_drift_5ns_mv = $&drift_mv"
+.endc
+
+.end

@@ -1,0 +1,37 @@
+`timescale 1ns/1ps
+
+// Settle bench only: the sequencer under test beside one with a ten times longer
+// column scan. ngspice hosts one Icarus run per deck, so both live in one top.
+module sequencer_pair (
+    input        clk,
+    input        rst_n,
+    input        start,
+    output       rst_n_pix,
+    output       rsel,
+    output       shs,
+    output       shr,
+    output [3:0] sel,
+    output [3:0] cb,
+    output       strobe,
+    output       ref_rst_n_pix,
+    output       ref_rsel,
+    output       ref_shs,
+    output       ref_shr,
+    output [3:0] ref_sel,
+    output [3:0] ref_cb,
+    output       ref_strobe
+);
+
+    sequencer #(.N_COLS(4), .INT_CYCLES(300), .SCAN_HOLD(1)) dut (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
+        .sel(sel), .cb(cb), .strobe(strobe)
+    );
+
+    sequencer #(.N_COLS(4), .INT_CYCLES(300), .SCAN_HOLD(10)) reference (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .rst_n_pix(ref_rst_n_pix), .rsel(ref_rsel), .shs(ref_shs), .shr(ref_shr),
+        .sel(ref_sel), .cb(ref_cb), .strobe(ref_strobe)
+    );
+
+endmodule

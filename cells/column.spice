@@ -1,0 +1,43 @@
+* watcds column slice
+.subckt column col shs shs_b shr shr_b sel sel_b cb cb_b vbn vbnc vclamp bus_s bus_r avdd vss
+
+* cascoded sink, 10 uA from the bias unit device
+XMSINK ncas vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCAS col vbnc ncas vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* anti-eclipse clamp, off while the pixel drives the line above its floor
+XMCLAMP avdd vclamp col vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* signal sample switch and half-size dummies on the hold side
+XMSSN col shs hs vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSSP col shs_b hs avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSDN hs shs_b hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMSDP hs shs hs avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reset sample switch, a copy of the signal one
+XMRSN col shr hr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRSP col shr_b hr avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRDN hr shr_b hr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRDP hr shr hr avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* hold capacitors, 1 pF each (25.8 um square at 1.5 fF/um2)
+XCS hs vss cap_cmim w=25.8u l=25.8u
+XCR hr vss cap_cmim w=25.8u l=25.8u
+
+* crowbar, about 1 kohm so CS and CR equalise with a 0.5 ns time constant
+XMCBN hs cb hr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCBP hs cb_b hr avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCDNS hs cb_b hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCDNR hr cb_b hr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* follower pair, body to source in their own wells; 20 um2 of gate each for gm and matching
+XMFS vss hs fs fs sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
+XMFR vss hr fr fr sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
+
+* column select onto the buses, about 250 ohm at the dark bus level and 85 C
+* The NMOS half helps only on bright reads, where the bus sits low.
+XMSELSP fs sel_b bus_s avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=5.1p ad=6.84p ps=30.7u pd=41.04u
+XMSELSN fs sel bus_s vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
+XMSELRP fr sel_b bus_r avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=5.1p ad=6.84p ps=30.7u pd=41.04u
+XMSELRN fr sel bus_r vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
+.ends column
