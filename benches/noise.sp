@@ -3,8 +3,8 @@ watcds noise: estimate of the readout noise from .noise of the sampling and read
 .include cells/subtractor.spice
 .include cells/column.spice
 
-* dark levels held through noiseless resistors; the hold poles sit near 16 kHz, where the
-* double-read weight is below 1e-4, and hold-switch leakage drops under 10 mV at 85 C
+* dark levels; the photodiode and the hold capacitors are held by sources, which short their
+* own noise, and their sampled noise is counted apart as kT/C
 .param vpd=2.5 vhold=1.4
 
 VDD avdd 0 {vdd}
@@ -15,27 +15,30 @@ IBIAS avdd ibias 10u
 XBIAS ibias vbn vbnc vclamp vbp vbo avdd 0 bias
 
 * sampling phase: pixel selected, the column samples onto CS
-* The photodiode is held quiet by 1 uF, because its dark-current noise belongs to the exposure.
-VPD pdbias 0 dc {vpd} ac 1
-RPD pdbias pd 1k noisy=0
-CPD pd 0 1u
+* The photodiode's dark-current noise belongs to the exposure, so a source holds pd.
+VPD pd 0 dc {vpd} ac 1
 XPD 0 pd dantenna l=5u w=5u
 XPIX pd col avdd avdd vrst avdd 0 pixel
 CCOL col 0 2p
 XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd vbn vbnc vclamp sbus sbus avdd 0 column
 VSBUS sbus 0 2.4
+* CR floats behind its open switch; a noiseless 1 Gohm gives it a DC level
+RHRDC col xsample.hr 1g noisy=0
 
 * read phase: a column selected onto the buses, crowbar open, holds at the dark level
-VHS hsbias 0 dc {vhold} ac 1
-VHR hrbias 0 {vhold}
+VHS xread.hs 0 dc {vhold} ac 1
+VHR xread.hr 0 {vhold}
 XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd vbn vbnc vclamp bus_s bus_r avdd 0 column
-RHS hsbias xread.hs 10meg noisy=0
-RHR hrbias xread.hr 10meg noisy=0
 XLOAD bus_s bus_r vbp avdd bus_load
 CBUSS bus_s 0 3p
 CBUSR bus_r 0 3p
 XSUB bus_r bus_s vref out vbo avdd 0 subtractor
 COUT out 0 5p
+
+* starting guesses; the operating point with both columns and the class AB OTA
+* otherwise fell back to a transient start that left the read path off
+.nodeset v(bus_s)=2.35 v(bus_r)=2.35 v(out)=1.5 v(col)=1.35
++ v(xsub.inp)=1.92 v(xsub.inn)=1.92
 
 * temperature probe for the kT/C term
 BTEMP tempc 0 V='temper'
@@ -54,8 +57,13 @@ echo "period_s 100e-9" >> noise_params.dat
 * shs falls 51 clocks before shr
 echo "sample_period_s 510e-9" >> noise_params.dat
 
-tf v(out) VHS
-let gain = abs(transfer_function)
+* read gain from the hold capacitor to the output; tf crashes on a source at an inner node
+ac lin 1 1k 1k
+let gain = abs(v(out))
+if gain < 0.4
+  echo "noise: read gain $&gain is far below the follower and subtractor's, so the operating point is wrong"
+  quit 1
+end
 echo "gain $&gain" >> noise_params.dat
 echo "read_gain = $&gain"
 set readgain = "$&gain"

@@ -67,21 +67,53 @@ let vth = v(vddl)[0]/2
 meas tran tscan when v(d_sel0)=vth rise=1
 meas tran trscan when v(d_ref_sel0)=vth rise=1
 let held = 0
-let k = 0
-while k < 4
-  meas tran hs_dut find v(xch.xstrip0.xc$&k.hs) at=tscan
-  meas tran hs_ref find v(xref.xstrip0.xc$&k.hs) at=trscan
-  meas tran hr_dut find v(xch.xstrip0.xc$&k.hr) at=tscan
-  meas tran hr_ref find v(xref.xstrip0.xc$&k.hr) at=trscan
-  let step = abs(hs_dut - hs_ref)
-  if step > held
-    let held = step
-  end
-  let step = abs(hr_dut - hr_ref)
-  if step > held
-    let held = step
-  end
-  let k = k + 1
+meas tran dut_hs0 find v(xch.xstrip0.xc0.hs) at=tscan
+meas tran ref_hs0 find v(xref.xstrip0.xc0.hs) at=trscan
+let step = abs(dut_hs0 - ref_hs0)
+if step > held
+  let held = step
+end
+meas tran dut_hr0 find v(xch.xstrip0.xc0.hr) at=tscan
+meas tran ref_hr0 find v(xref.xstrip0.xc0.hr) at=trscan
+let step = abs(dut_hr0 - ref_hr0)
+if step > held
+  let held = step
+end
+meas tran dut_hs1 find v(xch.xstrip0.xc1.hs) at=tscan
+meas tran ref_hs1 find v(xref.xstrip0.xc1.hs) at=trscan
+let step = abs(dut_hs1 - ref_hs1)
+if step > held
+  let held = step
+end
+meas tran dut_hr1 find v(xch.xstrip0.xc1.hr) at=tscan
+meas tran ref_hr1 find v(xref.xstrip0.xc1.hr) at=trscan
+let step = abs(dut_hr1 - ref_hr1)
+if step > held
+  let held = step
+end
+meas tran dut_hs2 find v(xch.xstrip0.xc2.hs) at=tscan
+meas tran ref_hs2 find v(xref.xstrip0.xc2.hs) at=trscan
+let step = abs(dut_hs2 - ref_hs2)
+if step > held
+  let held = step
+end
+meas tran dut_hr2 find v(xch.xstrip0.xc2.hr) at=tscan
+meas tran ref_hr2 find v(xref.xstrip0.xc2.hr) at=trscan
+let step = abs(dut_hr2 - ref_hr2)
+if step > held
+  let held = step
+end
+meas tran dut_hs3 find v(xch.xstrip0.xc3.hs) at=tscan
+meas tran ref_hs3 find v(xref.xstrip0.xc3.hs) at=trscan
+let step = abs(dut_hs3 - ref_hs3)
+if step > held
+  let held = step
+end
+meas tran dut_hr3 find v(xch.xstrip0.xc3.hr) at=tscan
+meas tran ref_hr3 find v(xref.xstrip0.xc3.hr) at=trscan
+let step = abs(dut_hr3 - ref_hr3)
+if step > held
+  let held = step
 end
 let held_mv = held*1000
 echo "hold_difference_mv = $&held_mv"

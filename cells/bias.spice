@@ -20,10 +20,12 @@ XMBC vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMPBO vbo pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBO vbo vbo vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* clamp level: a copy of the clamp device over a wide diode, so the column floor is near 0.6 V
+* clamp level: a copy of the clamp device over 40 kohm, so the column floor sits near 0.4 V
+* The clamp turns on softly over about 250 mV, so its floor must sit that far below the
+* lowest column level of a linear read.
 XMPCL vclamp pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCLT vclamp vclamp nclamp vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCLB nclamp nclamp vss vss sg13_hv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XRCL nclamp vss vss rhigh w=1u l=29u b=0
 
 * bus load reference, 40 uA
 XMNBP vbp ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the channel, with
+its cause and the fix. Figures name the run that produced them.
+
+Column read through a stand-in subtractor
+-----------------------------------------
+
+The first column runs used resistors to fixed voltages in place of the
+subtractor. Read 2 showed a 19 mV offset on a single column with no mismatch,
+because the two buses saw different resistor currents and so the followers ran
+at different currents. The real subtractor holds ``inn`` at the level of
+``inp``, which balances the two bus currents in the dark. No change to the
+column was needed.
+
+Photodiode dark current
+-----------------------
+
+The kit junction used as the photodiode (``dantenna``, 5 x 5 um) leaks about
+0.26 nA at 2.5 V and 27 C, which discharges the 17 fF node by about 15 mV/us,
+and more at 85 C. The leakage comes from the junction model's soft breakdown
+term. It is common to every column, so it moves the dark level but not the
+column FPN. The benches keep the kit junction as it is.
+
+Level shifter output left floating
+----------------------------------
+
+An early copy of the level shifter drove only ``out_b``, so ``out`` floated near
+0.7 V in the channel and no switch closed. The shifter now has an output
+inverter on each side.
+
+Operating point of the 16-column decks
+--------------------------------------
+
+The transient decks failed their operating point. Before the first sample every
+hold capacitor floats behind open switches, and with 32 such nodes Newton
+iteration did not converge. An ``rshunt`` of 1e12 ohm fixed the 4-column deck but
+broke the photodiode (below). The transient decks now start with ``uic``, which
+is a power-up from zero. The sequencer resets every control within the first
+clocks, and the 500 ns frame reset brings every photodiode to VRST before
+integration starts.
+
+Photodiode model stalls near 0 V
+--------------------------------
+
+A saturated pixel discharges its photodiode until the junction is forward
+biased. The kit junction model then stops ngspice with "timestep too small" at
+about 0.08 V (seen at 27 C and 85 C, with and without ``rshunt``). The bench
+photocurrent now fades below 0.3 V, as ``I = Iph (1 - exp(-(V - 0.2)/50 mV))``,
+which stands for the forward-biased junction taking the current over. Above
+0.45 V the current is within 1% of Iph, and the column clamp limits the read
+long before that.
+
+Two sequencers in one deck
+--------------------------
+
+The settle bench first ran the sequencer under test and its SCAN_HOLD=10
+reference as two d_cosim instances. ngspice hosts one Icarus run a process, so
+the second instance came up with no ports. Both sequencers are now instances of
+one bench top (``benches/verilog/sequencer_pair.sv``) in a single d_cosim model.
+A second transient in the same deck cannot reuse the Icarus run either, so the
+channel bench reads its 10 times saturated pixel in a second frame of the same
+transient.
+
+Select switch drop
+------------------
+
+The first select switches (PMOS 12/0.4 um) dropped 95 mV at 85 C, which took
+the read gain from hold capacitor to output down to 0.65. They are now 36/0.4 um
+with an 8/0.45 um NMOS, and the gain is 0.72 (``signoff sim signoff/watcds.toml
+noise --corner tt``).
