@@ -49,6 +49,9 @@ VSUBR bus_r sub_r 0
 * converter input
 COUT out 0 5p
 
+* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+.ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
+
 .control
 set num_threads=1
 save v(out) v(d_strobe) v(vddl) i(vloads) i(vloadr) i(vsubs) i(vsubr)

@@ -101,6 +101,10 @@ XCH col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 co
 + ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
 COUT out 0 5p
 
+* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+.ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
++ v(pd8)=2.5 v(pd9)=2.5 v(pd10)=2.5 v(pd11)=2.5 v(pd12)=2.5 v(pd13)=2.5 v(pd14)=2.5 v(pd15)=2.5
+
 .control
 set num_threads=1
 save v(out) v(d_strobe) v(vddl)

@@ -26,6 +26,9 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
+* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+.ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
+
 .control
 set num_threads=1
 save v(d_sel0) v(vddl) v(avdd) i(vdd) i(vddl)

@@ -53,6 +53,9 @@ XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_r
 + ribias vref rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
 CROUT rout 0 5p
 
+* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+.ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(rpd0)=2.5 v(rpd1)=2.5 v(rpd2)=2.5 v(rpd3)=2.5
+
 .control
 set num_threads=1
 save v(out) v(rout) v(d_strobe) v(d_ref_strobe) v(vddl) v(d_sel0) v(d_ref_sel0)

@@ -70,3 +70,35 @@ The first select switches (PMOS 12/0.4 um) dropped 95 mV at 85 C, which took
 the read gain from hold capacitor to output down to 0.65. They are now 36/0.4 um
 with an 8/0.45 um NMOS, and the gain is 0.72 (``signoff sim signoff/watcds.toml
 noise --corner tt``).
+
+Transient step and the Icarus run
+---------------------------------
+
+Raising the largest transient step from 0.2 ns to 0.5 ns halved the 4-column
+channel run, but the 16-column fpn deck then spent over ten minutes on its
+first 100 ns, and at 1 ns the channel deck printed "time reversal ... in Icarus
+Shim VPI". ngspice rejects and repeats steps that the Icarus run has already
+passed. Every transient deck keeps a 0.2 ns step.
+
+Noise bench operating point
+---------------------------
+
+The noise bench first held the photodiode with 1 uF through 1 kohm and the
+hold capacitors through 10 Mohm. When the DC operating point failed, ngspice
+fell back to a transient start that stopped long before those time constants,
+and the tt run reported a read gain of 0.003 with a plausible-looking total.
+The photodiode and the read holds now sit on sources (their own noise is
+counted as kT/C), CR of the sampling column gets a noiseless 1 Gohm path, and
+the deck stops with an error if the read gain comes out below 0.4. ``tf``
+crashed ngspice (signal 11) with its source on a node inside a subcircuit, so
+the gain comes from a 1 kHz AC point.
+
+Column clamp floor
+------------------
+
+With the clamp copied over a 10 um diode the column floor was 0.73 V, and the
+clamp started to take the sink current about 250 mV above that. The swing at
+3.0 V was 233 mV (``signoff sim signoff/watcds.toml linearity --corner tt``). A DC
+sweep of the pixel and column without the clamp stayed linear down to 0.45 V.
+The clamp now sits on 40 kohm of rhigh, its floor is about 0.48 V at tt, and
+the swing is 478 mV at tt, 3.0 V.
