@@ -11,19 +11,19 @@ watcds channel: one strip with its sequencer, delta-difference reads of dark, mi
 .param iph3={x3*qsat/twin} iph3second={x3second*qsat/twin}
 
 .include benches/include/supplies.inc
+.include benches/include/photodiode.inc
 
 * two frames; column 3 sees 3 times the saturation charge in the first and 10 times in the second
 .param tsecond=6u
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
 + {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0)
 
-* pixels: kit junction as photodiode, photocurrent on in every phase, 2 pF column lines
-XPD0 0 pd0 dantenna l=5u w=5u
-XPD1 0 pd1 dantenna l=5u w=5u
-XPD2 0 pd2 dantenna l=5u w=5u
-XPD3 0 pd3 dantenna l=5u w=5u
-* The photocurrent fades below 0.3 V, short of the forward bias that would take it over,
-* because the kit junction model stalls ngspice near 0.08 V.
+* pixels: junction and photocurrent as photodiode, photocurrent on in every phase, 2 pF column lines
+DPD0 0 pd0 pdjunction area=25
+DPD1 0 pd1 pdjunction area=25
+DPD2 0 pd2 pdjunction area=25
+DPD3 0 pd3 pdjunction area=25
+* The photocurrent fades below 0.3 V, where a forward-biased junction would take it over.
 BPH0 pd0 0 I=iph0*(1-exp(-max(v(pd0)-0.2,0)/50m))
 BPH1 pd1 0 I=iph1*(1-exp(-max(v(pd1)-0.2,0)/50m))
 BPH2 pd2 0 I=iph2*(1-exp(-max(v(pd2)-0.2,0)/50m))
@@ -49,7 +49,7 @@ VSUBR bus_r sub_r 0
 * converter input
 COUT out 0 5p
 
-* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+* photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
 
 .control

@@ -4,25 +4,26 @@ watcds fpn: dark column fixed-pattern noise of 16 Monte Carlo columns, read with
 .include cells/subtractor.spice
 .include benches/include/drive16.inc
 .include benches/include/supplies.inc
+.include benches/include/photodiode.inc
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 
 * dark pixels, 2 pF column lines
-XPD0 0 pd0 dantenna l=5u w=5u
-XPD1 0 pd1 dantenna l=5u w=5u
-XPD2 0 pd2 dantenna l=5u w=5u
-XPD3 0 pd3 dantenna l=5u w=5u
-XPD4 0 pd4 dantenna l=5u w=5u
-XPD5 0 pd5 dantenna l=5u w=5u
-XPD6 0 pd6 dantenna l=5u w=5u
-XPD7 0 pd7 dantenna l=5u w=5u
-XPD8 0 pd8 dantenna l=5u w=5u
-XPD9 0 pd9 dantenna l=5u w=5u
-XPD10 0 pd10 dantenna l=5u w=5u
-XPD11 0 pd11 dantenna l=5u w=5u
-XPD12 0 pd12 dantenna l=5u w=5u
-XPD13 0 pd13 dantenna l=5u w=5u
-XPD14 0 pd14 dantenna l=5u w=5u
-XPD15 0 pd15 dantenna l=5u w=5u
+DPD0 0 pd0 pdjunction area=25
+DPD1 0 pd1 pdjunction area=25
+DPD2 0 pd2 pdjunction area=25
+DPD3 0 pd3 pdjunction area=25
+DPD4 0 pd4 pdjunction area=25
+DPD5 0 pd5 pdjunction area=25
+DPD6 0 pd6 pdjunction area=25
+DPD7 0 pd7 pdjunction area=25
+DPD8 0 pd8 pdjunction area=25
+DPD9 0 pd9 pdjunction area=25
+DPD10 0 pd10 pdjunction area=25
+DPD11 0 pd11 pdjunction area=25
+DPD12 0 pd12 pdjunction area=25
+DPD13 0 pd13 pdjunction area=25
+DPD14 0 pd14 pdjunction area=25
+DPD15 0 pd15 pdjunction area=25
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -64,7 +65,7 @@ XCH col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 co
 + ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
 COUT out 0 5p
 
-* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+* photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
 + v(pd8)=2.5 v(pd9)=2.5 v(pd10)=2.5 v(pd11)=2.5 v(pd12)=2.5 v(pd13)=2.5 v(pd14)=2.5 v(pd15)=2.5
 

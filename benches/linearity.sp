@@ -4,6 +4,7 @@ watcds linearity: 16 columns from dark to beyond saturation, delta-difference ou
 .include cells/subtractor.spice
 .include benches/include/drive16.inc
 .include benches/include/supplies.inc
+.include benches/include/photodiode.inc
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 
 * exposure in multiples of the saturation charge over the 1.2 us from frame reset release to shs falling;
@@ -27,24 +28,23 @@ VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 .param x15=1.5
 
 * pixels, photocurrent on in every phase, 2 pF column lines
-XPD0 0 pd0 dantenna l=5u w=5u
-XPD1 0 pd1 dantenna l=5u w=5u
-XPD2 0 pd2 dantenna l=5u w=5u
-XPD3 0 pd3 dantenna l=5u w=5u
-XPD4 0 pd4 dantenna l=5u w=5u
-XPD5 0 pd5 dantenna l=5u w=5u
-XPD6 0 pd6 dantenna l=5u w=5u
-XPD7 0 pd7 dantenna l=5u w=5u
-XPD8 0 pd8 dantenna l=5u w=5u
-XPD9 0 pd9 dantenna l=5u w=5u
-XPD10 0 pd10 dantenna l=5u w=5u
-XPD11 0 pd11 dantenna l=5u w=5u
-XPD12 0 pd12 dantenna l=5u w=5u
-XPD13 0 pd13 dantenna l=5u w=5u
-XPD14 0 pd14 dantenna l=5u w=5u
-XPD15 0 pd15 dantenna l=5u w=5u
-* The photocurrent fades below 0.3 V, short of the forward bias that would take it over,
-* because the kit junction model stalls ngspice near 0.08 V.
+DPD0 0 pd0 pdjunction area=25
+DPD1 0 pd1 pdjunction area=25
+DPD2 0 pd2 pdjunction area=25
+DPD3 0 pd3 pdjunction area=25
+DPD4 0 pd4 pdjunction area=25
+DPD5 0 pd5 pdjunction area=25
+DPD6 0 pd6 pdjunction area=25
+DPD7 0 pd7 pdjunction area=25
+DPD8 0 pd8 pdjunction area=25
+DPD9 0 pd9 pdjunction area=25
+DPD10 0 pd10 pdjunction area=25
+DPD11 0 pd11 pdjunction area=25
+DPD12 0 pd12 pdjunction area=25
+DPD13 0 pd13 pdjunction area=25
+DPD14 0 pd14 pdjunction area=25
+DPD15 0 pd15 pdjunction area=25
+* The photocurrent fades below 0.3 V, where a forward-biased junction would take it over.
 BPH0 pd0 0 I=(x0*qsat/twin)*(1-exp(-max(v(pd0)-0.2,0)/50m))
 BPH1 pd1 0 I=(x1*qsat/twin)*(1-exp(-max(v(pd1)-0.2,0)/50m))
 BPH2 pd2 0 I=(x2*qsat/twin)*(1-exp(-max(v(pd2)-0.2,0)/50m))
@@ -101,7 +101,7 @@ XCH col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 co
 + ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
 COUT out 0 5p
 
-* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+* photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
 + v(pd8)=2.5 v(pd9)=2.5 v(pd10)=2.5 v(pd11)=2.5 v(pd12)=2.5 v(pd13)=2.5 v(pd14)=2.5 v(pd15)=2.5
 

@@ -2,6 +2,7 @@ watcds noise: estimate of the readout noise from .noise of the sampling and read
 
 .include cells/subtractor.spice
 .include cells/column.spice
+.include benches/include/photodiode.inc
 
 * dark levels; the photodiode and the hold capacitors are held by sources, which short their
 * own noise, and their sampled noise is counted apart as kT/C
@@ -17,7 +18,7 @@ XBIAS ibias vbn vbnc vclamp vbp vbo avdd 0 bias
 * sampling phase: pixel selected, the column samples onto CS
 * The photodiode's dark-current noise belongs to the exposure, so a source holds pd.
 VPD pd 0 dc {vpd} ac 1
-XPD 0 pd dantenna l=5u w=5u
+DPD 0 pd pdjunction area=25
 XPIX pd col avdd avdd vrst avdd 0 pixel
 CCOL col 0 2p
 XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd vbn vbnc vclamp sbus sbus avdd 0 column

@@ -5,13 +5,14 @@ watcds power: one active column plus the shared path, averaged over one pixel pe
 .include cells/subtractor.spice
 .include benches/include/drive4.inc
 .include benches/include/supplies.inc
+.include benches/include/photodiode.inc
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 
 * dark pixels, 2 pF column lines
-XPD0 0 pd0 dantenna l=5u w=5u
-XPD1 0 pd1 dantenna l=5u w=5u
-XPD2 0 pd2 dantenna l=5u w=5u
-XPD3 0 pd3 dantenna l=5u w=5u
+DPD0 0 pd0 pdjunction area=25
+DPD1 0 pd1 pdjunction area=25
+DPD2 0 pd2 pdjunction area=25
+DPD3 0 pd3 pdjunction area=25
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -26,7 +27,7 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
-* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+* photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
 
 .control

@@ -4,6 +4,7 @@ watcds settle: each read at its strobe against the same columns read with a ten 
 .include cells/subtractor.spice
 .include benches/include/drive4_pair.inc
 .include benches/include/supplies.inc
+.include benches/include/photodiode.inc
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 
 * saturated and dark columns in turn, the largest steps on the buses
@@ -11,12 +12,11 @@ VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 .param isat={3*qsat/twin}
 
 * channel under test
-XPD0 0 pd0 dantenna l=5u w=5u
-XPD1 0 pd1 dantenna l=5u w=5u
-XPD2 0 pd2 dantenna l=5u w=5u
-XPD3 0 pd3 dantenna l=5u w=5u
-* The photocurrent fades below 0.3 V, short of the forward bias that would take it over,
-* because the kit junction model stalls ngspice near 0.08 V.
+DPD0 0 pd0 pdjunction area=25
+DPD1 0 pd1 pdjunction area=25
+DPD2 0 pd2 pdjunction area=25
+DPD3 0 pd3 pdjunction area=25
+* The photocurrent fades below 0.3 V, where a forward-biased junction would take it over.
 BPH0 pd0 0 I=isat*(1-exp(-max(v(pd0)-0.2,0)/50m))
 BPH2 pd2 0 I=isat*(1-exp(-max(v(pd2)-0.2,0)/50m))
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -33,10 +33,10 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 COUT out 0 5p
 
 * reference copy, driven by the sequencer with the stretched column scan
-XRPD0 0 rpd0 dantenna l=5u w=5u
-XRPD1 0 rpd1 dantenna l=5u w=5u
-XRPD2 0 rpd2 dantenna l=5u w=5u
-XRPD3 0 rpd3 dantenna l=5u w=5u
+DRPD0 0 rpd0 pdjunction area=25
+DRPD1 0 rpd1 pdjunction area=25
+DRPD2 0 rpd2 pdjunction area=25
+DRPD3 0 rpd3 pdjunction area=25
 BRPH0 rpd0 0 I=isat*(1-exp(-max(v(rpd0)-0.2,0)/50m))
 BRPH2 rpd2 0 I=isat*(1-exp(-max(v(rpd2)-0.2,0)/50m))
 XRPIX0 rpd0 rcol0 rpix_rst_n rpix_rsel vrst avdd 0 pixel
@@ -53,7 +53,7 @@ XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_r
 + ribias vref rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
 CROUT rout 0 5p
 
-* photodiodes start at the reset level, because the kit junction model stalls ngspice near 0 V
+* photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(rpd0)=2.5 v(rpd1)=2.5 v(rpd2)=2.5 v(rpd3)=2.5
 
 .control

@@ -102,3 +102,34 @@ clamp started to take the sink current about 250 mV above that. The swing at
 sweep of the pixel and column without the clamp stayed linear down to 0.45 V.
 The clamp now sits on 40 kohm of rhigh, its floor is about 0.48 V at tt, and
 the swing is 478 mV at tt, 3.0 V.
+
+Start-up stall at ff_hot and in some mismatch samples
+-----------------------------------------------------
+
+With ``uic`` every photodiode started at 0 V, in the region where the kit
+junction model stalls. At ff_hot, and in some fixed-seed mismatch samples of the
+fpn deck, ngspice then took more than ten minutes for the first 100 ns and the
+runs hit their time limit. The transient decks now set every photodiode to
+2.5 V with ``.ic``. The fpn deck's first microsecond of sample 1 at tt went from
+over ten minutes to 66 s.
+
+Level shifter at the hardest pairing
+------------------------------------
+
+The shifter flips in 1.15 ns (rising input) and 1.24 ns (falling input) at ss,
+-20 C, 1.08 V logic and 3.6 V AVDD, with out and out_b crossing at 1.93 V
+(``signoff sim signoff/watcds.toml level_shifter --corner ss_cold --at vdd=3.6``).
+The pull-downs (10/0.45 um) give 2.6 times the latch load's current there.
+
+Reading beyond saturation (open)
+--------------------------------
+
+The pixel at 10 times the saturation charge reads 146 mV below the one at 3
+times at tt (``signoff sim signoff/watcds.toml channel --corner tt``, printed as
+sat10x_minus_sat3x_mv). Both signal samples sit on the column clamp, but the
+reset sample droops with the photocurrent during the 200 ns between reset
+release and shr falling, and the bench compresses exposure into a 4 us window,
+so its photocurrent is about a thousand times that of a frame of milliseconds.
+The clamp holds the column floor only, not the reset level. An anti-eclipse
+clamp that holds the column near the dark reset level during shr alone is the
+planned fix, and the case is open in ``signoff/pending``.
