@@ -30,7 +30,36 @@ and rises with light.
 
 ## Results
 
-RESULTS_TABLE
+All figures are on the schematic (no block is drawn yet), from one `signoff run
+signoff/watcds.toml` of this revision on 8 cores, and each also comes from
+`signoff sim signoff/watcds.toml BENCH --corner CORNER`. Mismatch rows show the
+range over three fixed seeds.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Dark column FPN after delta-difference, 3.0 V (fpn.dds_sigma_mv) | at most 1 mV | 0.21 to 0.33 | 0.20 to 0.32 | 0.21 to 0.28 | met (schematic; the row asks for the extracted strip) |
+| FPN reduction against the same columns without crowbar (fpn.reduction_db) | at least 12 dB | 16.9 to 17.5 | 17.2 to 18.1 | 16.1 to 16.8 | met, stretch 20 dB missed |
+| Read-1 sigma without crowbar (fpn.read1_sigma_mv) | printed | 1.60 to 2.32 | 1.61 to 2.31 | 1.42 to 1.91 | |
+| Saturation swing within 1%, 3.0 V (linearity.swing_mv) | at least 350 mV | 454 | 346 | 495 | missed at ss_cold, pending |
+| Readout noise of both reads at 85 C, estimate from .noise plus kT/C (noise.total_uv) | at most 250 uV | 235 | 245 | 223 | met, stretch 200 uV missed |
+| Read settling error at 90 ns (settle.error_mv) | at most 1 mV | 4.3 | 1.9 | 12.3 | missed, pending |
+| OTA phase margin with subtractor and 5 pF (ota_ac.phase_margin_deg) | at least 55 deg | 72.4 | 78.0 | 63.7 | met |
+| Power of one active column and the shared path, 3.3 V (power.total_mw) | at most 4 mW | 2.69 | | | met |
+| Saturated minus dark delta-difference output (channel.span_mv) | at least 350 mV | 660 | 504 | 707 | met (function_typical and function) |
+| Model against transistors (model.error_mv) | at most 3 mV | | | | model not built, pending |
+| Sequencer bench, reset test and flow | | | | | not built, pending |
+
+The channel bench also prints each follower's current at read 1: 142 to 146 uA
+dark and 149 to 286 uA on the saturated column at tt, and 110 to 123 uA dark at
+ff_hot, so every follower keeps at least 100 uA. The settle bench finds the
+hold capacitors of the 200 ns scan and of its SCAN_HOLD=10 reference equal
+(hold_difference_mv = 0) and prints the output drift in the 5 ns after each
+strobe (0.004 mV at tt, 5.4 mV at ff_hot). The pixel at 10 times saturation
+reads 150 mV below the one at 3 times at tt, which is open (see
+doc/design_notes.rst).
+
+The full sign-off run took 20 minutes of wall time on 8 cores (123 minutes of
+CPU).
 
 ## Running it
 
