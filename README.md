@@ -37,9 +37,9 @@ range over three fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Dark column FPN after delta-difference, 3.0 V (fpn.dds_sigma_mv) | at most 1 mV | 0.21 to 0.33 | 0.20 to 0.32 | 0.21 to 0.28 | met (schematic; the row asks for the extracted strip) |
+| Dark column FPN after delta-difference, 3.0 V (fpn.dds_sigma_mv) | at most 1 mV | 0.21 to 0.33 | 0.20 to 0.32 | 0.21 to 0.33 | met (schematic; the row asks for the extracted strip) |
 | FPN reduction against the same columns without crowbar (fpn.reduction_db) | at least 12 dB | 16.9 to 17.5 | 17.2 to 18.1 | 16.1 to 16.8 | met, stretch 20 dB missed |
-| Read-1 sigma without crowbar (fpn.read1_sigma_mv) | printed | 1.60 to 2.32 | 1.61 to 2.31 | 1.42 to 1.91 | |
+| Read-1 sigma without crowbar (fpn.read1_sigma_mv) | printed | 1.60 to 2.32 | 1.61 to 2.31 | 1.42 to 2.10 | |
 | Saturation swing within 1%, 3.0 V (linearity.swing_mv) | at least 350 mV | 454 | 346 | 495 | missed at ss_cold, pending |
 | Readout noise of both reads at 85 C, estimate from .noise plus kT/C (noise.total_uv) | at most 250 uV | 235 | 245 | 223 | met, stretch 200 uV missed |
 | Read settling error at 90 ns (settle.error_mv) | at most 1 mV | 4.3 | 1.9 | 12.3 | missed, pending |
