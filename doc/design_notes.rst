@@ -133,3 +133,15 @@ so its photocurrent is about a thousand times that of a frame of milliseconds.
 The clamp holds the column floor only, not the reset level. An anti-eclipse
 clamp that holds the column near the dark reset level during shr alone is the
 planned fix, and the case is open in ``signoff/pending``.
+
+Bus loads without the rhigh reference
+-------------------------------------
+
+The plan has each bus load track an rhigh resistor, so that its share for the
+subtractor current follows the sheet spread and the temperature coefficient.
+The first cut instead mirrors a fixed 230 uA per bus from the 10 uA bench
+current, which covers the worst dark resistor current (at ff_hot) plus the
+100 uA follower bias at every corner. The channel bench shows 110 to 123 uA in
+the dark followers at ff_hot and 142 to 146 uA at tt
+(``signoff sim signoff/watcds.toml channel --corner ff_hot``). The tracking
+reference would save about 60 uA of bus current at tt, and it is not built yet.
