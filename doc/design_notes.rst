@@ -145,3 +145,16 @@ current, which covers the worst dark resistor current (at ff_hot) plus the
 the dark followers at ff_hot and 142 to 146 uA at tt
 (``signoff sim signoff/watcds.toml channel --corner ff_hot``). The tracking
 reference would save about 60 uA of bus current at tt, and it is not built yet.
+
+OTA against its allocations
+---------------------------
+
+The OTA meets its rows but not every allocation of the budget. Its own noise is
+87 to 89 uV at 85 C against 85 uV, because the output devices and the nulling
+resistor act like a kT/C limit set by the 5 pF load, and a larger Miller
+capacitor that reached 85 uV pushed settling to 65 ns. A full 0.7 V output step
+slews for 19 to 22 ns against 20 ns. While the output sources the feedback
+current at 2.3 V, the supply current reaches 408 to 462 uA against 350 uA of
+bias. These come from scratch runs of the OTA and subtractor alone. The noise
+and power rows of the whole channel are met (see the README), and the settle
+row is open.
