@@ -58,8 +58,9 @@ strobe (0.004 mV at tt, 5.4 mV at ff_hot). The pixel at 10 times saturation
 reads 150 mV below the one at 3 times at tt, which is open (see
 doc/design_notes.rst).
 
-The full sign-off run took 20 minutes of wall time on 8 cores (123 minutes of
-CPU).
+`bash .ci/run` on a clean clone took 1211 s of wall time on 8 cores (122 minutes
+of CPU), nearly all of it in `signoff run`. One fpn run (16 columns, one seed)
+took 6.9 minutes while eight runs shared the cores.
 
 ## Running it
 
