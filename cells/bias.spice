@@ -2,9 +2,10 @@
 .subckt bias ibias vbn vbnc vclamp vbp vbo avdd vss
 
 * reference input
+* The 2/2 um unit is long for matching and output resistance; every NMOS bias copy repeats it.
 XMIN ibias ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* PMOS mirror for the NMOS bias diodes
+* PMOS mirror for the NMOS bias diodes, 4/2 um so the PMOS runs at a similar overdrive
 XMPN pref ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPREF pref pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -20,14 +21,14 @@ XMBC vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMPBO vbo pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBO vbo vbo vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* clamp level: a copy of the clamp device over 40 kohm, so the column floor sits near 0.4 V
+* clamp level: a copy of the clamp device over 40 kohm, so the column floor sits near 0.5 V
 * The clamp turns on softly over about 250 mV, so its floor must sit that far below the
 * lowest column level of a linear read.
 XMPCL vclamp pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMCLT vclamp vclamp nclamp vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRCL nclamp vss vss rhigh w=1u l=29u b=0
 
-* bus load reference, 40 uA
+* bus load reference, 40 uA from four unit copies into a 20/1 um diode with about 0.3 V of overdrive
 XMNBP vbp ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBP1 vbp ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNBP2 vbp ibias vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
