@@ -31,9 +31,9 @@ and rises with light.
 ## Results
 
 All figures are on the schematic (no block is drawn yet), from one `signoff run
-signoff/watcds.toml` of this revision on 8 cores, and each also comes from
-`signoff sim signoff/watcds.toml BENCH --corner CORNER`. Mismatch rows show the
-range over three fixed seeds.
+signoff/watcds.toml` of this revision on 8 cores. `signoff sim
+signoff/watcds.toml BENCH --corner CORNER` repeats any one of them. Mismatch rows
+show the range over three fixed seeds.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
