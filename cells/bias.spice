@@ -13,7 +13,7 @@ XMPREF pref pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=
 XMPBN vbn pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBN vbn vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* cascode gate: a quarter-width diode sits one overdrive above vbn
+* cascode gate: a quarter-width diode sits one overdrive above vbn; each PMOS copy repeats XMPREF
 XMPBC vbnc pref avdd avdd sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBC vbnc vbnc vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -1,14 +1,15 @@
 * watcds column slice
 .subckt column col shs shs_b shr shr_b sel sel_b cb cb_b vbn vbnc vclamp bus_s bus_r avdd vss
 
-* cascoded sink, 10 uA from the bias unit device
+* cascoded sink, 10 uA from the bias unit device; the 2/0.5 um cascode keeps the floor near 0.45 V
 XMSINK ncas vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCAS col vbnc ncas vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* anti-eclipse clamp, off while the pixel drives the line above its floor
+* column clamp, 1/0.5 um like its copy in the bias block, off while the pixel drives the line above its floor
 XMCLAMP avdd vclamp col vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* signal sample switch and half-size dummies on the hold side
+* signal sample switch, minimum size for the least charge, and half-size dummies that take
+* back the hold side's share when the switch opens
 XMSSN col shs hs vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSSP col shs_b hs avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSDN hs shs_b hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

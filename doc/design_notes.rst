@@ -21,7 +21,8 @@ The kit junction used as the photodiode (``dantenna``, 5 x 5 um) leaks about
 0.26 nA at 2.5 V and 27 C, which discharges the 17 fF node by about 15 mV/us,
 and more at 85 C. The leakage comes from the junction model's soft breakdown
 term. It is common to every column, so it moves the dark level but not the
-column FPN. The benches keep the kit junction as it is.
+column FPN. The benches later dropped this junction model (see the start-up
+stall below), so they now have no dark current.
 
 Level shifter output left floating
 ----------------------------------
@@ -111,7 +112,13 @@ junction model stalls. At ff_hot, and in some fixed-seed mismatch samples of the
 fpn deck, ngspice then took more than ten minutes for the first 100 ns and the
 runs hit their time limit. The transient decks now set every photodiode to
 2.5 V with ``.ic``. The fpn deck's first microsecond of sample 1 at tt went from
-over ten minutes to 66 s.
+over ten minutes to 66 s. At ff_hot the kit junction still stopped at 3 ps,
+because its inner node behind the series resistance starts at 0 V. The
+photodiode is a bench model in the specification, so the benches now use a
+plain junction with the kit's area capacitance and saturation current
+(``benches/include/photodiode.inc``), without the series resistance and the
+breakdown term. With it every bench ran to the end at every corner in the CI
+run.
 
 Level shifter at the hardest pairing
 ------------------------------------
