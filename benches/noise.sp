@@ -21,7 +21,7 @@ VPD pd 0 dc {vpd} ac 1
 DPD 0 pd pdjunction area=25
 XPIX pd col avdd avdd vrst avdd 0 pixel
 CCOL col 0 2p
-XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd vbn vbnc vclamp sbus sbus avdd 0 column
+XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd vbn vbnc vclamp vbp sbus sbus avdd 0 column
 VSBUS sbus 0 2.4
 * CR floats behind its open switch; a noiseless 1 Gohm gives it a DC level
 RHRDC col xsample.hr 1g noisy=0
@@ -29,7 +29,7 @@ RHRDC col xsample.hr 1g noisy=0
 * read phase: a column selected onto the buses, crowbar open, holds at the dark level
 VHS xread.hs 0 dc {vhold} ac 1
 VHR xread.hr 0 {vhold}
-XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd vbn vbnc vclamp bus_s bus_r avdd 0 column
+XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd vbn vbnc vclamp vbp bus_s bus_r avdd 0 column
 XLOAD bus_s bus_r vbp avdd bus_load
 CBUSS bus_s 0 3p
 CBUSR bus_r 0 3p

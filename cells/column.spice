@@ -1,12 +1,13 @@
 * watcds column slice
-.subckt column col shs shs_b shr shr_b sel sel_b cb cb_b vbn vbnc vclamp bus_s bus_r avdd vss
+.subckt column col shs shs_b shr shr_b sel sel_b cb cb_b vbn vbnc vclamp vbp bus_s bus_r avdd vss
 
 * cascoded sink, 10 uA from the bias unit device; the 2/0.5 um cascode keeps the floor near 0.45 V
 XMSINK ncas vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMCAS col vbnc ncas vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* column clamp, 1/0.5 um like its copy in the bias block, off while the pixel drives the line above its floor
-XMCLAMP avdd vclamp col vss sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* column clamp, the same 8/0.5 um as its replica in the bias block, so the floor is the replica's source
+* Wide enough to stay near weak inversion at the 10 uA sink current, which keeps its knee short.
+XMCLAMP avdd vclamp col vss sg13_hv_nmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
 
 * signal sample switch, minimum size for the least charge, and half-size dummies that take
 * back the hold side's share when the switch opens
@@ -34,6 +35,12 @@ XMCDNR hr cb_b hr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=
 * follower pair, body to source in their own wells; 20 um2 of gate each for gm and matching
 XMFS vss hs fs fs sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
 XMFR vss hr fr fr sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
+
+* follower source hold, about 1.5 uA from the bus-load gate (a 0.75/20 copy of its 40 uA diode)
+* An idle follower source would otherwise float down with its subthreshold current, so the
+* select kick would depend on how long the column waited.
+XMHS fs vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
+XMHR fr vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
 
 * column select onto the buses, about 250 ohm at the dark bus level and 85 C
 * The NMOS half helps only on bright reads, where the bus sits low.
