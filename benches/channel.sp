@@ -39,8 +39,8 @@ CCOL3 col3 0 2p
 
 * channel, with ammeters between the buses, their loads and the subtractor
 XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
-+ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3
-+ ibias vref out bus_s bus_r load_s load_r sub_s sub_r avdd vddl 0 channel
++ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3 d_park
++ ibias vref vrst out bus_s bus_r load_s load_r sub_s sub_r avdd vddl 0 channel
 VLOADS load_s bus_s 0
 VLOADR load_r bus_r 0
 VSUBS bus_s sub_s 0

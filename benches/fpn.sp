@@ -61,8 +61,8 @@ CCOL15 col15 0 2p
 XCH col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15
 + pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15
-+ d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 d_cb5 d_cb6 d_cb7 d_cb8 d_cb9 d_cb10 d_cb11 d_cb12 d_cb13 d_cb14 d_cb15
-+ ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
++ d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 d_cb5 d_cb6 d_cb7 d_cb8 d_cb9 d_cb10 d_cb11 d_cb12 d_cb13 d_cb14 d_cb15 d_park
++ ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel16
 COUT out 0 5p
 
 * photodiodes start at the reset level

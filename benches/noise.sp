@@ -13,7 +13,7 @@ VRST vrst 0 2.5
 VREF vref_src 0 1.5
 RVREF vref_src vref 50
 IBIAS avdd ibias 10u
-XBIAS ibias vbn vbnc vclamp vbp vbo avdd 0 bias
+XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd 0 bias
 
 * sampling phase: pixel selected, the column samples onto CS
 * The photodiode's dark-current noise belongs to the exposure, so a source holds pd.
@@ -30,7 +30,7 @@ RHRDC col xsample.hr 1g noisy=0
 VHS xread.hs 0 dc {vhold} ac 1
 VHR xread.hr 0 {vhold}
 XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd vbn vbnc vclamp vbp bus_s bus_r avdd 0 column
-XLOAD bus_s bus_r vbp avdd bus_load
+XLOAD bus_s bus_r vbp vpark 0 avdd avdd 0 bus_load
 CBUSS bus_s 0 3p
 CBUSR bus_r 0 3p
 XSUB bus_r bus_s vref out vbo avdd 0 subtractor
@@ -55,8 +55,8 @@ echo "c_hold_f 1e-12" >> noise_params.dat
 * read 1 at clock 9 and read 2 at clock 19 of the column
 echo "period_s 100e-9" >> noise_params.dat
 
-* shs falls 51 clocks before shr
-echo "sample_period_s 510e-9" >> noise_params.dat
+* shs falls 29 clocks before shr
+echo "sample_period_s 290e-9" >> noise_params.dat
 
 * read gain from the hold capacitor to the output; tf crashes on a source at an inner node
 ac lin 1 1k 1k

@@ -9,7 +9,7 @@ watcds ota_ac: loop gain of the subtractor with its 5 pF load, by double injecti
 
 VDD avdd 0 {vdd}
 IBIAS avdd ibias 10u
-XBIAS ibias vbn vbnc vclamp vbp vbo avdd 0 bias
+XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd 0 bias
 
 * buses: follower output resistance and wire load
 VINR inr_src 0 2.3
@@ -19,6 +19,7 @@ VINS ins_src 0 2.3
 RINS ins_src in_s 700
 CINS in_s 0 3p
 VREF vref 0 1.5
+VRST vrst 0 2.5
 
 XSUB in_r in_s vref out vbo avdd 0 subtractor
 CLOAD out 0 5p

@@ -23,8 +23,8 @@ CCOL2 col2 0 2p
 CCOL3 col3 0 2p
 
 XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
-+ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3
-+ ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
++ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3 d_park
++ ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
 * photodiodes start at the reset level

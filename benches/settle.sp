@@ -28,8 +28,8 @@ CCOL1 col1 0 2p
 CCOL2 col2 0 2p
 CCOL3 col3 0 2p
 XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
-+ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3
-+ ibias vref out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
++ d_sel0 d_sel1 d_sel2 d_sel3 d_cb0 d_cb1 d_cb2 d_cb3 d_park
++ ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
 * reference copy, driven by the sequencer with the stretched column scan
@@ -49,8 +49,8 @@ CRCOL2 rcol2 0 2p
 CRCOL3 rcol3 0 2p
 IRBIAS avdd ribias 10u
 XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_ref_shs d_ref_shr
-+ d_ref_sel0 d_ref_sel1 d_ref_sel2 d_ref_sel3 d_ref_cb0 d_ref_cb1 d_ref_cb2 d_ref_cb3
-+ ribias vref rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
++ d_ref_sel0 d_ref_sel1 d_ref_sel2 d_ref_sel3 d_ref_cb0 d_ref_cb1 d_ref_cb2 d_ref_cb3 d_ref_park
++ ribias vref vrst rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
 CROUT rout 0 5p
 
 * photodiodes start at the reset level

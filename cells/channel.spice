@@ -2,14 +2,18 @@
 
 .subckt channel col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + d_sel0 d_sel1 d_sel2 d_sel3
-+ d_cb0 d_cb1 d_cb2 d_cb3
-+ ibias vref out bus_s bus_r load_s load_r sub_s sub_r avdd vddl vss
++ d_cb0 d_cb1 d_cb2 d_cb3 d_park
++ ibias vref vrst out bus_s bus_r load_s load_r sub_s sub_r avdd vddl vss
 
 * row controls
-XLSRST d_rst_n_pix pix_rst_n rst_b vddl avdd vss level_shifter
+* The row reset reaches the pixels through 50 kohm into the 1 pF row line, so its release
+* ramps over about 50 ns and the reset device's channel charge drains back to VRST.
+XLSRST d_rst_n_pix rst_drive rst_b vddl avdd vss level_shifter
+XRRST rst_drive pix_rst_n vss rhigh w=0.5u l=18u b=0
 XLSRSEL d_rsel pix_rsel rsel_b vddl avdd vss level_shifter
 XLSSHS d_shs shs shs_b vddl avdd vss level_shifter
 XLSSHR d_shr shr shr_b vddl avdd vss level_shifter
+XLSPARK d_park park park_b vddl avdd vss level_shifter
 
 * column select and crowbar, two shifters a column
 XLSSEL0 d_sel0 sel0 sel_b0 vddl avdd vss level_shifter
@@ -22,31 +26,37 @@ XLSSEL3 d_sel3 sel3 sel_b3 vddl avdd vss level_shifter
 XLSCB3 d_cb3 cb3 cb_b3 vddl avdd vss level_shifter
 
 * bias
-XBIAS ibias vbn vbnc vclamp vbp vbo avdd vss bias
+XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd vss bias
 
 * column strips
 XSTRIP0 col0 col1 col2 col3 shs shs_b shr shr_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
 + cb0 cb1 cb2 cb3 cb_b0 cb_b1 cb_b2 cb_b3 vbn vbnc vclamp vbp bus_s bus_r avdd vss strip
 
 * shared path; load_* and sub_* meet bus_* through the bench's ammeters
-XLOAD load_s load_r vbp avdd bus_load
+XLOAD load_s load_r vbp vpark park park_b avdd vss bus_load
 XSUB sub_r sub_s vref out vbo avdd vss subtractor
 
-* bus wire estimate
+* wire estimates: buses across the sensor, row lines across a row of pixels
 CBUSS bus_s vss 3p
 CBUSR bus_r vss 3p
+CROWRST pix_rst_n vss 1p
+CROWSEL pix_rsel vss 1p
 .ends channel
 
 .subckt channel16 col0 col1 col2 col3 col4 col5 col6 col7 col8 col9 col10 col11 col12 col13 col14 col15 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12 d_sel13 d_sel14 d_sel15
-+ d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 d_cb5 d_cb6 d_cb7 d_cb8 d_cb9 d_cb10 d_cb11 d_cb12 d_cb13 d_cb14 d_cb15
-+ ibias vref out bus_s bus_r load_s load_r sub_s sub_r avdd vddl vss
++ d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 d_cb5 d_cb6 d_cb7 d_cb8 d_cb9 d_cb10 d_cb11 d_cb12 d_cb13 d_cb14 d_cb15 d_park
++ ibias vref vrst out bus_s bus_r load_s load_r sub_s sub_r avdd vddl vss
 
 * row controls
-XLSRST d_rst_n_pix pix_rst_n rst_b vddl avdd vss level_shifter
+* The row reset reaches the pixels through 50 kohm into the 1 pF row line, so its release
+* ramps over about 50 ns and the reset device's channel charge drains back to VRST.
+XLSRST d_rst_n_pix rst_drive rst_b vddl avdd vss level_shifter
+XRRST rst_drive pix_rst_n vss rhigh w=0.5u l=18u b=0
 XLSRSEL d_rsel pix_rsel rsel_b vddl avdd vss level_shifter
 XLSSHS d_shs shs shs_b vddl avdd vss level_shifter
 XLSSHR d_shr shr shr_b vddl avdd vss level_shifter
+XLSPARK d_park park park_b vddl avdd vss level_shifter
 
 * column select and crowbar, two shifters a column
 XLSSEL0 d_sel0 sel0 sel_b0 vddl avdd vss level_shifter
@@ -83,7 +93,7 @@ XLSSEL15 d_sel15 sel15 sel_b15 vddl avdd vss level_shifter
 XLSCB15 d_cb15 cb15 cb_b15 vddl avdd vss level_shifter
 
 * bias
-XBIAS ibias vbn vbnc vclamp vbp vbo avdd vss bias
+XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd vss bias
 
 * column strips
 XSTRIP0 col0 col1 col2 col3 shs shs_b shr shr_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
@@ -96,10 +106,12 @@ XSTRIP3 col12 col13 col14 col15 shs shs_b shr shr_b sel12 sel13 sel14 sel15 sel_
 + cb12 cb13 cb14 cb15 cb_b12 cb_b13 cb_b14 cb_b15 vbn vbnc vclamp vbp bus_s bus_r avdd vss strip
 
 * shared path; load_* and sub_* meet bus_* through the bench's ammeters
-XLOAD load_s load_r vbp avdd bus_load
+XLOAD load_s load_r vbp vpark park park_b avdd vss bus_load
 XSUB sub_r sub_s vref out vbo avdd vss subtractor
 
-* bus wire estimate
+* wire estimates: buses across the sensor, row lines across a row of pixels
 CBUSS bus_s vss 3p
 CBUSR bus_r vss 3p
+CROWRST pix_rst_n vss 1p
+CROWSEL pix_rsel vss 1p
 .ends channel16

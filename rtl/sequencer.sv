@@ -3,6 +3,8 @@
 // Column readout sequencer. A start seen high in idle runs one frame: frame
 // reset, integration, the row's signal and reset samples, then a scan that
 // reads every column twice, once before and once after its crowbar closes.
+// The reset level is held before the row reset is released, so an overexposed
+// pixel cannot droop into it, and the buses are parked outside the scan.
 // Every output is a flop loaded from the next phase, so each control leaves
 // on a rising clock edge with no decode glitches. SCAN_HOLD stretches only
 // the column scan, which keeps exposure and reset timing the same.
@@ -20,6 +22,7 @@ module sequencer #(
     output              shr,
     output [N_COLS-1:0] sel,
     output [N_COLS-1:0] cb,
+    output              park,
     output              strobe
 );
 
@@ -28,9 +31,12 @@ module sequencer #(
     // signal sample is open before the reset pulse moves the column line.
     localparam int FRAME_RESET_CYCLES = 50;
     localparam int SIGNAL_CYCLES      = 100;
+    // shr falls SHR_LEAD_CYCLES before the row reset ends, and rsel stays
+    // RSEL_TAIL_CYCLES into the release while the slow reset edge completes.
     localparam int ROW_RESET_CYCLES   = 30;
-    localparam int SHR_TAIL_CYCLES    = 20;
-    localparam int RESET_LEVEL_CYCLES = SHR_TAIL_CYCLES + 2;
+    localparam int SHR_LEAD_CYCLES    = 2;
+    localparam int RSEL_TAIL_CYCLES   = 20;
+    localparam int RESET_LEVEL_CYCLES = RSEL_TAIL_CYCLES + 2;
     localparam int COLUMN_CYCLES      = 20 * SCAN_HOLD;
     localparam int READ1_CYCLE        = 9 * SCAN_HOLD;
     localparam int CROWBAR_CYCLE      = 10 * SCAN_HOLD;
@@ -57,7 +63,7 @@ module sequencer #(
     logic [COUNT_BITS-1:0]  count, count_next;
     logic [COLUMN_BITS-1:0] column, column_next;
 
-    logic              rst_n_pix_q, rsel_q, shs_q, shr_q, strobe_q;
+    logic              rst_n_pix_q, rsel_q, shs_q, shr_q, park_q, strobe_q;
     logic [N_COLS-1:0] sel_q, cb_q;
 
     function automatic logic [COUNT_BITS-1:0] phase_length(phase_t p);
@@ -117,6 +123,7 @@ module sequencer #(
             shr_q       <= 1'b0;
             sel_q       <= '0;
             cb_q        <= '0;
+            park_q      <= 1'b1;
             strobe_q    <= 1'b0;
         end else begin
             phase  <= phase_next;
@@ -126,10 +133,11 @@ module sequencer #(
             rst_n_pix_q <= !(phase_next == FRAME_RESET || phase_next == ROW_RESET);
             rsel_q      <= phase_next == ROW_SIGNAL || phase_next == ROW_GAP
                         || phase_next == ROW_RESET
-                        || (phase_next == RESET_LEVEL && count_next <= COUNT_BITS'(SHR_TAIL_CYCLES));
+                        || (phase_next == RESET_LEVEL && count_next <= COUNT_BITS'(RSEL_TAIL_CYCLES));
             shs_q       <= phase_next == ROW_SIGNAL;
             shr_q       <= phase_next == ROW_RESET
-                        || (phase_next == RESET_LEVEL && count_next < COUNT_BITS'(SHR_TAIL_CYCLES));
+                        && count_next < COUNT_BITS'(ROW_RESET_CYCLES - SHR_LEAD_CYCLES);
+            park_q      <= phase_next != SCAN;
 
             for (int k = 0; k < N_COLS; k++) begin
                 sel_q[k] <= phase_next == SCAN && column_next == COLUMN_BITS'(k);
@@ -147,6 +155,7 @@ module sequencer #(
     assign shr       = shr_q;
     assign sel       = sel_q;
     assign cb        = cb_q;
+    assign park      = park_q;
     assign strobe    = strobe_q;
 
 endmodule

@@ -11,7 +11,7 @@ proc control_nodes {columns} {
     set nodes {rst_n_pix rsel shs shr}
     for {set k [expr {$columns - 1}]} {$k >= 0} {incr k -1} { lappend nodes sel$k }
     for {set k [expr {$columns - 1}]} {$k >= 0} {incr k -1} { lappend nodes cb$k }
-    lappend nodes strobe
+    lappend nodes park strobe
     return $nodes
 }
 

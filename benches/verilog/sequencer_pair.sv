@@ -12,6 +12,7 @@ module sequencer_pair (
     output       shr,
     output [3:0] sel,
     output [3:0] cb,
+    output       park,
     output       strobe,
     output       ref_rst_n_pix,
     output       ref_rsel,
@@ -19,19 +20,20 @@ module sequencer_pair (
     output       ref_shr,
     output [3:0] ref_sel,
     output [3:0] ref_cb,
+    output       ref_park,
     output       ref_strobe
 );
 
     sequencer #(.N_COLS(4), .INT_CYCLES(300), .SCAN_HOLD(1)) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
         .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
-        .sel(sel), .cb(cb), .strobe(strobe)
+        .sel(sel), .cb(cb), .park(park), .strobe(strobe)
     );
 
     sequencer #(.N_COLS(4), .INT_CYCLES(300), .SCAN_HOLD(10)) reference (
         .clk(clk), .rst_n(rst_n), .start(start),
         .rst_n_pix(ref_rst_n_pix), .rsel(ref_rsel), .shs(ref_shs), .shr(ref_shr),
-        .sel(ref_sel), .cb(ref_cb), .strobe(ref_strobe)
+        .sel(ref_sel), .cb(ref_cb), .park(ref_park), .strobe(ref_strobe)
     );
 
 endmodule
