@@ -7,10 +7,11 @@ BUILD    := build
 SEQUENCER_SRC := rtl/sequencer.sv
 
 # sequencer variants for d_cosim
-SEQUENCER_VVP := $(BUILD)/sequencer.vvp $(BUILD)/sequencer16.vvp
+SEQUENCER_VVP := $(BUILD)/sequencer.vvp $(BUILD)/sequencer16.vvp $(BUILD)/sequencer_short.vvp
 
 $(BUILD)/sequencer.vvp:      PARAMS := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1
 $(BUILD)/sequencer16.vvp:    PARAMS := N_COLS=16 INT_CYCLES=20 SCAN_HOLD=1
+$(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv

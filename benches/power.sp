@@ -1,4 +1,4 @@
-watcds power: one active column plus the shared path, averaged over one pixel period
+watcds power: one active column plus the shared path, worst of a dark, a saturated and a parked pixel period
 * The three idle columns of the strip keep their sinks on, so they are counted too.
 
 .include cells/channel.spice
@@ -8,11 +8,15 @@ watcds power: one active column plus the shared path, averaged over one pixel pe
 .include benches/include/photodiode.inc
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
 
-* dark pixels, 2 pF column lines
+* column 1 saturated (3 times its charge), the others dark, 2 pF column lines
+.param qsat=14f twin=4u
+.param isat={3*qsat/twin}
 DPD0 0 pd0 pdjunction area=25
 DPD1 0 pd1 pdjunction area=25
 DPD2 0 pd2 pdjunction area=25
 DPD3 0 pd3 pdjunction area=25
+* The photocurrent fades below 0.3 V, where a forward-biased junction would take it over.
+BPH1 pd1 0 I=isat*(1-exp(-max(v(pd1)-0.2,0)/50m))
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -32,19 +36,40 @@ COUT out 0 5p
 
 .control
 set num_threads=1
-save v(d_sel0) v(vddl) v(avdd) i(vdd) i(vddl)
+save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl)
 tran 0.2n 5.8u uic
 let vth = v(vddl)[0]/2
-meas tran tstart when v(d_sel0)=vth rise=1
-let tstop = tstart + 200n
-meas tran iavdd avg i(vdd) from=tstart to=tstop
-meas tran ivddl avg i(vddl) from=tstart to=tstop
-let avdd_mw = -iavdd*v(avdd)[0]*1e3
-let vddl_mw = -ivddl*v(vddl)[0]*1e3
-let total = avdd_mw + vddl_mw
-echo "avdd_mw = $&avdd_mw"
-echo "vddl_mw = $&vddl_mw"
-echo "total_mw = $&total"
+
+* column 0 dark, column 1 saturated, and the parked buses during integration
+let tdark = -1
+let tsat = -1
+let tsignal = -1
+meas tran tdark when v(d_sel0)=vth rise=1
+meas tran tsat when v(d_sel1)=vth rise=1
+meas tran tsignal when v(d_shs)=vth rise=1
+if tdark < 0 or tsat < 0 or tsignal < 0
+  echo "power: a control edge was not found"
+  quit 1
+end
+let tpark = tsignal - 1u
+
+let worst = 0
+foreach period dark sat park
+  let tstart = t{$period}
+  let tstop = tstart + 200n
+  meas tran iavdd avg i(vdd) from=tstart to=tstop
+  meas tran ivddl avg i(vddl) from=tstart to=tstop
+  let avdd_mw = -iavdd*v(avdd)[0]*1e3
+  let vddl_mw = -ivddl*v(vddl)[0]*1e3
+  let sum = avdd_mw + vddl_mw
+  echo "{$period}_avdd_mw = $&avdd_mw"
+  echo "{$period}_vddl_mw = $&vddl_mw"
+  echo "{$period}_mw = $&sum"
+  if sum > worst
+    let worst = sum
+  end
+end
+echo "total_mw = $&worst"
 .endc
 
 .end

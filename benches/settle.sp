@@ -33,24 +33,30 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 COUT out 0 5p
 
 * reference copy, driven by the sequencer with the stretched column scan
+* It has its own VREF, VRST and bias current, so the copy under test cannot move its
+* references once it parks after its own, shorter scan.
+VRREF rvref_src 0 1.5
+RRVREF rvref_src rvref 50
+VRRST rvrst_src 0 2.5
+RRVRST rvrst_src rvrst 50
+IRBIAS avdd ribias 10u
 DRPD0 0 rpd0 pdjunction area=25
 DRPD1 0 rpd1 pdjunction area=25
 DRPD2 0 rpd2 pdjunction area=25
 DRPD3 0 rpd3 pdjunction area=25
 BRPH0 rpd0 0 I=isat*(1-exp(-max(v(rpd0)-0.2,0)/50m))
 BRPH2 rpd2 0 I=isat*(1-exp(-max(v(rpd2)-0.2,0)/50m))
-XRPIX0 rpd0 rcol0 rpix_rst_n rpix_rsel vrst avdd 0 pixel
-XRPIX1 rpd1 rcol1 rpix_rst_n rpix_rsel vrst avdd 0 pixel
-XRPIX2 rpd2 rcol2 rpix_rst_n rpix_rsel vrst avdd 0 pixel
-XRPIX3 rpd3 rcol3 rpix_rst_n rpix_rsel vrst avdd 0 pixel
+XRPIX0 rpd0 rcol0 rpix_rst_n rpix_rsel rvrst avdd 0 pixel
+XRPIX1 rpd1 rcol1 rpix_rst_n rpix_rsel rvrst avdd 0 pixel
+XRPIX2 rpd2 rcol2 rpix_rst_n rpix_rsel rvrst avdd 0 pixel
+XRPIX3 rpd3 rcol3 rpix_rst_n rpix_rsel rvrst avdd 0 pixel
 CRCOL0 rcol0 0 2p
 CRCOL1 rcol1 0 2p
 CRCOL2 rcol2 0 2p
 CRCOL3 rcol3 0 2p
-IRBIAS avdd ribias 10u
 XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_ref_shs d_ref_shr
 + d_ref_sel0 d_ref_sel1 d_ref_sel2 d_ref_sel3 d_ref_cb0 d_ref_cb1 d_ref_cb2 d_ref_cb3 d_ref_park
-+ ribias vref vrst rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
++ ribias rvref rvrst rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
 CROUT rout 0 5p
 
 * photodiodes start at the reset level
@@ -66,85 +72,71 @@ save v(out) v(rout) v(d_strobe) v(d_ref_strobe) v(vddl) v(d_sel0) v(d_ref_sel0)
 tran 0.2n 13.4u uic
 let vth = v(vddl)[0]/2
 
-* both copies must hold the same samples before the scan
-meas tran tscan when v(d_sel0)=vth rise=1
-meas tran trscan when v(d_ref_sel0)=vth rise=1
+* hold nodes of both copies, before the scan and at every read
+* The first column is read after the row phase, with the buses parked for over 1 us.
 let held = 0
-meas tran dut_hs0 find v(xch.xstrip0.xc0.hs) at=tscan
-meas tran ref_hs0 find v(xref.xstrip0.xc0.hs) at=trscan
-let step = abs(dut_hs0 - ref_hs0)
-if step > held
-  let held = step
-end
-meas tran dut_hr0 find v(xch.xstrip0.xc0.hr) at=tscan
-meas tran ref_hr0 find v(xref.xstrip0.xc0.hr) at=trscan
-let step = abs(dut_hr0 - ref_hr0)
-if step > held
-  let held = step
-end
-meas tran dut_hs1 find v(xch.xstrip0.xc1.hs) at=tscan
-meas tran ref_hs1 find v(xref.xstrip0.xc1.hs) at=trscan
-let step = abs(dut_hs1 - ref_hs1)
-if step > held
-  let held = step
-end
-meas tran dut_hr1 find v(xch.xstrip0.xc1.hr) at=tscan
-meas tran ref_hr1 find v(xref.xstrip0.xc1.hr) at=trscan
-let step = abs(dut_hr1 - ref_hr1)
-if step > held
-  let held = step
-end
-meas tran dut_hs2 find v(xch.xstrip0.xc2.hs) at=tscan
-meas tran ref_hs2 find v(xref.xstrip0.xc2.hs) at=trscan
-let step = abs(dut_hs2 - ref_hs2)
-if step > held
-  let held = step
-end
-meas tran dut_hr2 find v(xch.xstrip0.xc2.hr) at=tscan
-meas tran ref_hr2 find v(xref.xstrip0.xc2.hr) at=trscan
-let step = abs(dut_hr2 - ref_hr2)
-if step > held
-  let held = step
-end
-meas tran dut_hs3 find v(xch.xstrip0.xc3.hs) at=tscan
-meas tran ref_hs3 find v(xref.xstrip0.xc3.hs) at=trscan
-let step = abs(dut_hs3 - ref_hs3)
-if step > held
-  let held = step
-end
-meas tran dut_hr3 find v(xch.xstrip0.xc3.hr) at=tscan
-meas tran ref_hr3 find v(xref.xstrip0.xc3.hr) at=trscan
-let step = abs(dut_hr3 - ref_hr3)
-if step > held
-  let held = step
-end
-let held_mv = held*1000
-echo "hold_difference_mv = $&held_mv"
-
-* each read at its strobe, and the drift over the 5 ns after it
 let worst = 0
 let drift = 0
-let k = 1
-while k <= 8
-  meas tran ts when v(d_strobe)=vth rise=$&k
-  meas tran tr when v(d_ref_strobe)=vth rise=$&k
-  let tlate = ts + 5n
-  meas tran read find v(out) at=ts
-  meas tran reference find v(rout) at=tr
-  meas tran late find v(out) at=tlate
-  let step = abs(read - reference)
-  if step > worst
-    let worst = step
-  end
-  let step = abs(late - read)
-  if step > drift
-    let drift = step
-  end
-  let k = k + 1
+let tscan = -1
+let trscan = -1
+meas tran tscan when v(d_sel0)=vth rise=1
+meas tran trscan when v(d_ref_sel0)=vth rise=1
+if tscan < 0 or trscan < 0
+  echo "settle: the scan of a copy was not found"
+  quit 1
 end
-let error = worst*1000
+foreach column 0 1 2 3
+  foreach node hs hr
+    meas tran dut_hold find v(xch.xstrip0.xc{$column}.{$node}) at=tscan
+    meas tran ref_hold find v(xref.xstrip0.xc{$column}.{$node}) at=trscan
+    let step = abs(dut_hold - ref_hold)
+    if step > held
+      let held = step
+    end
+  end
+end
+let held_scan_mv = held*1000
+echo "hold_difference_scan_mv = $&held_scan_mv"
+
+* each read at its strobe, against the reference's same read
+foreach column 0 1 2 3
+  foreach read 1 2
+    let strobe = 2*{$column} + {$read}
+    let ts = -1
+    let tr = -1
+    meas tran ts when v(d_strobe)=vth rise=$&strobe
+    meas tran tr when v(d_ref_strobe)=vth rise=$&strobe
+    if ts < 0 or tr < 0
+      echo "settle: strobe $&strobe of a copy was not found"
+      quit 1
+    end
+    let tlate = ts + 5n
+    meas tran value find v(out) at=ts
+    meas tran reference find v(rout) at=tr
+    meas tran late find v(out) at=tlate
+    let error = abs(value - reference)*1000
+    echo "error_c{$column}_r{$read}_mv = $&error"
+    if error > worst
+      let worst = error
+    end
+    let step = abs(late - value)
+    if step > drift
+      let drift = step
+    end
+    foreach node hs hr
+      meas tran dut_hold find v(xch.xstrip0.xc{$column}.{$node}) at=ts
+      meas tran ref_hold find v(xref.xstrip0.xc{$column}.{$node}) at=tr
+      let step = abs(dut_hold - ref_hold)
+      if step > held
+        let held = step
+      end
+    end
+  end
+end
+let held_mv = held*1000
 let drift_mv = drift*1000
-echo "error_mv = $&error"
+echo "hold_difference_mv = $&held_mv"
+echo "error_mv = $&worst"
 echo "hold_drift_5ns_mv = $&drift_mv"
 .endc
 

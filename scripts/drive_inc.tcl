@@ -68,3 +68,4 @@ proc write_drive {file vvp columns {pair 0}} {
 write_drive benches/include/drive4.inc      sequencer.vvp      4
 write_drive benches/include/drive4_pair.inc sequencer_pair.vvp 4 1
 write_drive benches/include/drive16.inc     sequencer16.vvp    16
+write_drive benches/include/drive4_short.inc sequencer_short.vvp 4
