@@ -36,10 +36,29 @@ CBUSR bus_r 0 3p
 XSUB bus_r bus_s vref out vbo avdd 0 subtractor
 COUT out 0 5p
 
+* read 2: a copy of the read path with the crowbar closed (cb high, cb_b low)
+* The holds float on CS and CR, so the crowbar's noise reaches the followers, and noiseless
+* 1 Gohm set their DC level. The copy has its own bias and VREF, so the figures of the
+* other runs stay exactly as they were.
+VCBREF cbref_src 0 1.5
+RCBREF cbref_src cbref 50
+ICBBIAS avdd cbibias 10u
+XCBBIAS cbibias cbref vrst cbvbn cbvbnc cbvclamp cbvbp cbvbo cbvpark avdd 0 bias
+VCBHOLD cbhold 0 dc {vhold} ac 1
+RCBHS cbhold xcrowbar.hs 1g noisy=0
+RCBHR cbhold xcrowbar.hr 1g noisy=0
+XCROWBAR cbcol 0 avdd 0 avdd avdd 0 avdd 0 cbvbn cbvbnc cbvclamp cbvbp cbbus_s cbbus_r avdd 0 column
+XCBLOAD cbbus_s cbbus_r cbvbp cbvpark 0 avdd avdd 0 bus_load
+CCBBUSS cbbus_s 0 3p
+CCBBUSR cbbus_r 0 3p
+XCBSUB cbbus_r cbbus_s cbref cbout cbvbo avdd 0 subtractor
+CCBOUT cbout 0 5p
+
 * starting guesses; the operating point with both columns and the class AB OTA
 * otherwise fell back to a transient start that left the read path off
 .nodeset v(bus_s)=2.35 v(bus_r)=2.35 v(out)=1.5 v(col)=1.35
 + v(xsub.inp)=1.92 v(xsub.inn)=1.92
++ v(cbbus_s)=2.35 v(cbbus_r)=2.35 v(cbout)=1.5
 
 * temperature probe for the kT/C term
 BTEMP tempc 0 V='temper'
@@ -48,6 +67,13 @@ RTEMP tempc 0 1k
 .control
 set num_threads=1
 op
+let crowbar_out = v(cbout)
+if abs(crowbar_out - 1.5) < 0.1
+  echo "crowbar_read_out_v = $&crowbar_out"
+else
+  echo "noise: the closed read's output sits at $&crowbar_out V instead of near VREF, so its operating point is wrong"
+  quit 1
+end
 let tc = v(tempc)
 echo "temp_c $&tc" > noise_params.dat
 echo "c_hold_f 1e-12" >> noise_params.dat
@@ -61,7 +87,8 @@ echo "sample_period_s 290e-9" >> noise_params.dat
 * read gain from the hold capacitor to the output; tf crashes on a source at an inner node
 ac lin 1 1k 1k
 let gain = abs(v(out))
-if gain < 0.4
+if gain > 0.4
+else
   echo "noise: read gain $&gain is far below the follower and subtractor's, so the operating point is wrong"
   quit 1
 end
@@ -77,6 +104,30 @@ wrdata noise_sample.dat sample
 noise v(out) VHS dec 100 1k 10g
 setplot noise3
 wrdata noise_read.dat onoise_spectrum
+
+* crowbar, from its two devices' own shares of the closed read's output noise
+* The trailing 1 keeps every device's own spectrum in the plot.
+noise v(cbout) VCBHOLD dec 100 1k 10g 1
+setplot noise5
+let crowbar = sqrt(onoise_n.xcrowbar.xmcbn.nsg13_hv_nmos^2 + onoise_n.xcrowbar.xmcbp.nsg13_hv_pmos^2)
+let crowbar_peak = vecmax(crowbar)
+if crowbar_peak > 0
+  wrdata noise_crowbar.dat crowbar
+else
+  echo "noise: no crowbar share in the closed read's output noise"
+  quit 1
+end
+
+* rhigh noise check
+* R2's thermal noise gives about 9 nV/rtHz at out, so a silent resistor model shows here.
+* Point 300 is 1 MHz, above the resistor's flicker corner.
+let resistor_density = onoise_n.xcbsub.xr2.nr1[300] / 1e-9
+if resistor_density > 3
+  echo "feedback_resistor_nv = $&resistor_density"
+else
+  echo "noise: the feedback resistor makes no noise in .noise"
+  quit 1
+end
 .endc
 
 .end

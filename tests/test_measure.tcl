@@ -1,4 +1,4 @@
-# Tests for scripts/measure.tcl and the post scripts
+# Tests for scripts/measure.tcl, the post scripts and the bench copies
 
 source [file join $::tests::root scripts measure.tcl]
 
@@ -233,16 +233,19 @@ proc test_post_linearity_no_folder {} {
 #   so sqrt(1e-16 x 2 x 25 MHz) = 70.711 uV
 # read: 10 nV/rtHz from 0 to 50 MHz with T = 110 ns, where sin(2 pi B T) = 0,
 #   so sqrt(1e-16 x 2 x 50 MHz) = 100 uV
-# total: sqrt(84.529^2 + 70.711^2 + 100^2) = 148.813 uV
+# crowbar: 5 nV/rtHz from 0 to 16 MHz, unweighted, so sqrt(25e-18 x 16 MHz) = 20 uV
+# total: sqrt(84.529^2 + 70.711^2 + 100^2 + 20^2) = 150.151 uV. Taking the
+#   crowbar twice gives 154.095 and subtracting it gives 147.463.
 proc test_post_noise_good {} {
     lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_good]]] code output
     assert::equal $code 0
     set figures [tests::figures $output]
-    assert::equal [lsort [dict keys $figures]] {ktc_uv read_uv sample_uv total_uv}
+    assert::equal [lsort [dict keys $figures]] {crowbar_uv ktc_uv read_uv sample_uv total_uv}
     assert::near [dict get $figures ktc_uv] 84.5294 1e-5
     assert::near [dict get $figures sample_uv] 70.7107 1e-5
     assert::near [dict get $figures read_uv] 100.0 1e-5
-    assert::near [dict get $figures total_uv] 148.813 1e-5
+    assert::near [dict get $figures crowbar_uv] 20.0 1e-5
+    assert::near [dict get $figures total_uv] 150.151 1e-5
 }
 
 proc test_post_noise_missing {} {
@@ -267,4 +270,54 @@ proc test_post_noise_zero_gain {} {
     lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_zero_gain]]] code output
     assert::true {$code != 0} "exit code $code"
     assert::true {[string match *gain*positive* $output]} "message does not name the key"
+}
+
+proc test_post_noise_crowbar_missing {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_missing]]] code output
+    assert::true {$code != 0} "exit code $code"
+    assert::true {[string match *noise_crowbar.dat* $output]} "message does not name the file"
+    assert::true {![string match *total_uv* $output]} "a total was printed"
+}
+
+proc test_post_noise_crowbar_garbled {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_garbled]]] code output
+    assert::true {$code != 0} "exit code $code"
+    assert::true {[string match *noise_crowbar.dat:2:*5,0e-9* $output]} "message does not name the line"
+    assert::true {![string match *total_uv* $output]} "a total was printed"
+}
+
+proc test_post_noise_crowbar_short {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_short]]] code output
+    assert::true {$code != 0} "exit code $code"
+    assert::true {[string match *2\ frequency* $output]} "message does not give the reason"
+}
+
+proc test_post_noise_crowbar_zero {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_zero]]] code output
+    assert::true {$code != 0} "exit code $code"
+    assert::true {[string match *noise_crowbar.dat*zero* $output]} "message does not give the reason"
+    assert::true {![string match *total_uv* $output]} "a total was printed"
+}
+
+# Bench copies
+
+# ota_ac builds the subtractor's loop itself around its probe, so its four
+# resistors must stay those of the cell.
+proc resistor_lines {path} {
+    set channel [open [file join $::tests::root $path] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[regexp {^XR[1-4]\s} $line]} {
+            lappend result [regexp -all -inline {\S+} $line]
+        }
+    }
+    return $result
+}
+
+proc test_ota_ac_resistors_match_subtractor {} {
+    set cell [resistor_lines cells/subtractor.spice]
+    assert::equal [llength $cell] 4
+    assert::equal [resistor_lines benches/ota_ac.sp] $cell
 }

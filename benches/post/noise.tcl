@@ -50,6 +50,8 @@ proc main {} {
     }
     lassign [measure::read_table [file join $folder noise_sample.dat] 2] sample_freqs sample_densities
     lassign [measure::read_table [file join $folder noise_read.dat] 2] read_freqs read_densities
+    set crowbar_path [file join $folder noise_crowbar.dat]
+    lassign [measure::read_table $crowbar_path 2] crowbar_freqs crowbar_densities
 
     # CS and CR each hold kT/C
     set ktc [expr {$gain * sqrt(2.0) * [measure::ktc_noise $temp_c $c_hold_f]}]
@@ -58,9 +60,17 @@ proc main {} {
     set sample [measure::weighted_noise $sample_freqs $sample_densities $sample_period_s]
 
     set read [measure::weighted_noise $read_freqs $read_densities $period_s]
-    set total [expr {sqrt($ktc ** 2 + $sample ** 2 + $read ** 2)}]
 
-    foreach name {ktc sample read total} {
+    # The crowbar is closed in read 2 only, so its noise has no partner in read 1 to
+    # cancel against. It is integrated without the read weight and added once.
+    set crowbar [measure::integrated_noise $crowbar_freqs $crowbar_densities]
+    if {$crowbar <= 0} {
+        error "$crowbar_path: the crowbar noise integrates to zero"
+    }
+
+    set total [expr {sqrt($ktc ** 2 + $sample ** 2 + $read ** 2 + $crowbar ** 2)}]
+
+    foreach name {ktc sample read crowbar total} {
         puts [format "%s_uv = %.6g" $name [expr {[set $name] * 1e6}]]
     }
 }
