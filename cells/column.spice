@@ -26,7 +26,7 @@ XMRDP hr shr hr avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.
 XCS hs vss cap_cmim w=25.8u l=25.8u
 XCR hr vss cap_cmim w=25.8u l=25.8u
 
-* crowbar, about 1 kohm so CS and CR equalise with a 0.5 ns time constant
+* crowbar, about 3.3 kohm at the dark hold level and 85 C, so CS and CR equalise with 1.7 ns
 XMCBN hs cb hr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCBP hs cb_b hr avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCDNS hs cb_b hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u

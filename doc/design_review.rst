@@ -116,3 +116,106 @@ each case in this repository.
        read still has 90 ns to settle.
      - ``settle`` prints hold_drift_5ns_mv, the largest output change in the
        5 ns after any strobe edge.
+
+.. list-table:: Review of the first cut and of its changes
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The settle bench's copy under test and its SCAN_HOLD reference shared
+       one VREF behind 50 ohm. Once the copy under test ended its scan, its
+       subtractor drew more from VREF and every later reference read moved by
+       about 5 mV.
+     - serious
+     - The reference copy has its own VREF, VRST and bias current. The hold
+       nodes of both copies are compared before the scan and at every read.
+     - ``settle`` prints error_mv with each read's error, hold_difference_scan_mv
+       and hold_difference_mv.
+   * - FC2
+     - With no column selected the buses floated to AVDD, and at ff_hot the
+       first column after idle was read while the loop still rang.
+     - serious
+     - A park path in ``bus_load`` (a copy of a column's follower pair and
+       select switches, gates at the dark column level from a replica in
+       ``bias``) holds both buses at the dark bus level whenever the sequencer's
+       park output is high, which is whenever no sel[k] is.
+     - ``ota_ac`` takes the worst phase margin of a dark, a bright and a parked
+       read. ``settle`` reads the first column of a row after more than 1 us
+       of parked buses.
+   * - FC3
+     - Benches started every follower source at 0 V, so the first select
+       kicked CS and CR by about 30 mV.
+     - serious
+     - Each follower source is held by about 1.5 uA from the bus-load gate, so
+       an idle source sits one subthreshold Vsg above its gate whatever the
+       wait, and a bench reaches that state within the frame reset.
+     - ``idle`` row select_wait: each column read right after its neighbour
+       and again after 20 us of idle, within 0.3 mV.
+   * - FC4
+     - A pixel at 10 times saturation read 150 mV below one at 3 times,
+       because the reset level drooped before shr fell.
+     - serious
+     - shr now falls two clocks before the row reset is released, so the reset
+       level is held while the reset device still conducts. The release ramps
+       through 50 kohm into the 1 pF row line (see CR1).
+     - ``channel`` row beyond_saturation: sat10x_minus_sat3x_mv at least -5 mV
+       at every corner.
+   * - FC5
+     - Swing at ss_cold was 346 mV against 350 mV. The column floor came from
+       10 uA through 40 kohm of rhigh and the clamp's knee was about 250 mV.
+     - serious
+     - The floor is VREF/3 from an rhigh divider, through a replica clamp of
+       the column clamp's own size at the sink current. The clamp is 8/0.5 um,
+       near weak inversion, for a short knee.
+     - ``linearity`` row swing at ss_cold.
+   * - FC6
+     - A switching net that couples more to CS than to CR kicks read 1, and
+       delta-difference sampling does not cancel it.
+     - serious
+     - The switching nets run on each slice's axis between the CS and CR
+       halves, and slices repeat without mirroring.
+     - ``signoff/strip.toml`` row on the extracted strip.
+   * - FC7
+     - The subtractor cell held a 0 V source as a loop probe.
+     - minor
+     - The probe is in the ``ota_ac`` bench, which builds the loop from the
+       ota cell and the subtractor's four resistors.
+     - ``ota_ac``; a test checks that the bench's resistors equal the cell's.
+   * - FC8
+     - The noise estimate left out the crowbar switch's noise during read 2.
+     - minor
+     - Counted as its own term from the crowbar devices' noise in a closed
+       crowbar read.
+     - ``noise`` prints crowbar_uv and includes it in total_uv.
+   * - FC9
+     - Power was taken over a dark period only.
+     - minor
+     - The worst of a dark, a saturated and a parked period.
+     - ``power`` prints each period and total_mw as the worst.
+   * - CR1
+     - Holding the reset level before an abrupt release leaves the frame
+       reset's release feedthrough spread in the signal only, which costs
+       about 4 dB of FPN reduction.
+     - serious
+     - The release ramps through 50 kohm of rhigh into the row line, so the
+       reset device's channel charge drains back to VRST. The fpn and
+       linearity decks keep a real frame reset release ahead of the signal
+       sample.
+     - ``fpn`` and ``fpn_reduction`` rows at every corner.
+   * - CR2
+     - Holding idle follower sources at a voltage makes every idle follower
+       conduct as if selected.
+     - minor
+     - The hold is a 1.5 uA current, counted in power.
+     - ``power`` row; ``select_wait`` row.
+   * - CR3
+     - With the reset held during shr, the 10 times pixel's photocurrent pulls
+       pd about 0.4 mV below VRST through the reset device.
+     - minor
+     - The beyond_saturation row carries a 5 mV tolerance.
+     - ``channel`` row beyond_saturation.
