@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the channel, with
-its cause and the fix. Figures name the run that produced them.
+Each entry is a failure met while building the channel, with its cause and the
+fix. Figures name the run that produced them.
 
 Column read through a stand-in subtractor
 -----------------------------------------
@@ -104,6 +104,13 @@ sweep of the pixel and column without the clamp stayed linear down to 0.45 V.
 The clamp now sits on 40 kohm of rhigh, its floor is about 0.48 V at tt, and
 the swing is 478 mV at tt, 3.0 V.
 
+The floor still moved with the sheet resistance and temperature, and at
+ss_cold the swing was 346 mV against 350 mV. The floor is now VREF/3 from an
+rhigh divider, taken through a replica of the column clamp at the sink current,
+and the clamp is 8/0.5 um so that it stays near weak inversion and its knee is
+short. ``signoff sim signoff/watcds.toml linearity --corner ss_cold`` then gave
+527 mV.
+
 Start-up stall at ff_hot and in some mismatch samples
 -----------------------------------------------------
 
@@ -128,18 +135,61 @@ The shifter flips in 1.15 ns (rising input) and 1.24 ns (falling input) at ss,
 (``signoff sim signoff/watcds.toml level_shifter --corner ss_cold --at vdd=3.6``).
 The pull-downs (10/0.45 um) give 2.6 times the latch load's current there.
 
-Reading beyond saturation (open)
---------------------------------
+Reading beyond saturation
+-------------------------
 
-The pixel at 10 times the saturation charge reads 146 mV below the one at 3
-times at tt (``signoff sim signoff/watcds.toml channel --corner tt``, printed as
-sat10x_minus_sat3x_mv). Both signal samples sit on the column clamp, but the
-reset sample droops with the photocurrent during the 200 ns between reset
-release and shr falling, and the bench compresses exposure into a 4 us window,
-so its photocurrent is about a thousand times that of a frame of milliseconds.
-The clamp holds the column floor only, not the reset level. An anti-eclipse
-clamp that holds the column near the dark reset level during shr alone is the
-planned fix, and the case is open in ``signoff/pending``.
+In the first cut the pixel at 10 times the saturation charge read 146 mV below
+the one at 3 times at tt (``signoff sim signoff/watcds.toml channel --corner
+tt``, printed as sat10x_minus_sat3x_mv). Both signal samples sat on the column
+clamp, but the reset sample drooped with the photocurrent during the 200 ns
+between reset release and shr falling. The bench compresses exposure into a
+4 us window, so its photocurrent is about a thousand times that of a frame of
+milliseconds.
+
+We now let shr fall two clocks before the row reset is released, so the reset
+level is held while the reset device still conducts and no photocurrent can
+pull it down. Holding the reset before release leaves the frame reset's release
+feedthrough in the signal sample alone. To keep its spread small, the release
+ramps through 50 kohm of rhigh into the 1 pF row line, so most of the reset
+device's channel charge drains back to VRST. The same run now gives -0.20 mV,
+and the dark output carries a 7 mV offset from the frame reset's feedthrough.
+
+Dark level after a long idle
+----------------------------
+
+The first run of the ``idle`` bench read both dark columns 1.22 mV higher after
+20 us of idle than straight after the previous frame, while the 30% and 60%
+columns agreed to 0.01 mV (``signoff sim signoff/watcds.toml idle --corner
+tt``). The hold nodes showed the signal sample 1.6 mV lower after the idle, and
+the photodiode 1.9 mV lower after the frame reset's release. With rsel low the
+pixel follower's source floats, and its subthreshold current keeps charging it
+at about 80 mV a decade of time. The release feedthrough into pd goes partly
+through the follower's gate, so it depended on how long the row had been
+unselected. The sequencer now selects the row through the frame reset and
+drops rsel two clocks before the release, so the follower's source starts from
+the same state at every release.
+
+Crowbar resistance
+------------------
+
+The crowbar transmission gate measures 3.3 kohm at the dark hold level and
+85 C at tt, 4.9 kohm at ss and 2.5 kohm at ff, not the 1 kohm first assumed.
+With CS and CR in series (0.5 pF) its noise corner is near 95 MHz, above the
+read path's 26 MHz, so the read path filters little of its kT/C noise, and the
+crowbar term of read 2 is 27 to 35 uV (``noise`` bench, crowbar_uv) against the
+17 to 26 uV planned. The noise row still holds at every corner. The time
+constant is 1.7 to 2.5 ns, which the 90 ns between the crowbar closing and
+read 2 covers many times over.
+
+Control-language traps in the decks
+-----------------------------------
+
+Three ngspice habits cost runs here. In ``$point.vprobe`` the dot is read as
+part of the variable's name, so the decks write ``{$point}``. That form is
+expanded in commands (``alter``, ``meas``, ``echo``) but not inside ``let`` or
+``if`` expressions. An ``if`` on a missing vector is silently false, so every
+check in the decks passes only on a value that exists, and each measure starts
+from an impossible value that is tested after it.
 
 Bus loads without the rhigh reference
 -------------------------------------

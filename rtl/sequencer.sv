@@ -29,7 +29,11 @@ module sequencer #(
     // phase lengths in clocks
     // ROW_GAP holds one clock between shs falling and the row reset, so the
     // signal sample is open before the reset pulse moves the column line.
+    // The row is selected through the frame reset and released RSEL_LEAD_CYCLES
+    // before it, so the pixel follower's source starts from the same state at
+    // every release, however long the row sat unselected.
     localparam int FRAME_RESET_CYCLES = 50;
+    localparam int RSEL_LEAD_CYCLES   = 2;
     localparam int SIGNAL_CYCLES      = 100;
     // shr falls SHR_LEAD_CYCLES before the row reset ends, and rsel stays
     // RSEL_TAIL_CYCLES into the release while the slow reset edge completes.
@@ -131,7 +135,9 @@ module sequencer #(
             column <= column_next;
 
             rst_n_pix_q <= !(phase_next == FRAME_RESET || phase_next == ROW_RESET);
-            rsel_q      <= phase_next == ROW_SIGNAL || phase_next == ROW_GAP
+            rsel_q      <= (phase_next == FRAME_RESET
+                            && count_next < COUNT_BITS'(FRAME_RESET_CYCLES - RSEL_LEAD_CYCLES))
+                        || phase_next == ROW_SIGNAL || phase_next == ROW_GAP
                         || phase_next == ROW_RESET
                         || (phase_next == RESET_LEVEL && count_next <= COUNT_BITS'(RSEL_TAIL_CYCLES));
             shs_q       <= phase_next == ROW_SIGNAL;
