@@ -1,0 +1,6 @@
+* strip, one slice whose reset hold node was lost
+.subckt strip col0 shs shs_b shr shr_b avdd vss
+X0 xc0_hs shs col0 vss sg13_hv_nmos w=1u l=0.45u
+C0 col0 xc0_hs 0.5f
+C1 shs xc0_hs 0.3f
+.ends strip
