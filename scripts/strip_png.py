@@ -1,0 +1,54 @@
+# Generates doc/strip.png, a plan view of build/layout/strip.gds, and its caption doc/strip.png.txt
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/layout/strip.gds"
+PNG = ROOT / "doc/strip.png"
+
+# IHP SG13G2 GDS layers, drawn bottom to top
+LAYERS = [
+    ("NWell", 31, 0, 0x268c6b, 1),
+    ("Activ", 1, 0, 0x00ff00, 5),
+    ("GatPoly", 5, 0, 0xbf4026, 5),
+    ("Metal1", 8, 0, 0x39bfff, 9),
+    ("Metal2", 10, 0, 0xccccd9, 9),
+    ("Metal3", 30, 0, 0xd80000, 9),
+    ("Metal4", 50, 0, 0x93e837, 9),
+    ("Metal5", 67, 0, 0xdcd146, 10),
+    ("MIM", 36, 0, 0x268c6b, 2),
+    ("TopMetal1", 126, 0, 0xffe6bf, 10),
+]
+
+
+def main():
+    if not GDS.exists():
+        sys.exit(f"{GDS} is missing; run make layout first")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(GDS), True)
+    view.max_hier()
+    view.clear_layers()
+    for name, layer, datatype, colour, pattern in LAYERS:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.name = name
+        props.fill_color = colour
+        props.frame_color = colour
+        props.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), props)
+    view.zoom_fit()
+    view.save_image(str(PNG), 1200, 560)
+
+    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", "layout/strip.tcl"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    caption = f"doc/strip.png: scripts/strip_png.py on build/layout/strip.gds from layout/strip.tcl at commit {commit}\n"
+    PNG.with_name("strip.png.txt").write_text(caption)
+
+
+if __name__ == "__main__":
+    main()
