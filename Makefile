@@ -18,7 +18,7 @@ PAIR_SRC := benches/verilog/sequencer_pair.sv
 
 .PHONY: all clean drives layout
 
-all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp
+all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
