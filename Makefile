@@ -16,7 +16,7 @@ $(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives
+.PHONY: all clean drives crossings
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp
 
@@ -29,6 +29,53 @@ $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
 # d_cosim deck fragments, kept in the repository
 drives: scripts/drive_inc.tcl
 	tclsh scripts/drive_inc.tcl
+
+# crossings: corners outside the locked set, run by hand and never in CI
+CROSSINGS_CONFIG  := crossings/crossings.toml
+CROSSINGS_DIR     := $(BUILD)/crossings
+CROSSINGS_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_bcs_cold_3v0 ff_wcs_hot_3v6
+CROSSINGS_COLD    := ss_cold_3v6 ss_bcs_cold_3v0
+CROSSINGS_SHIFTER := ss_cold_3v6 ff_hot_3v0
+
+# channel runs first, so the two longest ones share the start
+CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),channel-$(corner)) \
+                  $(foreach corner,$(CROSSINGS_CORNERS),ota_ac-$(corner) noise-$(corner)) \
+                  $(foreach corner,$(CROSSINGS_COLD),noise85-$(corner)) \
+                  $(foreach corner,$(CROSSINGS_SHIFTER),level_shifter-$(corner))
+
+# The noise row is defined at 85 C, so the cold corners run noise a second time there.
+CROSSINGS_BENCH_noise85 := noise
+CROSSINGS_ARGS_noise85  := --at temp=85
+
+# figures that every run must print
+CROSSINGS_FIGURES_channel       := span_mv sat10x_minus_sat3x_mv follower_s_dark_ua follower_r_dark_ua follower_s_sat_ua follower_r_sat_ua
+CROSSINGS_FIGURES_ota_ac        := phase_margin_deg phase_margin_dark_deg phase_margin_bright_deg phase_margin_park_deg
+CROSSINGS_FIGURES_noise         := total_uv
+CROSSINGS_FIGURES_level_shifter := delay_rise_ns delay_fall_ns cross_rise_v cross_fall_v
+
+crossing_run    = $(firstword $(subst -, ,$(1)))
+crossing_bench  = $(or $(CROSSINGS_BENCH_$(call crossing_run,$(1))),$(call crossing_run,$(1)))
+crossing_corner = $(word 2,$(subst -, ,$(1)))
+
+# Every run starts afresh, and the sub-make keeps going past a failed run so that
+# each crossing is reported. It is held to two jobs, each ngspice on one core.
+crossings: $(SEQUENCER_VVP)
+	mkdir -p $(CROSSINGS_DIR)
+	rm -f $(CROSSINGS_DIR)/*.done
+	status=0; \
+	$(MAKE) --no-print-directory -k -j2 $(addprefix $(CROSSINGS_DIR)/,$(addsuffix .done,$(CROSSINGS_RUNS))) || status=1; \
+	cat $(addprefix $(CROSSINGS_DIR)/,$(addsuffix .log,$(CROSSINGS_RUNS))); \
+	exit $$status
+
+$(CROSSINGS_DIR)/%.done: $(CROSSINGS_CONFIG)
+	signoff sim $(CROSSINGS_CONFIG) $(call crossing_bench,$*) --corner $(call crossing_corner,$*) \
+	  -j 1 $(CROSSINGS_ARGS_$(call crossing_run,$*)) --out $(CROSSINGS_DIR)/$* \
+	  > $(CROSSINGS_DIR)/$*.log 2>&1 || { echo "$*: run failed, see $(CROSSINGS_DIR)/$*.log"; exit 1; }
+	for figure in $(CROSSINGS_FIGURES_$(call crossing_bench,$*)); do \
+	  grep -Eq " $$figure=[-+.0-9eE]+(,|$$)" $(CROSSINGS_DIR)/$*.log \
+	    || { echo "$*: $$figure missing from $(CROSSINGS_DIR)/$*.log"; exit 1; }; \
+	done
+	touch $@
 
 $(BUILD):
 	mkdir -p $@
