@@ -13,7 +13,7 @@ VRST vrst 0 2.5
 VREF vref_src 0 1.5
 RVREF vref_src vref 50
 IBIAS avdd ibias 10u
-XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd 0 bias
+XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd 0 bias
 
 * sampling phase: pixel selected, the column samples onto CS
 * The photodiode's dark-current noise belongs to the exposure, so a source holds pd.
@@ -21,7 +21,7 @@ VPD pd 0 dc {vpd} ac 1
 DPD 0 pd pdjunction area=25
 XPIX pd col avdd avdd vrst avdd 0 pixel
 CCOL col 0 2p
-XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd vbn vbnc vclamp vbp sbus sbus avdd 0 column
+XSAMPLE col avdd 0 0 avdd 0 avdd 0 avdd ibias vbnc vclamp vbp sbus sbus avdd 0 column
 VSBUS sbus 0 2.4
 * CR floats behind its open switch; a noiseless 1 Gohm gives it a DC level
 RHRDC col xsample.hr 1g noisy=0
@@ -29,7 +29,7 @@ RHRDC col xsample.hr 1g noisy=0
 * read phase: a column selected onto the buses, crowbar open, holds at the dark level
 VHS xread.hs 0 dc {vhold} ac 1
 VHR xread.hr 0 {vhold}
-XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd vbn vbnc vclamp vbp bus_s bus_r avdd 0 column
+XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd ibias vbnc vclamp vbp bus_s bus_r avdd 0 column
 XLOAD bus_s bus_r vbp vpark 0 avdd avdd 0 bus_load
 CBUSS bus_s 0 3p
 CBUSR bus_r 0 3p
@@ -43,11 +43,11 @@ COUT out 0 5p
 VCBREF cbref_src 0 1.5
 RCBREF cbref_src cbref 50
 ICBBIAS avdd cbibias 10u
-XCBBIAS cbibias cbref vrst cbvbn cbvbnc cbvclamp cbvbp cbvbo cbvpark avdd 0 bias
+XCBBIAS cbibias cbref vrst cbvbnc cbvclamp cbvbp cbvbo cbvpark avdd 0 bias
 VCBHOLD cbhold 0 dc {vhold} ac 1
 RCBHS cbhold xcrowbar.hs 1g noisy=0
 RCBHR cbhold xcrowbar.hr 1g noisy=0
-XCROWBAR cbcol 0 avdd 0 avdd avdd 0 avdd 0 cbvbn cbvbnc cbvclamp cbvbp cbbus_s cbbus_r avdd 0 column
+XCROWBAR cbcol 0 avdd 0 avdd avdd 0 avdd 0 cbibias cbvbnc cbvclamp cbvbp cbbus_s cbbus_r avdd 0 column
 XCBLOAD cbbus_s cbbus_r cbvbp cbvpark 0 avdd avdd 0 bus_load
 CCBBUSS cbbus_s 0 3p
 CCBBUSR cbbus_r 0 3p
@@ -60,9 +60,13 @@ CCBOUT cbout 0 5p
 + v(xsub.inp)=1.92 v(xsub.inn)=1.92
 + v(cbbus_s)=2.35 v(cbbus_r)=2.35 v(cbout)=1.5
 
-* temperature probe for the kT/C term
+* temperature and hold capacitance for the kT/C term
+* A lone copy of CS gives the MIM value at the corner. The switch and follower add a few
+* tens of fF to the real hold node, which we leave out, so the term errs high.
 BTEMP tempc 0 V='temper'
 RTEMP tempc 0 1k
+VCHOLD chold 0 dc 0 ac 1
+XCHOLD chold 0 cap_cmim w=25.8u l=25.8u
 
 .control
 set num_threads=1
@@ -76,7 +80,6 @@ else
 end
 let tc = v(tempc)
 echo "temp_c $&tc" > noise_params.dat
-echo "c_hold_f 1e-12" >> noise_params.dat
 
 * read 1 at clock 9 and read 2 at clock 19 of the column
 echo "period_s 100e-9" >> noise_params.dat
@@ -93,6 +96,15 @@ else
   quit 1
 end
 echo "gain $&gain" >> noise_params.dat
+let hold_f = abs(i(vchold))/(2*pi*1e3)
+if hold_f > 0.5e-12 and hold_f < 2e-12
+  echo "c_hold_f $&hold_f" >> noise_params.dat
+  let hold_pf = hold_f*1e12
+  echo "hold_pf = $&hold_pf"
+else
+  echo "noise: the hold capacitor measures $&hold_f F, far from its 1 pF"
+  quit 1
+end
 echo "read_gain = $&gain"
 set readgain = "$&gain"
 

@@ -14,7 +14,7 @@ watcds ota_ac: loop gain of the subtractor with its 5 pF load at a dark, a brigh
 * one loop for each read point, each with its own bias so the three do not couple
 .subckt loop out vref avdd vss bus_r_level=2.3 bus_s_level=2.3
 IBIAS avdd ibias 10u
-XBIAS ibias vref vrst vbn vbnc vclamp vbp vbo vpark avdd vss bias
+XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
 VRST vrst vss 2.5
 
 * buses: follower output resistance and wire load

@@ -248,6 +248,24 @@ proc test_post_noise_good {} {
     assert::near [dict get $figures total_uv] 150.151 1e-5
 }
 
+# The cold case is the good one at -20 C: ktc = 0.85 sqrt(2 k 253.15 K / 1 pF)
+# = 71.066 uV, total sqrt(71.066^2 + 70.711^2 + 100^2 + 20^2) = 143.005 uV.
+# Reading -20 as 20 C would give 77.6 uV.
+proc test_post_noise_cold {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_cold]]] code output
+    assert::equal $code 0
+    set figures [tests::figures $output]
+    assert::near [dict get $figures ktc_uv] 71.0664 1e-5
+    assert::near [dict get $figures total_uv] 143.005 1e-5
+}
+
+proc test_post_noise_below_zero_kelvin {} {
+    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_below_zero_kelvin]]] code output
+    assert::true {$code != 0} "exit code $code"
+    assert::true {[string match *absolute\ zero* $output]} "message does not give the reason"
+    assert::true {![string match *total_uv* $output]} "a total was printed"
+}
+
 proc test_post_noise_missing {} {
     lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_missing]]] code output
     assert::true {$code != 0} "exit code $code"

@@ -31,8 +31,13 @@ proc read_params {path keys} {
         if {![dict exists $params $key]} {
             error "$path: $key is missing"
         }
-        if {[dict get $params $key] <= 0} {
-            error "$path: $key must be positive, got [dict get $params $key]"
+        set value [dict get $params $key]
+        if {$key eq "temp_c"} {
+            if {$value <= -273.15} {
+                error "$path: temp_c must be above absolute zero, got $value"
+            }
+        } elseif {$value <= 0} {
+            error "$path: $key must be positive, got $value"
         }
     }
     return $params
