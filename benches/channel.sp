@@ -54,7 +54,7 @@ COUT out 0 5p
 
 .control
 set num_threads=1
-save v(out) v(d_strobe) v(vddl) i(vloads) i(vloadr) i(vsubs) i(vsubr)
+save v(out) v(d_strobe) v(d_shs) v(vddl) v(bus_s) v(bus_r) i(vloads) i(vloadr) i(vsubs) i(vsubr)
 tran 0.2n 12u uic
 let vth = v(vddl)[0]/2
 
@@ -99,6 +99,21 @@ echo "follower_s_dark_ua = $&fdark_s"
 echo "follower_r_dark_ua = $&fdark_r"
 echo "follower_s_sat_ua = $&fsat_s"
 echo "follower_r_sat_ua = $&fsat_r"
+
+* parked buses and output, 1 us before the first signal sample
+let tsignal = -1
+meas tran tsignal when v(d_shs)=vth rise=1
+if tsignal < 0
+  echo "channel: the signal sample was not found"
+  quit 1
+end
+let tpark = tsignal - 1u
+meas tran park_s find v(bus_s) at=tpark
+meas tran park_r find v(bus_r) at=tpark
+meas tran park_out find v(out) at=tpark
+echo "park_bus_s_v = $&park_s"
+echo "park_bus_r_v = $&park_r"
+echo "park_out_v = $&park_out"
 .endc
 
 .end
