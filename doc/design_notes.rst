@@ -215,3 +215,51 @@ current at 2.3 V, the supply current reaches 408 to 462 uA against 350 uA of
 bias. These come from scratch runs of the OTA and subtractor alone. The noise
 and power rows of the whole channel are met (see the README), and the settle
 row is open.
+
+Bias noise in the sampled column line
+-------------------------------------
+
+At fast transistors with high-side passives, 3.6 V and 85 C (a crossing run,
+``signoff sim crossings/crossings.toml noise --corner ff_wcs_hot_3v6``) the
+noise estimate came to 251.7 uV against 250 uV. A breakdown of the sampling
+term by device showed the bias chain (reference diode, the PMOS mirror and the
+sink's own diode) at 45% of that term's power, because every mirror stage adds
+its noise to the sink's gate and the sink's noise current reaches the column
+line through the pixel follower. The column sinks now take the reference
+diode's gate directly. The same run gives 242.6 uV, and the sampling term fell
+from 105 to 84 uV. The read term is the larger one (213 uV there), with the
+four subtractor resistors at 58% of its power.
+
+The kT/C term also used a fixed 1 pF for CS and CR. It now takes the MIM value
+at the corner from a lone copy of the capacitor (0.90 pF at bcs, 1.10 pF at
+wcs), without the switch and follower capacitance, so it still errs high.
+
+Drawing the strip
+-----------------
+
+The strip is drawn by ``layout/strip.tcl`` with the kit's own device
+generators, four slices at a 60 um step. Within a slice the reset side is a
+mirror of the signal side about the slice's axis. The first cuts met these
+faults:
+
+- Mirrored devices reused the signal side's routing tracks, so reset-side
+  gates and drains landed on shs and bus_s (LVS). A map from each signal-side
+  track to its reset-side twin fixed it.
+- The Metal5 strip that joins the capacitors' bottom plates missed them by
+  0.5 um, and the reset-side fr riser stopped 0.8 um short of the followers
+  (LVS opens). Both were moved.
+- The n-well enclosure of the taps was 0.5 um against 0.62 um for thick oxide
+  (NW.e1, 35 errors), and the TopMetal1 straps were 1.3 um wide against
+  1.64 um (TM1.a, 8 errors).
+- With the sample-gate rails at four heights beside the switch rows, shs
+  coupled 0.365 fF to hs but shr only 0.191 fF to hr. Each gate track now holds
+  a net and its mirror at the same height, and the rails sit 8 um above the
+  switch rows, which is the coupling range that Magic uses in this kit.
+
+The hold-coupling row compares the signal-side sample gates with their
+reset-side mirrors, not with the opposite hold node. Each sample gate couples
+about 0.36 fF to its own hold node through its own switch, and that pedestal is
+matched by the other sample's. The reset gates do move while hs holds, so their
+coupling to hs is compared with the signal gates' coupling to hr, and both are
+zero as drawn. The nets that move while both nodes hold (col, cb, cb_b, sel and sel_b) are
+compared as they are, hs against hr.

@@ -178,8 +178,11 @@ each case in this repository.
        delta-difference sampling does not cancel it.
      - serious
      - The switching nets run on each slice's axis between the CS and CR
-       halves, and slices repeat without mirroring.
-     - ``signoff/strip.toml`` row on the extracted strip.
+       halves, the reset half mirrors the signal half, and slices repeat
+       without mirroring.
+     - ``signoff/strip.toml`` row hold_coupling on the extracted strip, at
+       most 0.03 fF per slice (see the design notes for how the sample gates
+       are compared), with a planted one-sided riser that it catches.
    * - FC7
      - The subtractor cell held a 0 V source as a loop probe.
      - minor

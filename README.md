@@ -25,47 +25,59 @@ cross-coupled level shifters carry its controls into the AVDD domain.
  bias (from the 10 uA bench current) --> sink, cascode, clamp, bus-load and OTA biases
 ```
 
-The output is out = VREF + (bus_r - bus_s). It sits at VREF (1.5 V) in the dark
-and rises with light.
+The output is out = VREF + (bus_r - bus_s). It sits near VREF (1.5 V) in the
+dark and rises with light. For example, a pixel at 60% of saturation gives read 1
+at about 1.83 V and read 2 (crowbar closed) at about 1.51 V, so the converter
+takes 320 mV, and the follower pair's offset, present in both reads, drops out.
 
-## Results
+Between rows a park path holds both buses at the dark bus level, so the output
+waits at VREF and the first column of a row starts from a settled loop. Each
+follower source carries a 1.5 uA hold current, so an idle column's select kick
+does not depend on how long it waited. The reset level is held before the row
+reset is released, so an overexposed pixel cannot droop into it, and the release
+ramps over about 50 ns to keep its feedthrough small.
 
-All figures are on the schematic (no block is drawn yet), from one `signoff run
-signoff/watcds.toml` of this revision on 8 cores. `signoff sim
-signoff/watcds.toml BENCH --corner CORNER` repeats any one of them. Mismatch rows
-show the range over three fixed seeds.
+## Pins
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Dark column FPN after delta-difference, 3.0 V (fpn.dds_sigma_mv) | at most 1 mV | 0.21 to 0.33 | 0.20 to 0.32 | 0.21 to 0.33 | met (schematic; the row asks for the extracted strip) |
-| FPN reduction against the same columns without crowbar (fpn.reduction_db) | at least 12 dB | 16.9 to 17.5 | 17.2 to 18.1 | 16.1 to 16.8 | met, stretch 20 dB missed |
-| Read-1 sigma without crowbar (fpn.read1_sigma_mv) | printed | 1.60 to 2.32 | 1.61 to 2.31 | 1.42 to 2.10 | |
-| Saturation swing within 1%, 3.0 V (linearity.swing_mv) | at least 350 mV | 454 | 346 | 495 | missed at ss_cold, pending |
-| Readout noise of both reads at 85 C, estimate from .noise plus kT/C (noise.total_uv) | at most 250 uV | 235 | 245 | 223 | met, stretch 200 uV missed |
-| Read settling error at 90 ns (settle.error_mv) | at most 1 mV | 4.3 | 1.9 | 12.3 | missed, pending |
-| OTA phase margin with subtractor and 5 pF (ota_ac.phase_margin_deg) | at least 55 deg | 72.4 | 78.0 | 63.7 | met |
-| Power of one active column and the shared path, 3.3 V (power.total_mw) | at most 4 mW | 2.69 | | | met |
-| Saturated minus dark delta-difference output (channel.span_mv) | at least 350 mV | 660 | 504 | 707 | met (function_typical and function) |
-| Model against transistors (model.error_mv) | at most 3 mV | | | | model not built, pending |
-| Sequencer bench, reset test and flow | | | | | not built, pending |
+The channel top level (`channel` in cells/channel.spice, one strip of four
+columns; `channel16` has sixteen).
 
-The channel bench also prints each follower's current at read 1: 142 to 146 uA
-dark and 149 to 286 uA on the saturated column at tt, and 110 to 123 uA dark at
-ff_hot, so every follower keeps at least 100 uA. The settle bench finds the
-hold capacitors of the 200 ns scan and of its SCAN_HOLD=10 reference equal
-(hold_difference_mv = 0) and prints the output drift in the 5 ns after each
-strobe (0.004 mV at tt, 5.4 mV at ff_hot). The pixel at 10 times saturation
-reads 150 mV below the one at 3 times at tt, which is open (see
-doc/design_notes.rst).
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| col0 to col3 | in | AVDD | column lines from the pixels (2 pF each in the benches) |
+| pix_rst_n, pix_rsel | out | AVDD | row reset (active low, ramped release) and row select to the pixels |
+| d_rst_n_pix, d_rsel, d_shs, d_shr | in | VDDL | row controls from the sequencer |
+| d_sel0 to d_sel3, d_cb0 to d_cb3 | in | VDDL | column select and crowbar from the sequencer |
+| d_park | in | VDDL | park the buses (high when no column is selected) |
+| ibias | in | AVDD | 10 uA bias current into the reference diode |
+| vref | in | AVDD | output reference, 1.5 V |
+| vrst | in | AVDD | pixel reset level, 2.5 V |
+| out | out | AVDD | single-ended output, out = VREF + (bus_r - bus_s), 5 pF load |
+| bus_s, bus_r | inout | AVDD | horizontal buses, 3 pF wire estimate each |
+| load_s, load_r, sub_s, sub_r | inout | AVDD | bus load and subtractor ends of the buses, tied to bus_s and bus_r (the benches put ammeters between) |
+| avdd, vddl, vss | supply | | 3.3 V analog, 1.2 V logic, ground |
 
-`bash .ci/run` on a clean clone took 1211 s of wall time on 8 cores (122 minutes
-of CPU), nearly all of it in `signoff run`. One fpn run (16 columns, one seed)
-took 6.9 minutes while eight runs shared the cores.
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VRST | | 2.5 | | V |
+| VREF | | 1.5 | | V |
+| IBIAS | | 10 | | uA |
+| Clock | | 100 | | MHz |
+| Pixel period (one column, two reads) | | 200 | | ns |
+| Output load | | 5 | | pF |
+
+@@RESULTS@@
 
 ## Running it
 
 `make` builds the sequencer variants that the decks run through ngspice's
-d_cosim. The whole channel (one strip, its sequencer, level shifters, bias, bus
+d_cosim, and the strip's layout (`layout/strip.tcl` in Magic, into
+build/layout/strip.gds). The whole channel (one strip, its sequencer, level shifters, bias, bus
 loads and subtractor, all as transistors) runs at the typical corner with
 
     make && signoff sim signoff/watcds.toml channel --corner tt
@@ -77,13 +89,19 @@ Tcl) run with
     tclsh tests/run.tcl
 
 and end with a line `N passed, N failed`. CI (`.ci/run`) builds everything, runs
-the tests and then `signoff run` on every configuration in `signoff/`.
+the tests and then `signoff run` on every configuration in `signoff/`:
+watcds.toml (every row of the specification) and strip.toml (DRC, LVS and the
+hold-node coupling of the drawn strip).
+
+`make crossings` runs the shortest bench of each block at the supply,
+temperature and passives pairings that the locked corners leave out
+(crossings/crossings.toml, never run in CI). doc/crossings.rst records them.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip machine
-image with ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff run signoff/watcds.toml` judges every row of the
+image with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/watcds.toml` judges every row of the
 specification at the typical, slow-cold and fast-hot corners. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed, with its reason, in `signoff/pending`, which CI prints.
@@ -93,9 +111,11 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: pixel, column, strip, bias, bus_load, level_shifter, ota, subtractor, and the channel top levels |
+| layout/ | the Magic script that draws the strip |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, their shared includes and post-processing scripts |
 | scripts/ | measurement code and the generator of the d_cosim drive includes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossings run |
 | tests/ | the test runner, its tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossings record and the strip's picture |
