@@ -74,7 +74,7 @@ crossing_corner = $(word 2,$(subst -, ,$(1)))
 
 # Every run starts afresh, and the sub-make keeps going past a failed run so that
 # each crossing is reported. It is held to two jobs, each ngspice on one core.
-crossings: $(SEQUENCER_VVP)
+crossings: $(SEQUENCER_VVP) layout
 	mkdir -p $(CROSSINGS_DIR)
 	rm -f $(CROSSINGS_DIR)/*.done
 	status=0; \

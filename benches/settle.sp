@@ -62,13 +62,23 @@ CROUT rout 0 5p
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(rpd0)=2.5 v(rpd1)=2.5 v(rpd2)=2.5 v(rpd3)=2.5
 
+* hold capacitors start where a dark row's crowbar leaves them (1.387 V in the channel bench
+* at tt), because a row is sampled onto the previous row's levels, not onto 0 V
+* The strip runs from its extraction, where these nets are named xcK_hs and xcK_hr.
+.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
++ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
++ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387
+.ic v(xref.xstrip0.xc0_hs)=1.387 v(xref.xstrip0.xc0_hr)=1.387 v(xref.xstrip0.xc1_hs)=1.387
++ v(xref.xstrip0.xc1_hr)=1.387 v(xref.xstrip0.xc2_hs)=1.387 v(xref.xstrip0.xc2_hr)=1.387
++ v(xref.xstrip0.xc3_hs)=1.387 v(xref.xstrip0.xc3_hr)=1.387
+
 .control
 set num_threads=1
 save v(out) v(rout) v(d_strobe) v(d_ref_strobe) v(vddl) v(d_sel0) v(d_ref_sel0)
-+ v(xch.xstrip0.xc0.hs) v(xch.xstrip0.xc0.hr) v(xch.xstrip0.xc1.hs) v(xch.xstrip0.xc1.hr)
-+ v(xch.xstrip0.xc2.hs) v(xch.xstrip0.xc2.hr) v(xch.xstrip0.xc3.hs) v(xch.xstrip0.xc3.hr)
-+ v(xref.xstrip0.xc0.hs) v(xref.xstrip0.xc0.hr) v(xref.xstrip0.xc1.hs) v(xref.xstrip0.xc1.hr)
-+ v(xref.xstrip0.xc2.hs) v(xref.xstrip0.xc2.hr) v(xref.xstrip0.xc3.hs) v(xref.xstrip0.xc3.hr)
++ v(xch.xstrip0.xc0_hs) v(xch.xstrip0.xc0_hr) v(xch.xstrip0.xc1_hs) v(xch.xstrip0.xc1_hr)
++ v(xch.xstrip0.xc2_hs) v(xch.xstrip0.xc2_hr) v(xch.xstrip0.xc3_hs) v(xch.xstrip0.xc3_hr)
++ v(xref.xstrip0.xc0_hs) v(xref.xstrip0.xc0_hr) v(xref.xstrip0.xc1_hs) v(xref.xstrip0.xc1_hr)
++ v(xref.xstrip0.xc2_hs) v(xref.xstrip0.xc2_hr) v(xref.xstrip0.xc3_hs) v(xref.xstrip0.xc3_hr)
 tran 0.2n 13.4u uic
 let vth = v(vddl)[0]/2
 
@@ -87,8 +97,8 @@ if tscan < 0 or trscan < 0
 end
 foreach column 0 1 2 3
   foreach node hs hr
-    meas tran dut_hold find v(xch.xstrip0.xc{$column}.{$node}) at=tscan
-    meas tran ref_hold find v(xref.xstrip0.xc{$column}.{$node}) at=trscan
+    meas tran dut_hold find v(xch.xstrip0.xc{$column}_{$node}) at=tscan
+    meas tran ref_hold find v(xref.xstrip0.xc{$column}_{$node}) at=trscan
     let step = abs(dut_hold - ref_hold)
     if step > held
       let held = step
@@ -124,8 +134,8 @@ foreach column 0 1 2 3
       let drift = step
     end
     foreach node hs hr
-      meas tran dut_hold find v(xch.xstrip0.xc{$column}.{$node}) at=ts
-      meas tran ref_hold find v(xref.xstrip0.xc{$column}.{$node}) at=tr
+      meas tran dut_hold find v(xch.xstrip0.xc{$column}_{$node}) at=ts
+      meas tran ref_hold find v(xref.xstrip0.xc{$column}_{$node}) at=tr
       let step = abs(dut_hold - ref_hold)
       if step > held
         let held = step

@@ -107,9 +107,12 @@ the swing is 478 mV at tt, 3.0 V.
 The floor still moved with the sheet resistance and temperature, and at
 ss_cold the swing was 346 mV against 350 mV. The floor is now VREF/3 from an
 rhigh divider, taken through a replica of the column clamp at the sink current,
-and the clamp is 8/0.5 um so that it stays near weak inversion and its knee is
-short. ``signoff sim signoff/watcds.toml linearity --corner ss_cold`` then gave
-527 mV.
+and the clamp is 8/0.5 um. ``signoff sim signoff/watcds.toml linearity --corner
+ss_cold`` then gave 527 mV. DC sweeps of one pixel and column slice show the
+floor at 0.54 V, 30 to 45 mV above the tap, because the clamp's drain sits at
+AVDD while the replica's is on its gate, and a knee of 150 to 185 mV, because
+at 10 uA the clamp is in moderate inversion. The floor no longer moves with
+the sheet resistance, which is what the swing at ss_cold needed.
 
 Start-up stall at ff_hot and in some mismatch samples
 -----------------------------------------------------

@@ -222,3 +222,38 @@ each case in this repository.
      - minor
      - The beyond_saturation row carries a 5 mV tolerance.
      - ``channel`` row beyond_saturation.
+
+.. list-table:: Review of the changes made after the first cut
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CH1
+     - The column clamp's knee is 150 to 185 mV, not well under 100 mV. At
+       3.0 V the clamp pulls the column line by 1 mV at 0.69 V (tt and ss,
+       -20 C) and 0.73 V (ff, 85 C), against a floor of 0.54 V. The floor sits
+       30 to 45 mV above VREF/3 because the column clamp's drain is at AVDD and
+       the replica's is on its gate. At 10 uA the 8/0.5 um device is in
+       moderate inversion. DC sweeps of a pixel and a column slice with and
+       without the clamp showed the column line's linear span at 690 mV for
+       ss_cold, 713 mV for tt and 751 mV for ff_hot, against 525, 718 and
+       875 mV with the first cut's clamp.
+     - minor
+     - None in the circuit, because no row fails. The design notes give the
+       measured knee and floor.
+     - ``linearity`` row swing at every corner.
+
+The reading covered the park path, the follower source hold, the reset level
+held before a ramped release with the row selected through the frame reset,
+the clamp floor from VREF and the sinks on the reference diode. It also
+checked without a fault: the park and rsel edges in the sequencer, vpark
+against the dark column level (1.315 V against 1.3147 V at ss_cold), the hold
+currents (1.71 to 1.74 uA at every corner), the current left in the clamp
+divider's tap (6 to 9 mV above VREF/3), the sink cascode's headroom at ss_cold
+(0.14 V above the sink's saturation voltage), and the reset sample's settling
+(0.46 to 3.2 mV short of its final value at ss_cold after 280 ns, linear in the
+level, so it acts as a 0.36% gain in read 1 that the model must carry).
