@@ -1,4 +1,4 @@
-# Hold node coupling of the switching nets, read from the extracted strip's capacitors
+# Hold node coupling of the switching nets and of neighbouring slices, read from the extracted strip's capacitors
 
 package require Tcl 8.6
 
@@ -157,6 +157,24 @@ proc ::coupling::sample_gate {caps index} {
     return $largest
 }
 
+# Largest coupling of either hold node of one slice to a hold node of any other slice.
+# Every hold node moves at shs and shr, and at its own column's crowbar, so any such
+# capacitor kicks the other slice's held level and none of it cancels in hs minus hr.
+proc ::coupling::neighbour {caps indices index} {
+    set largest 0.0
+    foreach node {hs hr} {
+        foreach other $indices {
+            if {$other == $index} {
+                continue
+            }
+            foreach far {hs hr} {
+                set largest [expr {max($largest, [get $caps xc${index}_$node xc${other}_$far])}]
+            }
+        }
+    }
+    return $largest
+}
+
 proc ::coupling::main {argv} {
     if {[llength $argv] > 1} {
         error "usage: coupling.tcl ?netlist?"
@@ -171,14 +189,23 @@ proc ::coupling::main {argv} {
     lassign [read_netlist $path] caps nets
 
     set worst 0.0
+    set switching 0.0
+    set coupled 0.0
     set gate 0.0
-    foreach index [slices $nets] {
+    set indices [slices $nets]
+    foreach index $indices {
         set difference [slice_difference $caps $index]
-        puts [format "slice%d_ff = %.6g" $index [expr {$difference * 1e15}]]
-        set worst [expr {max($worst, $difference)}]
+        set neighbour [neighbour $caps $indices $index]
+        set figure [expr {max($difference, $neighbour)}]
+        puts [format "slice%d_ff = %.6g" $index [expr {$figure * 1e15}]]
+        set worst [expr {max($worst, $figure)}]
+        set switching [expr {max($switching, $difference)}]
+        set coupled [expr {max($coupled, $neighbour)}]
         set gate [expr {max($gate, [sample_gate $caps $index])}]
     }
     puts [format "sample_gate_ff = %.6g" [expr {$gate * 1e15}]]
+    puts [format "switching_ff = %.6g" [expr {$switching * 1e15}]]
+    puts [format "neighbour_ff = %.6g" [expr {$coupled * 1e15}]]
     puts [format "difference_ff = %.6g" [expr {$worst * 1e15}]]
 }
 

@@ -44,6 +44,10 @@ proc test_read_missing_file {} {
     assert::fails {coupling::read_netlist [coupling_case absent]} "*cannot open*"
 }
 
+proc test_read_garbled_hold_capacitor {} {
+    assert::fails {coupling::read_netlist [coupling_case coupling_neighbour_garbled]} "*strip.spice:7:*\"1.o5f\" is not a number*"
+}
+
 proc test_read_other_cell {} {
     assert::fails {coupling::read_netlist [coupling_case coupling_other_cell]} "*no subcircuit strip*"
 }
@@ -85,6 +89,43 @@ proc test_slice_difference_worst_in_either_order {} {
     }
 }
 
+# neighbour
+
+# Slice 0 reaches slice 1 with 0.12 fF. Slice 2 reaches slice 1 with 0.03 + 0.02 fF on
+# two pieces of xc2_hs and slice 0 with 0.01 fF. The 2.36 fF inside each slice is left out.
+proc test_neighbour_known {} {
+    lassign [coupling::read_netlist [coupling_case coupling_neighbour]] caps nets
+    set indices [coupling::slices $nets]
+    assert::near [coupling::neighbour $caps $indices 0] 0.12e-15 1e-9
+    assert::near [coupling::neighbour $caps $indices 1] 0.12e-15 1e-9
+    assert::near [coupling::neighbour $caps $indices 2] 0.05e-15 1e-9
+}
+
+proc test_neighbour_leaves_own_slice_out {} {
+    set path [scratch]
+    file mkdir [file dirname $path]
+    write_netlist $path {0 1} {xc0_hs xc0_hr 2.36f xc1_hr xc1_hs 2.36f}
+    lassign [coupling::read_netlist $path] caps nets
+    assert::near [coupling::neighbour $caps {0 1} 0] 0.0 0 1e-21
+    assert::near [coupling::neighbour $caps {0 1} 1] 0.0 0 1e-21
+}
+
+# Every pairing of hold nodes counts, and the largest is found whichever comes first
+proc test_neighbour_worst_in_either_order {} {
+    set path [scratch]
+    file mkdir [file dirname $path]
+    foreach capacitors {
+        {xc0_hs xc1_hr 0.30f xc0_hr xc1_hs 0.08f xc0_hs xc1_hs 0.02f}
+        {xc0_hs xc1_hr 0.08f xc0_hr xc1_hs 0.02f xc0_hs xc1_hs 0.30f}
+        {xc0_hr xc1_hr 0.30f xc0_hs xc1_hr 0.02f xc0_hr xc1_hs 0.08f}
+    } {
+        write_netlist $path {0 1} $capacitors
+        lassign [coupling::read_netlist $path] caps
+        assert::near [coupling::neighbour $caps {0 1} 0] 0.30e-15 1e-9
+        assert::near [coupling::neighbour $caps {0 1} 1] 0.30e-15 1e-9
+    }
+}
+
 proc test_slices_need_both_hold_nodes {} {
     lassign [coupling::read_netlist [coupling_case coupling_no_hold]] caps nets
     assert::fails {coupling::slices $nets} "*slice 0 has no net xc0_hr*"
@@ -117,11 +158,51 @@ proc test_script_worst_slice_either_order {} {
     }
 }
 
+# Slice 2 is judged by its switching difference of 0.09 fF, which is above its 0.05 fF
+# to slice 1. Slices 0 and 1 are judged by their 0.12 fF to each other.
+proc test_script_neighbour_known {} {
+    lassign [tests::run_script scripts/coupling.tcl [list SIGNOFF_NETLIST [coupling_case coupling_neighbour]]] code output
+    assert::equal $code 0
+    set figures [tests::figures $output]
+    assert::near [dict get $figures slice0_ff] 0.12 1e-6
+    assert::near [dict get $figures slice1_ff] 0.12 1e-6
+    assert::near [dict get $figures slice2_ff] 0.09 1e-6
+    assert::near [dict get $figures switching_ff] 0.09 1e-6
+    assert::near [dict get $figures neighbour_ff] 0.12 1e-6
+    assert::near [dict get $figures difference_ff] 0.12 1e-6
+}
+
+proc test_script_no_neighbour_in_good_case {} {
+    lassign [tests::run_script scripts/coupling.tcl [list SIGNOFF_NETLIST [coupling_case coupling_good]]] code output
+    assert::equal $code 0
+    set figures [tests::figures $output]
+    assert::near [dict get $figures neighbour_ff] 0.0 0 1e-9
+    assert::near [dict get $figures switching_ff] 0.05 1e-6
+}
+
+# The worst of the neighbour and switching figures is taken, whichever is larger and
+# whichever slice it is in
+proc test_script_neighbour_against_switching {} {
+    set path [scratch]
+    file mkdir [file dirname $path]
+    foreach {capacitors expected} {
+        {xc1_hr xc2_hs 1.05f cb0 xc0_hs 0.09f}  1.05
+        {xc1_hr xc2_hs 0.02f cb0 xc0_hs 0.09f}  0.09
+        {xc0_hs xc1_hr 0.40f cb2 xc2_hr 0.09f}  0.40
+    } {
+        write_netlist $path {0 1 2} $capacitors
+        lassign [tests::run_script scripts/coupling.tcl [list SIGNOFF_NETLIST $path]] code output
+        assert::equal $code 0
+        assert::near [dict get [tests::figures $output] difference_ff] $expected 1e-6
+    }
+}
+
 proc test_script_fails_without_input {} {
     foreach environment [list \
             [list SIGNOFF_NETLIST {}] \
             [list SIGNOFF_NETLIST [coupling_case absent]] \
             [list SIGNOFF_NETLIST [coupling_case coupling_garbled]] \
+            [list SIGNOFF_NETLIST [coupling_case coupling_neighbour_garbled]] \
             [list SIGNOFF_NETLIST [coupling_case coupling_no_hold]]] {
         lassign [tests::run_script scripts/coupling.tcl $environment] code output
         assert::true {$code != 0} "exit code is zero for $environment"
