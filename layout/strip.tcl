@@ -1,7 +1,8 @@
 # watcds column strip: four column slices drawn with the kit's device generators
 
 set slices 4
-set pitch 60.0
+# wide enough for a TopMetal1 shield between the hold plates of neighbouring slices
+set pitch 62.0
 set axis 30.0
 set left_end -22.0
 set right_end [expr {$slices * $pitch + 1.0}]
@@ -186,10 +187,12 @@ set y_fs [expr {$y_vss2 + 0.8}]
 set y_fr [expr {$y_fs + 0.8}]
 set y_row2 [expr {$y_fr + 6.0}]
 set y_hr2 [expr {$y_row2 + 6.0}]
-set y_hs2 [expr {$y_hr2 + 0.8}]
+set y_hold_shield [expr {$y_hr2 + 0.8}]
+set y_hs2 [expr {$y_hold_shield + 0.8}]
 
 # hold capacitors, with their bottom plates joined along their lower edges
-set y_plates [expr {$y_hs2 + 3.0}]
+set y_plates [expr {$y_hr2 + 3.8}]
+set y_plates_rail [expr {$y_plates + 0.5}]
 set y_caps [expr {$y_plates + 14.5}]
 set y_topvia [expr {$y_caps + 13.5 + 1.6}]
 
@@ -237,6 +240,7 @@ set x_hold 25.0
 set x_cbb 28.5
 set x_shs 22.5
 set x_shs_b 21.5
+set x_shield [expr {$axis - $pitch / 2.0}]
 set x_tie(vss) -12.0
 set x_tie(avdd) -13.0
 
@@ -244,7 +248,7 @@ proc slice {origin} {
     foreach name [info globals y_*] {
         upvar #0 $name $name
     }
-    upvar #0 axis axis x_hold x_hold x_cbb x_cbb x_shs x_shs x_shs_b x_shs_b
+    upvar #0 axis axis x_hold x_hold x_cbb x_cbb x_shs x_shs x_shs_b x_shs_b x_shield x_shield
     set centre [expr {$origin + $axis}]
 
     # select row
@@ -284,6 +288,12 @@ proc slice {origin} {
     hwire metal2 $y_hs2 [expr {$origin + 17.7}] [expr {$origin + 42.3}]
     hwire metal2 $y_hr2 [expr {$origin + $x_hold}] [expr {$origin + [mirror $x_hold]}]
 
+    # vss track between the follower gate tracks, tied up the axis to the plate rail
+    hwire metal2 $y_hold_shield [expr {$origin + 23.5}] [expr {$origin + 36.5}]
+    vwire metal3 $centre $y_hold_shield $y_plates_rail
+    via 2 $centre $y_hold_shield
+    stack $centre $y_plates_rail 3 5
+
     # hold capacitors; the top plates come out above, the hold verticals run under them
     foreach at [list [expr {$axis - 15.5}] [expr {$axis + 15.5}]] {
         box [um [expr {$origin + $at - 13.5}]] [um [expr {$y_caps - 13.5}]] \
@@ -293,6 +303,14 @@ proc slice {origin} {
         select clear
     }
     vwire_pair metal6 $x_hold [expr {$y_caps + 10.0}] $y_topvia $origin 1.8
+
+    # TopMetal1 shields on vss between the plates, on the axis and half a pitch out. The
+    # plates face each other across less than Magic's 8 um halo, and without the shield
+    # between slices a row's reset sample kicks the next column's held signal.
+    vwire_pair metal6 $x_shield $y_plates_rail $y_topvia $origin 1.8
+    vwire metal6 $centre $y_plates_rail $y_topvia 1.8
+    via_pair 5 $x_shield $y_plates_rail $origin
+    via 5 $centre $y_plates_rail
     foreach level {3 4 5} {
         via_pair $level $x_hold $y_topvia $origin
     }
@@ -388,8 +406,8 @@ foreach {net name width} $rails {
         lappend ties($net) $y
     }
 }
-hwire metal5 [expr {$y_plates + 0.5}] $left_end [expr {$right_end - 1.5}] 2.0
-lappend ties(vss) [expr {$y_plates + 0.5}]
+hwire metal5 $y_plates_rail $left_end [expr {$right_end - 1.5}] 2.0
+lappend ties(vss) $y_plates_rail
 
 foreach net [array names ties] {
     set x $x_tie($net)
@@ -399,7 +417,7 @@ foreach net [array names ties] {
         via 2 $x $y
     }
 }
-stack $x_tie(vss) [expr {$y_plates + 0.5}] 3 5
+stack $x_tie(vss) $y_plates_rail 3 5
 
 draw_vias
 
