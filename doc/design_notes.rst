@@ -241,7 +241,7 @@ Drawing the strip
 -----------------
 
 The strip is drawn by ``layout/strip.tcl`` with the kit's own device
-generators, four slices at a 60 um step. Within a slice the reset side is a
+generators, four slices at a 62 um step. Within a slice the reset side is a
 mirror of the signal side about the slice's axis. The first cuts met these
 faults:
 
@@ -266,3 +266,25 @@ matched by the other sample's. The reset gates do move while hs holds, so their
 coupling to hs is compared with the signal gates' coupling to hr, and both are
 zero as drawn. The nets that move while both nodes hold (col, cb, cb_b, sel and sel_b) are
 compared as they are, hs against hr.
+
+Hold plates coupled between slices
+----------------------------------
+
+The first 16-column Monte Carlo run on the extracted strip gave an FPN
+reduction of 8.8 to 9.6 dB against 12 dB (``signoff sim signoff/watcds.toml fpn
+--corner tt``), and columns 1 to 3 of every strip read about 0.9 mV below
+column 0. The reset plate of one slice sat 3.6 um from the next slice's signal
+plate on TopMetal1, and the extraction gave 1.05 fF between them. At shr every
+hr moves while every hs already holds, so each hs but the first slice's was
+kicked. The benches made it worse by starting the hold capacitors at 0 V, so hr
+jumped by 1.39 V at the first shr. In operation the same path carries one
+column's previous row into its neighbour.
+
+A vss shield on TopMetal1 now runs between every pair of plates, on each
+slice's axis and at each slice edge, so both plates of every slice see the same
+surroundings. The slice pitch grew from 60 to 62 um to fit it. A Metal2 vss
+track between the follower gate tracks took the rest of the plate-to-plate
+coupling, so C(hs, hr) within a slice fell from 2.36 to 0.51 fF. Every transient
+bench now starts the hold capacitors at the level that a dark row's crowbar
+leaves (1.387 V at tt), and the hold-coupling row of the strip counts the
+coupling between hold nodes of different slices too.
