@@ -6,9 +6,9 @@ watcds ota_ac: loop gain of the subtractor with its 5 pF load at a dark, a brigh
 * bus levels
 * The bright point's sources sit 0.8 V apart. After the drops across the 700 ohm the bus
 * nodes are about 0.7 V apart and out sits near 2.2 V.
-* vbus_park is the parked bus at tt from an operating point of bias, bus_load and the
-* subtractor (2.26 V at ff_hot, 2.41 V at ss_cold). Set it from the channel bench once
-* that prints the parked level.
+* vbus_park is the parked bus that the channel bench prints at tt (park_bus_s_v, 2.355 V).
+* An operating point of bias, bus_load and the subtractor puts it at 2.26 V at ff_hot and
+* 2.41 V at ss_cold.
 .param vbus_dark=2.3 vbus_bright_s=1.5 vbus_park=2.35
 
 * one loop for each read point, each with its own bias so the three do not couple
