@@ -74,9 +74,9 @@ set, and neither are the linearity, power and idle benches.
 Running
 -------
 
-The run recorded below is ``make crossings`` at commit ``e9905f2``, with
-circuits and benches as of ``b966dad``. It took 10 min 27 s of wall time and
-20 min 41 s of CPU on two jobs, each ngspice on one core. Every run is
+The run recorded below is ``make crossings`` at commit ``ec59791``. It took
+11 min 35 s of wall time and 22 min 15 s of CPU (user and system) on two jobs,
+each ngspice on one core. Every run is
 
 ::
 
@@ -85,16 +85,24 @@ circuits and benches as of ``b966dad``. It took 10 min 27 s of wall time and
 and its output is in ``build/crossings/BENCH-CROSSING.log``. The noise row is
 defined at 85 C, so noise runs a second time at the cold crossings with
 ``--at temp=85`` (logs ``noise85-CROSSING.log``). The target fails when a run
-fails or a figure it needs is missing, and it failed in this run because of the
-two cold noise runs below.
+fails or a figure it needs is missing. In this run all 16 runs finished and
+printed their figures, and the target passed.
+
+The strip is simulated from its extraction in this run. ``crossings.toml``
+gives the strip's ``[[cell]]`` the layout ``build/layout/strip.gds``, which
+``make`` draws, so every channel run extracts it (capacitance only) and
+checks it against the schematic first. Netgen matched the two uniquely at all
+four crossings. The OTA, noise and level shifter benches run on schematics
+only, as the OTA and noise rows state.
 
 Channel
 -------
 
-The whole channel with its sequencer, strip, park path, bias and level
-shifters. ``function`` holds the span, ``beyond_saturation`` the difference
-between the pixels at 10 and 3 times saturation, and every follower must keep
-at least 100 uA at read 1.
+The whole channel with its sequencer, extracted strip, park path, bias and
+level shifters. ``function`` holds the span and ``beyond_saturation`` the
+difference between the pixels at 10 and 3 times saturation. The architecture
+asks every follower to keep at least 100 uA at read 1. That is not a locked
+row, but it is judged here all the same.
 
 .. list-table::
    :header-rows: 1
@@ -108,85 +116,106 @@ at least 100 uA at read 1.
      - Status
    * - span_mv
      - at least 350
-     - 662.01
-     - 582.16
-     - 563.31
-     - 686.94
+     - 653.94
+     - 583.03
+     - 558.93
+     - 685.09
      - met
    * - sat10x_minus_sat3x_mv
      - at least -5
-     - -0.307
-     - -0.088
-     - -0.181
-     - -0.232
+     - 0.099
+     - 0.34
+     - 0.243
+     - 0.178
      - met
    * - follower_s_dark_ua
      - at least 100
-     - 169.03
-     - 124.03
-     - 130.34
-     - 163.17
+     - 169.65
+     - 124.39
+     - 131.59
+     - 163.18
      - met
    * - follower_r_dark_ua
      - at least 100
-     - 167.82
-     - 119.76
-     - 127.85
-     - 160.71
+     - 168.6
+     - 120.58
+     - 129.33
+     - 161.07
      - met
    * - follower_s_sat_ua
      - at least 100
-     - 265.84
-     - 301.87
-     - 265.98
-     - 290.63
+     - 265.33
+     - 302.62
+     - 266.22
+     - 290.4
      - met
    * - follower_r_sat_ua
      - at least 100
-     - 168.09
-     - 119.98
-     - 127.94
-     - 161.11
+     - 168.93
+     - 120.95
+     - 129.5
+     - 161.58
      - met
    * - dds_dark_mv
      -
-     - 4.087
-     - 8.956
-     - 6.074
-     - 8.058
+     - 2.988
+     - 7.467
+     - 5.148
+     - 6.14
      - printed
    * - dds_mid1_mv
      -
-     - 189.36
-     - 144.53
-     - 161.87
-     - 174.84
+     - 188.35
+     - 143.43
+     - 160.96
+     - 173.01
      - printed
    * - dds_mid2_mv
      -
-     - 371.81
-     - 283.49
-     - 315.6
-     - 339.31
+     - 370.76
+     - 282.77
+     - 314.55
+     - 337.55
      - printed
    * - dds_sat3x_mv
      -
-     - 666.1
-     - 591.12
-     - 569.38
-     - 695
+     - 656.92
+     - 590.5
+     - 564.08
+     - 691.23
      - printed
    * - dds_sat10x_mv
      -
-     - 665.79
-     - 591.03
-     - 569.2
-     - 694.77
+     - 657.02
+     - 590.84
+     - 564.32
+     - 691.41
+     - printed
+   * - park_bus_s_v
+     -
+     - 2.4383
+     - 2.2394
+     - 2.3605
+     - 2.3248
+     - printed
+   * - park_bus_r_v
+     -
+     - 2.4375
+     - 2.237
+     - 2.3591
+     - 2.3234
+     - printed
+   * - park_out_v
+     -
+     - 1.5119
+     - 1.5163
+     - 1.5138
+     - 1.5146
      - printed
 
-The least follower current is 119.76 uA (dark, reset side) at ff_hot_3v0,
+The least follower current is 120.58 uA (dark, reset side) at ff_hot_3v0,
 where the hot, low-side rhigh of the subtractor takes the largest share of the
-fixed 230 uA bus load.
+bus load.
 
 OTA loop
 --------
@@ -301,7 +330,8 @@ Noise
 
 Pixel, column, bias, bus loads and subtractor in the sampling and read phases.
 The ``noise`` row (at most 250 uV) is judged at 85 C only. Figures from the
-deck come before the post script's (ktc to total).
+deck come before the post script's (ktc to total). The kT/C term uses the MIM
+value of the corner and temperature, which the deck prints as ``hold_pf``.
 
 .. list-table::
    :header-rows: 1
@@ -314,87 +344,94 @@ deck come before the post script's (ktc to total).
      - ss_bcs_cold_3v0 85 C
      - ff_wcs_hot_3v6 85 C
    * - crowbar_read_out_v
-     - 1.50573
+     - 1.5123
      - 1.5148
      - 1.5163
-     - 1.50478
+     - 1.5048
      - 1.5171
      - 1.5144
+   * - hold_pf
+     - 1.1022
+     - 1.1027
+     - 0.90294
+     - 0.90259
+     - 0.90294
+     - 1.1027
    * - read_gain
-     - 0.830912
+     - 0.83091
      - 0.76561
      - 0.65131
-     - 0.720944
+     - 0.72094
      - 0.61759
      - 0.78601
    * - feedback_resistor_nv
-     - 10.0259
+     - 12.592
      - 12.645
      - 9.848
-     - 7.80554
+     - 7.8046
      - 10.334
      - 12.108
    * - ktc_uv
-     - failed
-     - 76.138
-     - 64.771
-     - failed
-     - 61.417
-     - 78.166
+     - 66.17
+     - 72.506
+     - 68.163
+     - 63.446
+     - 64.634
+     - 74.438
    * - sample_uv
-     - failed
-     - 104.86
-     - 89.656
-     - failed
-     - 86.782
-     - 105.21
+     - 77.626
+     - 84.556
+     - 70.688
+     - 67.835
+     - 68.712
+     - 84.455
    * - read_uv
-     - failed
-     - 209.04
-     - 190.02
-     - failed
-     - 192.11
-     - 213.06
+     - 219.99
+     - 209.03
+     - 189.96
+     - 189.91
+     - 192.02
+     - 213.05
    * - crowbar_uv
-     - failed
+     - 24.068
      - 29.246
      - 31.079
-     - failed
-     - 34.254
+     - 21.265
+     - 34.247
      - 27.816
    * - total_uv (at most 250 at 85 C)
-     - failed
-     - 247.68 met
-     - 222.05 met
-     - failed
-     - 222.22 met
-     - 251.69 missed
+     - 243.68
+     - 238.65 met
+     - 216.09 met
+     - 212.47
+     - 216.66 met
+     - 242.56 met
 
-**Missed at ff_wcs_hot_3v6.** The total is 251.69 uV against 250 uV. The
-same bench at the locked ff_hot, which differs only in its low-side passives,
-gives 223.3 uV with a read gain of 0.66571
-(``signoff sim signoff/watcds.toml noise --corner ff_hot -j 1 --out
-build/crossings/diagnosis-noise-ff_hot``). With high-side rhigh the subtractor
-loads the follower less, so the read gain from the hold capacitor to the
-output rises to 0.78601 and every term grows with it (ktc by exactly that
-ratio). Referred back to the hold capacitor the noise is even lower (320 uV
-against 335 uV at ff_hot), but the row is output-referred. Note that the bench keeps the hold capacitance at
-1 pF in its kT/C term whatever the MIM corner.
+Every crossing meets the row at 85 C. The highest total is 242.56 uV at
+ff_wcs_hot_3v6, where the high-side rhigh gives the largest read gain and the
+high-side MIM the largest hold capacitance. The post script now reports the
+cold runs as well, and their totals are recorded as printed.
 
-**Failed at -20 C.** The deck runs to the end at both cold crossings and
-prints its three figures, but ``benches/post/noise.tcl`` stops with
-``temp_c must be positive, got -20.0``. Its parameter reader demands that every
-value be positive, and temp_c is in degrees Celsius, so the post script can't
-report any temperature at or below 0 C. The row itself is run at 85 C and is
-not affected.
+**Operating point at ss_bcs_cold_3v0, -20 C.** In this run the deck's first
+operating point and the ones under the sampling and the closed-read ``.noise``
+analyses did not converge. Dynamic gmin, true gmin and source stepping all
+failed, and ngspice fell back to a transient operating point each time (see
+``run.log`` under ``build/crossings/noise-ss_bcs_cold_3v0/spec``). The deck's
+own check passed, with the closed read at 1.5048 V against a 1.5 V VREF, and
+the operating points under the read gain's ``.ac`` point and the read-phase
+``.noise`` converged normally. The figures in that column are recorded as
+printed but should be read with care. Note that its feedback_resistor_nv of
+7.8046 is below the 10.334 of the same crossing at 85 C, while at ss_cold_3v6
+the cold and hot figures nearly agree (12.592 and 12.645). The 85 C run of the
+same crossing, which the row judges, converged with no transient fallback.
 
 Level shifter
 -------------
 
 The shifter alone, driving 0.5 pF on each output. No locked row covers it,
 so its figures are recorded as printed. Both pairings switch in both
-directions, and out and out_b cross at 54% of AVDD at ss_cold_3v6 and at 44%
-at ff_hot_3v0.
+directions. Out and out_b cross at about 54% of AVDD at ss_cold_3v6 and at
+44 to 45% at ff_hot_3v0.
 
 .. list-table::
    :header-rows: 1
