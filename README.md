@@ -20,15 +20,16 @@ cross-coupled level shifters carry its controls into the AVDD domain.
  (photodiode and           + SHR -- CR (1 pF) -- PMOS SF_r -- SEL -------|       +-- OTA -- out (5 pF)
   2 pF line in the bench)  |        CB (crowbar)                          |   R   |
                            + SHS -- CS (1 pF) -- PMOS SF_s -- SEL -- bus_s --+-- R --+  VREF
-                                                       bus loads (PMOS, shared)
- sequencer (VDDL) --> level shifters (AVDD) --> rst_n rsel shs shr sel[k] cb[k]
- bias (from the 10 uA bench current) --> sink, cascode, clamp, bus-load and OTA biases
+                                                bus loads and park path (shared)
+ sequencer (VDDL) --> level shifters (AVDD) --> rst_n rsel shs shr sel[k] cb[k] park
+ bias (from the 10 uA bench current) --> sink, cascode, clamp, bus-load, park and OTA biases
 ```
 
 The output is out = VREF + (bus_r - bus_s). It sits near VREF (1.5 V) in the
-dark and rises with light. For example, a pixel at 60% of saturation gives read 1
-at about 1.83 V and read 2 (crowbar closed) at about 1.51 V, so the converter
-takes 320 mV, and the follower pair's offset, present in both reads, drops out.
+dark and rises with light. For example, in the idle bench at tt a pixel at 60%
+of saturation gives read 1 at 1.831 V and read 2 (crowbar closed) at 1.512 V,
+so the converter takes 319 mV, and the follower pair's offset, present in both
+reads, drops out.
 
 Between rows a park path holds both buses at the dark bus level, so the output
 waits at VREF and the first column of a row starts from a settled loop. Each
@@ -71,7 +72,70 @@ columns; `channel16` has sixteen).
 | Pixel period (one column, two reads) | | 200 | | ns |
 | Output load | | 5 | | pF |
 
-@@RESULTS@@
+## Results
+
+Every figure below comes from one clean-clone run of `bash .ci/run` on commit
+ec59791 (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF OPEN). The strip
+is simulated from its capacitance-only extraction in every bench that holds it
+(channel, fpn, linearity, settle, power, idle). The pixel, bias, bus loads,
+level shifters and OTA are schematics with junction areas. `signoff sim
+signoff/watcds.toml BENCH --corner CORNER` repeats any one of them. Mismatch
+rows give the range over three fixed seeds.
+
+| Row | Unit | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.12 to 0.25 | 0.12 to 0.24 | 0.12 to 0.24 | extracted strip | met |
+| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.0 to 19.1 | 16.5 to 19.7 | 15.3 to 18.5 | extracted strip | met (1) |
+| Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.11 to 1.56 | 1.12 to 1.61 | 1.00 to 1.39 | extracted strip | |
+| Saturation swing within 1%, 3.0 V (linearity.swing_mv) | mV | at least 350 | 539 | 526 | 478 | extracted strip | met |
+| Readout noise of both reads at 85 C (noise.total_uv) | uV | at most 250 | 228 | 236 | 218 | schematic, estimate | met (2) |
+| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.054 | 0.037 | 0.375 | extracted strip | met (3) |
+| OTA phase margin, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 71.8 | 77.7 | 62.5 | schematic | met |
+| Power, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.23 | | | extracted strip | met |
+| Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 638 | 614 | 609 | extracted strip | met |
+| 10 times minus 3 times saturation (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | 0.22 | 0.16 | 0.29 | extracted strip | met (4) |
+| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.000 | 0.002 | 0.001 | extracted strip | met (4) |
+| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (4, 5) |
+| Model against transistors (model.error_mv) | mV | at most 3 | | | | | open |
+| Sequencer bench, reset test and flow | | | | | | | open |
+
+Notes:
+
+1. The stretch target of 20 dB is missed at every corner.
+2. An estimate from .noise of the sampling and read phases plus the sampled
+   kT/C of CS and CR at the corner's MIM value, and the crowbar's noise in
+   read 2 (27 to 35 uV). The stretch target of 200 uV is missed.
+3. Each read is compared with the same read of a second channel copy, with its
+   own references, whose column scan is ten times longer. The first column of a
+   row, read after the buses were parked, is the worst (0.375 mV at ff_hot).
+   Both copies hold the same samples before their scans; at the read instants
+   their hold nodes differ by 0.29 to 0.59 mV, which was not traced further.
+4. A row of the project's own, not of the specification.
+5. No corner bears on the extraction. DRC has no error in the kit's KLayout
+   deck and the LVS matches (`signoff run signoff/strip.toml`, SIGNOFF PASS).
+
+The channel bench also prints each follower's current at read 1: 149 to
+151 uA dark and up to 280 uA on the saturated column at tt, and 120 to 123 uA
+dark at ff_hot, so every follower keeps at least 100 uA. With no column
+selected the buses park at 2.355 V (tt), 2.408 V (ss_cold) and 2.266 V
+(ff_hot), and the output waits within 16 mV of VREF. The crossings of supply,
+temperature and passives that the corners leave out are recorded in
+doc/crossings.rst, where every block met its rows.
+
+![The drawn strip of four column slices](doc/strip.png)
+
+The strip as drawn by `layout/strip.tcl`: four slices at a 62 um pitch, each
+with its sink and clamp at the top, the sample and crowbar switches, CS and CR
+with vss shields between the plates, the follower pair common-centroid and the
+select switches at the bottom (doc/strip.png.txt names the commit).
+
+`bash .ci/run` on a clean clone took 3265 s of wall time on 8 cores (298
+minutes of CPU), nearly all of it in `signoff run signoff/watcds.toml`, while a
+crossings run used two of the cores for its first 12 minutes. That is over the
+30 minutes aimed at. Under that load each fpn sample took 16 to 18 minutes
+(nine runs), each linearity and settle run about 16, each idle run 15, each
+channel run 7, the planted crowbar fault 6 and power 3. The strip's own
+configuration takes 11 s.
 
 ## Running it
 
