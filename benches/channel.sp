@@ -70,10 +70,22 @@ let k = 0
 while k < 8
   let first = 2*k + 1
   let second = 2*k + 2
+  let t1 = -1
+  let t2 = -1
   meas tran t1 when v(d_strobe)=vth rise=$&first
   meas tran t2 when v(d_strobe)=vth rise=$&second
+  if t1 < 0 or t2 < 0
+    echo "channel: strobes $&first and $&second were not found"
+    quit 1
+  end
+  let read1 = -1
+  let read2 = -1
   meas tran read1 find v(out) at=t1
   meas tran read2 find v(out) at=t2
+  if read1 < 0 or read2 < 0
+    echo "channel: the output was not found at strobes $&first and $&second"
+    quit 1
+  end
   let dds$&k = (read1 - read2)*1000
   let k = k + 1
 end
@@ -115,9 +127,16 @@ if tsignal < 0
   quit 1
 end
 let tpark = tsignal - 1u
+let park_s = -1
+let park_r = -1
+let park_out = -1
 meas tran park_s find v(bus_s) at=tpark
 meas tran park_r find v(bus_r) at=tpark
 meas tran park_out find v(out) at=tpark
+if park_s < 0 or park_r < 0 or park_out < 0
+  echo "channel: a parked level was not found"
+  quit 1
+end
 echo "park_bus_s_v = $&park_s"
 echo "park_bus_r_v = $&park_r"
 echo "park_out_v = $&park_out"

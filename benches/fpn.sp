@@ -93,10 +93,22 @@ let k = 0
 while k < 16
   let first = 2*k + 1
   let second = 2*k + 2
+  let t1 = -1
+  let t2 = -1
   meas tran t1 when v(d_strobe)=vth rise=$&first
   meas tran t2 when v(d_strobe)=vth rise=$&second
+  if t1 < 0 or t2 < 0
+    echo "fpn: strobes $&first and $&second were not found"
+    quit 1
+  end
+  let read1 = -1
+  let read2 = -1
   meas tran read1 find v(out) at=t1
   meas tran read2 find v(out) at=t2
+  if read1 < 0 or read2 < 0
+    echo "fpn: the output was not found at strobes $&first and $&second"
+    quit 1
+  end
   echo "$&k $&read1 $&read2" >> fpn.dat
   let k = k + 1
 end

@@ -68,8 +68,14 @@ foreach column 0 1 2 3
       echo "idle: strobes $&first and $&second were not found"
       quit 1
     end
+    let read1 = -1
+    let read2 = -1
     meas tran read1 find v(out) at=t1
     meas tran read2 find v(out) at=t2
+    if read1 < 0 or read2 < 0
+      echo "idle: the output was not found at strobes $&first and $&second"
+      quit 1
+    end
     let dds{$frame} = (read1 - read2)*1000
   end
   let difference = abs(dds3 - dds2)

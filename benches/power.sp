@@ -64,8 +64,14 @@ let worst = 0
 foreach period dark sat park
   let tstart = t{$period}
   let tstop = tstart + 200n
+  let iavdd = 1
+  let ivddl = 1
   meas tran iavdd avg i(vdd) from=tstart to=tstop
   meas tran ivddl avg i(vddl) from=tstart to=tstop
+  if iavdd > 0.5 or ivddl > 0.5
+    echo "power: an average supply current over the $period period was not found"
+    quit 1
+  end
   let avdd_mw = -iavdd*v(avdd)[0]*1e3
   let vddl_mw = -ivddl*v(vddl)[0]*1e3
   let sum = avdd_mw + vddl_mw

@@ -97,8 +97,14 @@ if tscan < 0 or trscan < 0
 end
 foreach column 0 1 2 3
   foreach node hs hr
+    let dut_hold = -1
+    let ref_hold = -1
     meas tran dut_hold find v(xch.xstrip0.xc{$column}_{$node}) at=tscan
     meas tran ref_hold find v(xref.xstrip0.xc{$column}_{$node}) at=trscan
+    if dut_hold < 0 or ref_hold < 0
+      echo "settle: a hold node was not found before the scan"
+      quit 1
+    end
     let step = abs(dut_hold - ref_hold)
     if step > held
       let held = step
@@ -121,9 +127,16 @@ foreach column 0 1 2 3
       quit 1
     end
     let tlate = ts + 5n
+    let value = -1
+    let reference = -1
+    let late = -1
     meas tran value find v(out) at=ts
     meas tran reference find v(rout) at=tr
     meas tran late find v(out) at=tlate
+    if value < 0 or reference < 0 or late < 0
+      echo "settle: an output was not found at strobe $&strobe"
+      quit 1
+    end
     let error = abs(value - reference)*1000
     echo "error_c{$column}_r{$read}_mv = $&error"
     if error > worst
@@ -134,8 +147,14 @@ foreach column 0 1 2 3
       let drift = step
     end
     foreach node hs hr
+      let dut_hold = -1
+      let ref_hold = -1
       meas tran dut_hold find v(xch.xstrip0.xc{$column}_{$node}) at=ts
       meas tran ref_hold find v(xref.xstrip0.xc{$column}_{$node}) at=tr
+      if dut_hold < 0 or ref_hold < 0
+        echo "settle: a hold node was not found at strobe $&strobe"
+        quit 1
+      end
       let step = abs(dut_hold - ref_hold)
       if step > held
         let held = step
