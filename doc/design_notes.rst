@@ -201,12 +201,12 @@ Bus loads without the rhigh reference
 
 The plan has each bus load track an rhigh resistor, so that its share for the
 subtractor current follows the sheet spread and the temperature coefficient.
-The first cut instead mirrors a fixed 230 uA per bus from the 10 uA bench
-current, which covers the worst dark resistor current (at ff_hot) plus the
-100 uA follower bias at every corner. The channel bench shows 110 to 123 uA in
-the dark followers at ff_hot and 142 to 146 uA at tt
-(``signoff sim signoff/watcds.toml channel --corner ff_hot``). The tracking
-reference would save about 60 uA of bus current at tt, and it is not built yet.
+The loads instead mirror a fixed 230 uA per bus from the 10 uA bench current,
+which covers the worst dark resistor current (at ff_hot) plus the 100 uA
+follower bias at every corner. In the CI run named in the README the channel
+bench shows 120 to 123 uA in the dark followers at ff_hot and 149 to 151 uA at
+tt. The tracking reference would save about 60 uA of bus current at tt, and it
+is not built.
 
 OTA against its allocations
 ---------------------------
@@ -217,9 +217,8 @@ resistor act like a kT/C limit set by the 5 pF load, and a larger Miller
 capacitor that reached 85 uV pushed settling to 65 ns. A full 0.7 V output step
 slews for 19 to 22 ns against 20 ns. While the output sources the feedback
 current at 2.3 V, the supply current reaches 408 to 462 uA against 350 uA of
-bias. These come from scratch runs of the OTA and subtractor alone. The noise
-and power rows of the whole channel are met (see the README), and the settle
-row is open.
+bias. These come from scratch runs of the OTA and subtractor alone. The noise,
+power and settle rows of the whole channel are met (see the README).
 
 Bias noise in the sampled column line
 -------------------------------------
