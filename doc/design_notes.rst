@@ -155,7 +155,7 @@ pull it down. Holding the reset before release leaves the frame reset's release
 feedthrough in the signal sample alone. To keep its spread small, the release
 ramps through 50 kohm of rhigh into the 1 pF row line, so most of the reset
 device's channel charge drains back to VRST. The same run then gave -0.20 mV,
-and the CI run on commit ec59791 gives 0.16 to 0.29 mV over the three corners
+and the CI run named in the README gives 0.16 to 0.29 mV over the three corners
 on the extracted strip. The dark output carries an offset of about 6 mV from
 the frame reset's feedthrough.
 

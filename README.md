@@ -75,7 +75,9 @@ columns; `channel16` has sixteen).
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit
-ec59791 (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF OPEN). The strip
+6eb3e5c (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF OPEN). An earlier
+run on ec59791, before the benches' measures were guarded, gave the same
+figures. The strip
 is simulated from its capacitance-only extraction in every bench that holds it
 (channel, fpn, linearity, settle, power, idle). The pixel, bias, bus loads,
 level shifters and OTA are schematics with junction areas. `signoff sim
@@ -129,13 +131,12 @@ with its sink and clamp at the top, the sample and crowbar switches, CS and CR
 with vss shields between the plates, the follower pair common-centroid and the
 select switches at the bottom (doc/strip.png.txt names the commit).
 
-`bash .ci/run` on a clean clone took 3265 s of wall time on 8 cores (298
-minutes of CPU), nearly all of it in `signoff run signoff/watcds.toml`, while a
-crossings run used two of the cores for its first 12 minutes. That is over the
-30 minutes aimed at. Under that load each fpn sample took 16 to 18 minutes
-(nine runs), each linearity and settle run about 16, each idle run 15, each
-channel run 7, the planted crowbar fault 6 and power 3. The strip's own
-configuration takes 11 s.
+`bash .ci/run` on a clean clone took 3157 s of wall time on 8 cores (315
+minutes of CPU), nearly all of it in `signoff run signoff/watcds.toml`. That is
+over the 30 minutes aimed at. With eight runs sharing the cores, each fpn
+sample took 16 to 17 minutes (nine runs), each linearity and settle run 16 to
+17, each idle run 13 to 14, each channel run 6 to 7, the planted crowbar fault
+about 6 and power 3. The strip's own configuration takes 11 s.
 
 ## Running it
 
