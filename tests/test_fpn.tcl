@@ -1,7 +1,11 @@
 # FPN post-script on hand-made column reads
 
-proc case_path {args} {
-    return [file join $::tests::root tests cases {*}$args]
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
+
+proc run_fpn {case} {
+    tests::run_script benches/post/fpn.tcl [list SIGNOFF_DIR [tests::case_path $case]]
 }
 
 # Read 2 carries a column offset of +-2 mV, alternating by column, and read 1 adds
@@ -9,27 +13,26 @@ proc case_path {args} {
 # about zero, so sigma = 0.1 mV * sqrt(16/15) = 0.103280 mV. Read 1 alone takes
 # 2.1, -1.9, 1.9, -2.1 mV in turn, mean zero, so sigma = sqrt(16 * 4.01 / 15) mV
 # = 2.068171 mV, and the reduction is 20 log10(2.068171 / 0.103280) = 26.0314 dB.
-proc test_post_fpn_good {} {
-    lassign [tests::run_script benches/post/fpn.tcl [list SIGNOFF_DIR [case_path fpn_good]]] code output
-    assert::equal $code 0
-    set figures [tests::figures $output]
-    assert::equal [lsort [dict keys $figures]] {dds_sigma_mv read1_sigma_mv reduction_db}
-    assert::near [dict get $figures dds_sigma_mv] 0.103280 1e-4
-    assert::near [dict get $figures read1_sigma_mv] 2.068171 1e-4
-    assert::near [dict get $figures reduction_db] 26.0314 1e-4
-}
+test fpn-good {known column reads} -body {
+    lassign [run_fpn fpn_good] code output
+    list $code [lsort [dict keys [tests::figures $output]]] \
+        {*}[tests::pick $output {dds_sigma_mv read1_sigma_mv reduction_db}]
+} -match near -result {0 {dds_sigma_mv read1_sigma_mv reduction_db}
+    {~ 0.103280 1e-4} {~ 2.068171 1e-4} {~ 26.0314 1e-4}}
 
-proc test_post_fpn_short {} {
-    lassign [tests::run_script benches/post/fpn.tcl [list SIGNOFF_DIR [case_path fpn_short]]] code output
-    assert::true {$code != 0} "15 columns must fail"
-}
+test fpn-short {15 columns must fail} -body {
+    lassign [run_fpn fpn_short] code output
+    expr {$code != 0}
+} -result 1
 
-proc test_post_fpn_garbled {} {
-    lassign [tests::run_script benches/post/fpn.tcl [list SIGNOFF_DIR [case_path fpn_garbled]]] code output
-    assert::true {$code != 0} "a garbled read must fail"
-}
+test fpn-garbled {a garbled read must fail} -body {
+    lassign [run_fpn fpn_garbled] code output
+    expr {$code != 0}
+} -result 1
 
-proc test_post_fpn_missing {} {
-    lassign [tests::run_script benches/post/fpn.tcl [list SIGNOFF_DIR [case_path empty_run]]] code output
-    assert::true {$code != 0} "a missing file must fail"
-}
+test fpn-missing {a missing file must fail} -body {
+    lassign [run_fpn empty_run] code output
+    expr {$code != 0}
+} -result 1
+
+cleanupTests

@@ -1,10 +1,9 @@
-# Tests for scripts/measure.tcl, the post scripts and the bench copies
+# scripts/measure.tcl, the post scripts and the bench copies
 
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
 source [file join $::tests::root scripts measure.tcl]
-
-proc case_path {args} {
-    return [file join $::tests::root tests cases {*}$args]
-}
 
 # Picks out the rows of a table in the given order
 proc reorder {values order} {
@@ -13,35 +12,42 @@ proc reorder {values order} {
 
 # read_table
 
-proc test_read_table_good {} {
-    lassign [measure::read_table [case_path table good.dat] 2] exposures outputs
-    assert::equal [llength $exposures] 3
-    assert::near [lindex $exposures 1] 0.1 1e-12
-    assert::near [lindex $outputs 2] 1.58 1e-12
-}
+test read_table-good {three rows of two columns} -body {
+    lassign [measure::read_table [tests::case_path table good.dat] 2] exposures outputs
+    list [llength $exposures] [lindex $exposures 1] [lindex $outputs 2]
+} -match near -result {3 {~ 0.1 1e-12} {~ 1.58 1e-12}}
 
-proc test_read_table_missing_file {} {
-    assert::fails {measure::read_table [case_path table absent.dat] 2} "*absent.dat*"
-}
+test read_table-missing_file {} -body {
+    measure::read_table [tests::case_path table absent.dat] 2
+} -returnCodes error -match glob -result "*absent.dat*"
 
-proc test_read_table_garbled {} {
-    assert::fails {measure::read_table [case_path table garbled.dat] 2} "*garbled.dat:3:*1.5x8*"
-}
+test read_table-garbled {} -body {
+    measure::read_table [tests::case_path table garbled.dat] 2
+} -returnCodes error -match glob -result "*garbled.dat:3:*1.5x8*"
 
-proc test_read_table_wrong_columns {} {
-    assert::fails {measure::read_table [case_path table wrong_columns.dat] 2} "*wrong_columns.dat:2:*3*"
-    assert::fails {measure::read_table [case_path table good.dat] 3} "*good.dat:3:*"
-}
+test read_table-wrong_columns {} -body {
+    measure::read_table [tests::case_path table wrong_columns.dat] 2
+} -returnCodes error -match glob -result "*wrong_columns.dat:2:*3*"
 
-proc test_read_table_nan_and_inf {} {
-    assert::fails {measure::read_table [case_path table nan.dat] 2} "*nan.dat:2:*"
-    assert::fails {measure::read_table [case_path table inf.dat] 2} "*inf.dat:2:*"
-}
+test read_table-too_few_columns {} -body {
+    measure::read_table [tests::case_path table good.dat] 3
+} -returnCodes error -match glob -result "*good.dat:3:*"
 
-proc test_read_table_empty {} {
-    assert::fails {measure::read_table [case_path table empty.dat] 2} "*empty.dat*no data*"
-    assert::fails {measure::read_table [case_path table comments_only.dat] 2} "*comments_only.dat*no data*"
-}
+test read_table-nan {} -body {
+    measure::read_table [tests::case_path table nan.dat] 2
+} -returnCodes error -match glob -result "*nan.dat:2:*"
+
+test read_table-inf {} -body {
+    measure::read_table [tests::case_path table inf.dat] 2
+} -returnCodes error -match glob -result "*inf.dat:2:*"
+
+test read_table-empty {} -body {
+    measure::read_table [tests::case_path table empty.dat] 2
+} -returnCodes error -match glob -result "*empty.dat*no data*"
+
+test read_table-comments_only {} -body {
+    measure::read_table [tests::case_path table comments_only.dat] 2
+} -returnCodes error -match glob -result "*comments_only.dat*no data*"
 
 # fit_swing
 
@@ -70,48 +76,52 @@ proc knee_transfer {} {
     return [list $exposures $outputs]
 }
 
-proc test_fit_swing_rising {} {
+test fit_swing-rising {shuffled rising transfer} -body {
     lassign [knee_transfer] exposures outputs
     set order {7 0 12 3 10 14 1 5 11 8 2 13 6 9 4}
-    set swing [measure::fit_swing [reorder $exposures $order] [reorder $outputs $order] 0.01]
-    assert::near $swing 0.436 1e-9
-}
+    measure::fit_swing [reorder $exposures $order] [reorder $outputs $order] 0.01
+} -match near -result {{~ 0.436 1e-9}}
 
 # Same transfer mirrored below a 2.0 V dark level
-proc test_fit_swing_falling {} {
+test fit_swing-falling {mirrored transfer} -body {
     lassign [knee_transfer] exposures outputs
     set outputs [lmap y $outputs {expr {2.0 - $y}}]
     set order {14 13 12 11 10 9 8 7 6 5 4 3 2 1 0}
-    set swing [measure::fit_swing [reorder $exposures $order] [reorder $outputs $order] 0.01]
-    assert::near $swing 0.436 1e-9
-}
+    measure::fit_swing [reorder $exposures $order] [reorder $outputs $order] 0.01
+} -match near -result {{~ 0.436 1e-9}}
 
 # A 6 mV step at x = 0.3 on an ideal 0.4 V/unit line to x = 2.0. The
 # 4-point prefix leaves 6 mV (1 - 1/4 - 0.15^2/0.05) = 1.8 mV at x = 0.3
 # against 1% of 126 mV, so the swing is the 3-point span of 80 mV, although
 # the full 21 points would pass with 5.3 mV against 8 mV.
-proc test_fit_swing_stops_at_first_failure {} {
+test fit_swing-stops_at_first_failure {} -body {
     set exposures {}
     set outputs {}
     for {set step 0} {$step <= 20} {incr step} {
         lappend exposures [expr {$step / 10.0}]
         lappend outputs [expr {0.4 * $step / 10.0 + ($step == 3 ? 0.006 : 0.0)}]
     }
-    assert::near [measure::fit_swing $exposures $outputs 0.01] 0.08 1e-9
-}
+    measure::fit_swing $exposures $outputs 0.01
+} -match near -result {{~ 0.08 1e-9}}
 
-proc test_fit_swing_bad_input {} {
-    assert::fails {measure::fit_swing {0 1} {0 1} 0.01} "*3 points*"
-    assert::fails {measure::fit_swing {0 1 2} {0 1} 0.01} "*3 exposures*"
-    assert::fails {measure::fit_swing {0 1 2} {0 nan 2} 0.01} "*nan*"
-}
+test fit_swing-two_points {} -body {
+    measure::fit_swing {0 1} {0 1} 0.01
+} -returnCodes error -match glob -result "*3 points*"
+
+test fit_swing-unequal_lengths {} -body {
+    measure::fit_swing {0 1 2} {0 1} 0.01
+} -returnCodes error -match glob -result "*3 exposures*"
+
+test fit_swing-nan {} -body {
+    measure::fit_swing {0 1 2} {0 nan 2} 0.01
+} -returnCodes error -match glob -result "*nan*"
 
 # weighted_noise
 
 # White S0 to B = 12.5 MHz with T = 100 ns, where sin(2 pi B T) = 1, so the
 # answer is sqrt(S0 (2B - 1/(pi T))) = 4.6709 uV for 1 nV/rtHz. The grid
 # steps 20 kHz to 5 MHz and 50 kHz above.
-proc test_weighted_noise_white {} {
+test weighted_noise-white {} -body {
     set freqs {}
     for {set step 0} {$step < 250} {incr step} {
         lappend freqs [expr {$step * 2e4}]
@@ -122,111 +132,133 @@ proc test_weighted_noise_white {} {
     set densities [lrepeat [llength $freqs] 1e-9]
     set pi [expr {acos(-1.0)}]
     set expected [expr {sqrt(1e-18 * (2 * 12.5e6 - 1.0 / ($pi * 100e-9)))}]
-    assert::near $expected 4.6709e-6 1e-4
-    assert::near [measure::weighted_noise $freqs $densities 100e-9] $expected 1e-3
-}
+    list $expected [expr {[measure::weighted_noise $freqs $densities 100e-9] / $expected}]
+} -match near -result {{~ 4.6709e-6 1e-4} {~ 1.0 1e-3}}
 
 # A narrow tone of 1 uV/rtHz over 1 kHz. At f = 1/T the weight vanishes, and
 # at f = 1/(2T) it is 4, giving sqrt(4 x 1e-12 x 1e3) = 63.2 uV.
-proc test_weighted_noise_tone {} {
-    set period 100e-9
+test weighted_noise-tone {} -body {
     set densities {0 1e-6 0}
-    set null [measure::weighted_noise {9.999e6 10e6 10.001e6} $densities $period]
-    assert::near $null 0.0 0.0 1e-9
-    set peak [measure::weighted_noise {4.999e6 5e6 5.001e6} $densities $period]
-    assert::near $peak [expr {sqrt(4e-9)}] 1e-6
-}
+    list [measure::weighted_noise {9.999e6 10e6 10.001e6} $densities 100e-9] \
+        [measure::weighted_noise {4.999e6 5e6 5.001e6} $densities 100e-9]
+} -match near -result [list {~ 0.0 0.0 1e-9} [list ~ [expr {sqrt(4e-9)}] 1e-6]]
 
-proc test_weighted_noise_bad_input {} {
-    assert::fails {measure::weighted_noise {1 2 2} {1 1 1} 1e-7} "*strictly increasing*"
-    assert::fails {measure::weighted_noise {1 3 2} {1 1 1} 1e-7} "*strictly increasing*"
-    assert::fails {measure::weighted_noise {1 2 3} {1 1} 1e-7} "*3 frequencies*"
-    assert::fails {measure::weighted_noise {1 2 3} {1 1 1} 0} "*period*"
-    assert::fails {measure::weighted_noise {1 2 3} {1 -1 1} 1e-7} "*negative*"
-}
+test weighted_noise-repeated_frequency {} -body {
+    measure::weighted_noise {1 2 2} {1 1 1} 1e-7
+} -returnCodes error -match glob -result "*strictly increasing*"
+
+test weighted_noise-falling_frequency {} -body {
+    measure::weighted_noise {1 3 2} {1 1 1} 1e-7
+} -returnCodes error -match glob -result "*strictly increasing*"
+
+test weighted_noise-short_densities {} -body {
+    measure::weighted_noise {1 2 3} {1 1} 1e-7
+} -returnCodes error -match glob -result "*3 frequencies*"
+
+test weighted_noise-zero_period {} -body {
+    measure::weighted_noise {1 2 3} {1 1 1} 0
+} -returnCodes error -match glob -result "*period*"
+
+test weighted_noise-negative_density {} -body {
+    measure::weighted_noise {1 2 3} {1 -1 1} 1e-7
+} -returnCodes error -match glob -result "*negative*"
 
 # integrated_noise
 
 # Flat 10 nV/rtHz from 1 kHz to 10 MHz on a log grid: 1e-8 sqrt(1e7 - 1e3)
-proc test_integrated_noise_flat {} {
+test integrated_noise-flat {} -body {
     set freqs {}
     for {set step 0} {$step <= 40} {incr step} {
         lappend freqs [expr {1e3 * 10 ** ($step / 10.0)}]
     }
-    set densities [lrepeat [llength $freqs] 1e-8]
-    assert::near [measure::integrated_noise $freqs $densities] [expr {1e-8 * sqrt(1e7 - 1e3)}] 1e-9
-}
+    measure::integrated_noise $freqs [lrepeat [llength $freqs] 1e-8]
+} -match near -result [list [list ~ [expr {1e-8 * sqrt(1e7 - 1e3)}] 1e-9]]
 
 # S(f) = a f is linear, so the trapezoid is exact: sqrt(a (f2^2 - f1^2) / 2)
-proc test_integrated_noise_rising_psd {} {
+test integrated_noise-rising_psd {} -body {
     set freqs {1e3 1e4 3e4 1e5 1e6}
-    set densities [lmap f $freqs {expr {sqrt(1e-20 * $f)}}]
-    set expected [expr {sqrt(1e-20 * (1e12 - 1e6) / 2)}]
-    assert::near [measure::integrated_noise $freqs $densities] $expected 1e-9
-}
+    measure::integrated_noise $freqs [lmap f $freqs {expr {sqrt(1e-20 * $f)}}]
+} -match near -result [list [list ~ [expr {sqrt(1e-20 * (1e12 - 1e6) / 2)}] 1e-9]]
 
-proc test_integrated_noise_bad_input {} {
-    assert::fails {measure::integrated_noise {1e3 1e3} {1 1}} "*strictly increasing*"
-    assert::fails {measure::integrated_noise {1e3} {1}} "*2 frequency*"
-}
+test integrated_noise-repeated_frequency {} -body {
+    measure::integrated_noise {1e3 1e3} {1 1}
+} -returnCodes error -match glob -result "*strictly increasing*"
+
+test integrated_noise-one_point {} -body {
+    measure::integrated_noise {1e3} {1}
+} -returnCodes error -match glob -result "*2 frequency*"
 
 # sigma, ratio_db, worst
 
 # Mean 5, squares summing to 32: sqrt(32/7), against 2 for the population form
-proc test_sigma {} {
-    assert::near [measure::sigma {2 4 4 4 5 5 7 9}] [expr {sqrt(32.0 / 7)}] 1e-12
-    assert::near [measure::sigma {1e-3 3e-3}] [expr {sqrt(2e-6)}] 1e-12
-    assert::fails {measure::sigma {1.0}} "*2 values*"
-    assert::fails {measure::sigma {}} "*2 values*"
-}
+test sigma-known {} -body {
+    list [measure::sigma {2 4 4 4 5 5 7 9}] [measure::sigma {1e-3 3e-3}]
+} -match near -result [list [list ~ [expr {sqrt(32.0 / 7)}] 1e-12] [list ~ [expr {sqrt(2e-6)}] 1e-12]]
 
-proc test_ratio_db {} {
-    assert::near [measure::ratio_db 10 1] 20.0 1e-12
-    assert::near [measure::ratio_db 1e-3 1e-2] -20.0 1e-12
-    assert::near [measure::ratio_db 2 1] 6.0206 1e-4
-    assert::fails {measure::ratio_db 0 1} "*positive*"
-    assert::fails {measure::ratio_db 1 -2} "*positive*"
-}
+test sigma-one_value {} -body {
+    measure::sigma {1.0}
+} -returnCodes error -match glob -result "*2 values*"
 
-proc test_worst {} {
-    assert::equal [measure::worst {9 1 5} max] {9 0}
-    assert::equal [measure::worst {1 5 9} max] {9 2}
-    assert::equal [measure::worst {-3 2 7} min] {-3 0}
-    assert::equal [measure::worst {7 2 -3} min] {-3 2}
-    assert::equal [measure::worst {0.5 -1.5 0.25} max] {0.5 0}
-    assert::fails {measure::worst {} max} "*no values*"
-    assert::fails {measure::worst {1 2} largest} "*mode*"
-}
+test sigma-no_value {} -body {
+    measure::sigma {}
+} -returnCodes error -match glob -result "*2 values*"
+
+test ratio_db-known {} -body {
+    list [measure::ratio_db 10 1] [measure::ratio_db 1e-3 1e-2] [measure::ratio_db 2 1]
+} -match near -result {{~ 20.0 1e-12} {~ -20.0 1e-12} {~ 6.0206 1e-4}}
+
+test ratio_db-zero {} -body {
+    measure::ratio_db 0 1
+} -returnCodes error -match glob -result "*positive*"
+
+test ratio_db-negative {} -body {
+    measure::ratio_db 1 -2
+} -returnCodes error -match glob -result "*positive*"
+
+test worst-either_order {} -body {
+    list [measure::worst {9 1 5} max] [measure::worst {1 5 9} max] \
+        [measure::worst {-3 2 7} min] [measure::worst {7 2 -3} min] \
+        [measure::worst {0.5 -1.5 0.25} max]
+} -result {{9 0} {9 2} {-3 0} {-3 2} {0.5 0}}
+
+test worst-no_values {} -body {
+    measure::worst {} max
+} -returnCodes error -match glob -result "*no values*"
+
+test worst-unknown_mode {} -body {
+    measure::worst {1 2} largest
+} -returnCodes error -match glob -result "*mode*"
 
 # Post scripts
 
-proc test_post_linearity_good {} {
-    lassign [tests::run_script benches/post/linearity.tcl [list SIGNOFF_DIR [case_path linearity_good]]] code output
-    assert::equal $code 0
-    set figures [tests::figures $output]
-    assert::equal [lsort [dict keys $figures]] {points swing_mv}
-
-    # knee_transfer on a 1.5 V dark level, written unsorted
-    assert::near [dict get $figures swing_mv] 436.0 1e-6
-    assert::equal [dict get $figures points] 15
+proc run_post {bench case} {
+    set folder [expr {$case eq {} ? {} : [tests::case_path $case]}]
+    tests::run_script benches/post/$bench.tcl [list SIGNOFF_DIR $folder]
 }
 
-proc test_post_linearity_missing {} {
-    lassign [tests::run_script benches/post/linearity.tcl [list SIGNOFF_DIR [case_path empty_run]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *linearity.dat* $output]} "message does not name the file"
+# Exit status, then whether each pattern is found in the output
+proc failure {result patterns} {
+    lassign $result code output
+    list [expr {$code != 0}] {*}[lmap pattern $patterns {string match $pattern $output}]
 }
 
-proc test_post_linearity_garbled {} {
-    lassign [tests::run_script benches/post/linearity.tcl [list SIGNOFF_DIR [case_path linearity_garbled]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *linearity.dat:10:* $output]} "message does not name the line"
-}
+# knee_transfer on a 1.5 V dark level, written unsorted
+test post_linearity-good {} -body {
+    lassign [run_post linearity linearity_good] code output
+    list $code [lsort [dict keys [tests::figures $output]]] {*}[tests::pick $output {swing_mv points}]
+} -match near -result {0 {points swing_mv} {~ 436.0 1e-6} 15}
 
-proc test_post_linearity_no_folder {} {
-    lassign [tests::run_script benches/post/linearity.tcl {SIGNOFF_DIR {}}] code output
-    assert::true {$code != 0} "exit code $code"
-}
+test post_linearity-missing {the message names the file} -body {
+    failure [run_post linearity empty_run] {*linearity.dat*}
+} -result {1 1}
+
+test post_linearity-garbled {the message names the line} -body {
+    failure [run_post linearity linearity_garbled] {*linearity.dat:10:*}
+} -result {1 1}
+
+test post_linearity-no_folder {} -body {
+    failure [run_post linearity {}] {}
+} -result 1
 
 # ktc: 0.85 sqrt(2 k 358.15 K / 1 pF) = 84.529 uV
 # sample: 10 nV/rtHz from 0 to 25 MHz with T = 520 ns, where sin(2 pi B T) = 0,
@@ -236,86 +268,56 @@ proc test_post_linearity_no_folder {} {
 # crowbar: 5 nV/rtHz from 0 to 16 MHz, unweighted, so sqrt(25e-18 x 16 MHz) = 20 uV
 # total: sqrt(84.529^2 + 70.711^2 + 100^2 + 20^2) = 150.151 uV. Taking the
 #   crowbar twice gives 154.095 and subtracting it gives 147.463.
-proc test_post_noise_good {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_good]]] code output
-    assert::equal $code 0
-    set figures [tests::figures $output]
-    assert::equal [lsort [dict keys $figures]] {crowbar_uv ktc_uv read_uv sample_uv total_uv}
-    assert::near [dict get $figures ktc_uv] 84.5294 1e-5
-    assert::near [dict get $figures sample_uv] 70.7107 1e-5
-    assert::near [dict get $figures read_uv] 100.0 1e-5
-    assert::near [dict get $figures crowbar_uv] 20.0 1e-5
-    assert::near [dict get $figures total_uv] 150.151 1e-5
-}
+test post_noise-good {} -body {
+    lassign [run_post noise noise_good] code output
+    list $code [lsort [dict keys [tests::figures $output]]] \
+        {*}[tests::pick $output {ktc_uv sample_uv read_uv crowbar_uv total_uv}]
+} -match near -result {0 {crowbar_uv ktc_uv read_uv sample_uv total_uv}
+    {~ 84.5294 1e-5} {~ 70.7107 1e-5} {~ 100.0 1e-5} {~ 20.0 1e-5} {~ 150.151 1e-5}}
 
 # The cold case is the good one at -20 C: ktc = 0.85 sqrt(2 k 253.15 K / 1 pF)
 # = 71.066 uV, total sqrt(71.066^2 + 70.711^2 + 100^2 + 20^2) = 143.005 uV.
 # Reading -20 as 20 C would give 77.6 uV.
-proc test_post_noise_cold {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_cold]]] code output
-    assert::equal $code 0
-    set figures [tests::figures $output]
-    assert::near [dict get $figures ktc_uv] 71.0664 1e-5
-    assert::near [dict get $figures total_uv] 143.005 1e-5
-}
+test post_noise-cold {} -body {
+    lassign [run_post noise noise_cold] code output
+    list $code {*}[tests::pick $output {ktc_uv total_uv}]
+} -match near -result {0 {~ 71.0664 1e-5} {~ 143.005 1e-5}}
 
-proc test_post_noise_below_zero_kelvin {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_below_zero_kelvin]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *absolute\ zero* $output]} "message does not give the reason"
-    assert::true {![string match *total_uv* $output]} "a total was printed"
-}
+test post_noise-below_zero_kelvin {the reason is given and no total printed} -body {
+    failure [run_post noise noise_below_zero_kelvin] {*absolute\ zero* *total_uv*}
+} -result {1 1 0}
 
-proc test_post_noise_missing {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_missing]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *noise_read.dat* $output]} "message does not name the file"
-}
+test post_noise-missing {the message names the file} -body {
+    failure [run_post noise noise_missing] {*noise_read.dat*}
+} -result {1 1}
 
-proc test_post_noise_garbled {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_garbled]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *noise_params.dat:2:* $output]} "message does not name the line"
-}
+test post_noise-garbled {the message names the line} -body {
+    failure [run_post noise noise_garbled] {*noise_params.dat:2:*}
+} -result {1 1}
 
-proc test_post_noise_missing_key {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_no_key]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *period_s* $output]} "message does not name the key"
-}
+test post_noise-missing_key {the message names the key} -body {
+    failure [run_post noise noise_no_key] {*period_s*}
+} -result {1 1}
 
-proc test_post_noise_zero_gain {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_zero_gain]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *gain*positive* $output]} "message does not name the key"
-}
+test post_noise-zero_gain {the message names the key} -body {
+    failure [run_post noise noise_zero_gain] {*gain*positive*}
+} -result {1 1}
 
-proc test_post_noise_crowbar_missing {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_missing]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *noise_crowbar.dat* $output]} "message does not name the file"
-    assert::true {![string match *total_uv* $output]} "a total was printed"
-}
+test post_noise-crowbar_missing {the file is named and no total printed} -body {
+    failure [run_post noise noise_crowbar_missing] {*noise_crowbar.dat* *total_uv*}
+} -result {1 1 0}
 
-proc test_post_noise_crowbar_garbled {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_garbled]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *noise_crowbar.dat:2:*5,0e-9* $output]} "message does not name the line"
-    assert::true {![string match *total_uv* $output]} "a total was printed"
-}
+test post_noise-crowbar_garbled {the line is named and no total printed} -body {
+    failure [run_post noise noise_crowbar_garbled] {*noise_crowbar.dat:2:*5,0e-9* *total_uv*}
+} -result {1 1 0}
 
-proc test_post_noise_crowbar_short {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_short]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *2\ frequency* $output]} "message does not give the reason"
-}
+test post_noise-crowbar_short {the reason is given} -body {
+    failure [run_post noise noise_crowbar_short] {*2\ frequency*}
+} -result {1 1}
 
-proc test_post_noise_crowbar_zero {} {
-    lassign [tests::run_script benches/post/noise.tcl [list SIGNOFF_DIR [case_path noise_crowbar_zero]]] code output
-    assert::true {$code != 0} "exit code $code"
-    assert::true {[string match *noise_crowbar.dat*zero* $output]} "message does not give the reason"
-    assert::true {![string match *total_uv* $output]} "a total was printed"
-}
+test post_noise-crowbar_zero {the reason is given and no total printed} -body {
+    failure [run_post noise noise_crowbar_zero] {*noise_crowbar.dat*zero* *total_uv*}
+} -result {1 1 0}
 
 # Bench copies
 
@@ -334,8 +336,9 @@ proc resistor_lines {path} {
     return $result
 }
 
-proc test_ota_ac_resistors_match_subtractor {} {
+test ota_ac-resistors_match_subtractor {} -body {
     set cell [resistor_lines cells/subtractor.spice]
-    assert::equal [llength $cell] 4
-    assert::equal [resistor_lines benches/ota_ac.sp] $cell
-}
+    list [llength $cell] [expr {[resistor_lines benches/ota_ac.sp] eq $cell}]
+} -result {4 1}
+
+cleanupTests

@@ -151,7 +151,7 @@ and prints the delta-difference output of each column and the span between the
 saturated and the dark pixel. The project's own tests (the measurement code in
 Tcl) run with
 
-    tclsh tests/run.tcl
+    tclsh tests/all.tcl
 
 and end with a line `N passed, N failed`. CI (`.ci/run`) builds everything, runs
 the tests and then `signoff run` on every configuration in `signoff/`:
