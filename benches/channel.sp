@@ -61,8 +61,9 @@ COUT out 0 5p
 
 .control
 set num_threads=1
-save v(out) v(d_strobe) v(d_shs) v(vddl) v(bus_s) v(bus_r) i(vloads) i(vloadr) i(vsubs) i(vsubr)
+save v(out) v(d_strobe) v(d_shs) v(vddl) v(bus_s) v(bus_r) i(vloads) i(vloadr) i(vsubs) i(vsubr) v(d_sel2) v(d_cb2)
 tran 0.2n 12u uic
+wrdata channel_out.dat v(out) v(d_strobe) v(d_sel2) v(d_cb2)
 let vth = v(vddl)[0]/2
 
 * delta-difference output of each read pair, frame by frame

@@ -84,6 +84,7 @@ foreach point dark bright park
   let start_db = lg_db[0]
   let start_deg = lg_deg[0]
   let least_db = vecmin(lg_db)
+  wrdata loop_{$point}.dat lg_db lg_deg
 
   * Every check is written so that it passes only on a vector that exists, because a
   * missing vector reads as false.
