@@ -97,6 +97,12 @@ proc ::measure::check_spectrum {what freqs densities} {
 # Saturation swing
 
 proc ::measure::fit_swing {exposures outputs tolerance} {
+    return [dict get [swing_line $exposures $outputs $tolerance] swing]
+}
+
+# longest dark-first prefix within tolerance of its own line: swing, slope,
+# intercept and the number of points used
+proc ::measure::swing_line {exposures outputs tolerance} {
     set exposures [numbers fit_swing $exposures]
     set outputs [numbers fit_swing $outputs]
     set tolerance [number fit_swing $tolerance]
@@ -117,7 +123,7 @@ proc ::measure::fit_swing {exposures outputs tolerance} {
     }
     set points [lsort -real -index 0 $points]
 
-    set swing 0.0
+    set result {}
     for {set count 3} {$count <= [llength $points]} {incr count} {
         set prefix [lrange $points 0 [expr {$count - 1}]]
 
@@ -161,9 +167,13 @@ proc ::measure::fit_swing {exposures outputs tolerance} {
         if {$span > 0 && $worst > $tolerance * $span} {
             break
         }
-        set swing $span
+        set result [dict create swing $span slope $slope \
+            intercept [expr {$mean_y - $slope * $mean_x}] points $count]
     }
-    return $swing
+    if {$result eq {}} {
+        set result [dict create swing 0.0 slope 0.0 intercept 0.0 points 0]
+    }
+    return $result
 }
 
 # Noise

@@ -7,6 +7,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set log [file join $root build tests all.log]
 file mkdir [file dirname $log]
 
+# tcltest appends to its log, so an old run's totals would be read as this one's.
+file delete $log
+
 # runAllTests prints its totals and forgets them, so they are read back from its log.
 ::tcltest::configure -testdir [file join $root tests] -file test_*.tcl \
     -outfile $log -singleproc 0
@@ -17,9 +20,9 @@ set text [read $channel]
 close $channel
 puts -nonewline $text
 
-set counts [regexp -inline -line {^all\.tcl:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $text]
+set counts [regexp -all -inline -line {^all\.tcl:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)$} $text]
 if {[llength $counts] != 5} {
-    puts "tests: no totals in $log"
+    puts "tests: expected one line of totals in $log, found [expr {[llength $counts] / 5}]"
     exit 1
 }
 lassign $counts -> total passed skipped failed

@@ -104,6 +104,31 @@ test fit_swing-stops_at_first_failure {} -body {
     measure::fit_swing $exposures $outputs 0.01
 } -match near -result {{~ 0.08 1e-9}}
 
+# swing_line gives the line of the prefix that sets the swing: the same
+# step on a line from 1.5 V rising, then falling, at 0.4 V/unit.
+proc stepped_line {dark slope} {
+    set exposures {}
+    set outputs {}
+    for {set step 0} {$step <= 20} {incr step} {
+        set x [expr {$step / 10.0}]
+        lappend exposures $x
+        lappend outputs [expr {$dark + $slope * $x + ($step == 3 ? 0.006 : 0.0)}]
+    }
+    return [list $exposures $outputs]
+}
+
+test swing_line-rising {} -body {
+    lassign [stepped_line 1.5 0.4] exposures outputs
+    set line [measure::swing_line $exposures $outputs 0.01]
+    list [dict get $line slope] [dict get $line intercept] [dict get $line points]
+} -match near -result {{~ 0.4 1e-9} {~ 1.5 1e-9} 3}
+
+test swing_line-falling {} -body {
+    lassign [stepped_line 1.5 -0.4] exposures outputs
+    set line [measure::swing_line [lreverse $exposures] [lreverse $outputs] 0.01]
+    list [dict get $line slope] [dict get $line intercept] [dict get $line swing]
+} -match near -result {{~ -0.4 1e-9} {~ 1.5 1e-9} {~ 0.08 1e-9}}
+
 test fit_swing-two_points {} -body {
     measure::fit_swing {0 1} {0 1} 0.01
 } -returnCodes error -match glob -result "*3 points*"
