@@ -1,0 +1,133 @@
+#!/usr/bin/env tclsh
+# Sequencer through the stock OpenROAD flow on ihp-sg13g2
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow reports.tcl]
+
+proc fail {message} {
+    puts stderr "seq_flow: $message"
+    exit 1
+}
+
+# sensor width and frame timing of the synthesized sequencer
+set parameters {N_COLS 64 INT_CYCLES 300 SCAN_HOLD 1}
+set period_ns 10.0
+set port_fraction 0.2
+set derate_early 0.95
+set derate_late 1.05
+
+# flow and work folders
+set flow_home /opt/orfs/flow
+if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
+    set flow_home $::env(FLOW_HOME)
+}
+if {![file readable [file join $flow_home Makefile]]} {
+    fail "no OpenROAD flow Makefile under $flow_home"
+}
+set platform_dir [file join $flow_home platforms ihp-sg13g2]
+foreach lib {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_stdcell_fast_1p32V_m40C.lib} {
+    if {![file readable [file join $platform_dir lib $lib]]} {
+        fail "missing Liberty $lib in $platform_dir"
+    }
+}
+
+set work [file join $root build flow]
+set variant n64
+
+# The flow's make rules do not depend on config.mk, so a changed setting would
+# leave stale stages behind. Every run starts from an empty variant instead.
+foreach folder {logs objects reports results} {
+    file delete -force [file join $work $folder ihp-sg13g2 sequencer $variant]
+}
+file mkdir $work
+
+# constraints
+set sdc_path [file join $work sequencer.sdc]
+set port_delay [expr {$period_ns * $port_fraction}]
+set channel [open $sdc_path w]
+puts $channel "# Written by flow/sequencer.tcl
+current_design sequencer
+
+create_clock -name clk -period $period_ns \[get_ports clk\]
+set_clock_uncertainty -setup 0.2 \[get_clocks clk\]
+set_clock_uncertainty -hold 0.05 \[get_clocks clk\]
+
+set inputs \[delete_from_list \[all_inputs\] \[get_ports clk\]\]
+set_input_delay $port_delay -clock clk \$inputs
+set_output_delay $port_delay -clock clk \[all_outputs\]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X \$inputs
+set_load 0.01 \[all_outputs\]
+
+set_timing_derate -early $derate_early
+set_timing_derate -late $derate_late"
+close $channel
+
+# flow settings
+set config_path [file join $work config.mk]
+set channel [open $config_path w]
+puts $channel "# Written by flow/sequencer.tcl
+export DESIGN_NAME = sequencer
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = [file join $root rtl sequencer.sv]
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_TOP_PARAMS = $parameters
+export SDC_FILE = $sdc_path
+
+export CORNERS = slow fast
+export SLOW_LIB_FILES = \$(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = \$(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export SETUP_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.1
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+export MAKE_TRACKS = [file join $root flow make_tracks.tcl]
+export FASTROUTE_TCL = [file join $root flow fastroute.tcl]
+
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2"
+close $channel
+
+# flow run
+set log_path [file join $work flow.log]
+set started [clock seconds]
+set status [catch {
+    exec make -C $flow_home DESIGN_CONFIG=$config_path WORK_HOME=$work \
+        FLOW_VARIANT=$variant NUM_CORES=2 >& $log_path
+} message]
+set elapsed [expr {[clock seconds] - $started}]
+if {$status} {
+    if {[file readable $log_path]} {
+        set channel [open $log_path r]
+        puts stderr [join [lrange [split [read $channel] \n] end-20 end] \n]
+        close $channel
+    }
+    fail "flow failed after $elapsed s ($message), see $log_path"
+}
+puts "flow finished in $elapsed s"
+
+# figures from the flow's reports
+set reports [file join $work reports ihp-sg13g2 sequencer $variant]
+set results [file join $work results ihp-sg13g2 sequencer $variant]
+set logs [file join $work logs ihp-sg13g2 sequencer $variant]
+if {[catch {
+    lassign [reports::derates [file join $results 6_final.sdc]] early late
+    if {abs($early - $derate_early) > 1e-6 || abs($late - $derate_late) > 1e-6} {
+        error "final SDC derates $early early and $late late"
+    }
+    set finish [file join $reports 6_finish.rpt]
+    lassign [reports::worst_slack $finish finish max {slow fast}] setup setup_corner
+    lassign [reports::worst_slack $finish finish min {slow fast}] hold hold_corner
+    set violations [reports::route_violations [file join $logs 5_2_route.log] \
+        [file join $reports 5_route_drc.rpt]]
+} message]} {
+    fail $message
+}
+
+puts "worst setup path at the $setup_corner corner, worst hold path at the $hold_corner corner"
+puts "setup_slack_ns = $setup"
+puts "hold_slack_ns = $hold"
+puts "route_violations = $violations"
