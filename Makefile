@@ -16,7 +16,7 @@ $(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings
+.PHONY: all clean drives layout crossings flow
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp layout
 
@@ -44,6 +44,10 @@ $(BUILD)/layout:
 # d_cosim deck fragments, kept in the repository
 drives: scripts/drive_inc.tcl
 	tclsh scripts/drive_inc.tcl
+
+# sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/sequencer.tcl
 
 # crossings: corners outside the locked set, run by hand and never in CI
 CROSSINGS_CONFIG  := crossings/crossings.toml

@@ -158,6 +158,12 @@ the tests and then `signoff run` on every configuration in `signoff/`:
 watcds.toml (every row of the specification) and strip.toml (DRC, LVS and the
 hold-node coupling of the drawn strip).
 
+`make flow` (the bench seq_flow) takes the sequencer at 64 columns through the
+kit's stock OpenROAD flow on sg13g2_stdcell, with the slow and fast Liberty
+corners and a 5% derate, and prints the worst setup and hold slack and the
+violations left after detailed routing. Everything it writes stays under
+build/flow.
+
 `make crossings` runs the shortest bench of each block at the supply,
 temperature and passives pairings that the locked corners leave out
 (crossings/crossings.toml, never run in CI). doc/crossings.rst records them.
@@ -165,8 +171,9 @@ temperature and passives pairings that the locked corners leave out
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the chip machine
-image with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/watcds.toml` judges every row of the
+image with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME` (/opt/orfs/flow when unset)
+and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run signoff/watcds.toml` judges every row of the
 specification at the typical, slow-cold and fast-hot corners. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed, with its reason, in `signoff/pending`, which CI prints.
@@ -178,6 +185,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | cells/ | one SPICE subcircuit a block: pixel, column, strip, bias, bus_load, level_shifter, ota, subtractor, and the channel top levels |
 | layout/ | the Magic script that draws the strip |
 | rtl/ | the sequencer |
+| flow/ | the OpenROAD flow script of the sequencer and its report readers |
 | benches/ | ngspice decks, their shared includes and post-processing scripts |
 | scripts/ | measurement code and the generator of the d_cosim drive includes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
