@@ -16,7 +16,7 @@ $(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings flow
+.PHONY: all clean drives layout crossings flow datasheet-runs plots
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp layout
 
@@ -95,6 +95,21 @@ $(CROSSINGS_DIR)/%.done: $(CROSSINGS_CONFIG)
 	    || { echo "$*: $$figure missing from $(CROSSINGS_DIR)/$*.log"; exit 1; }; \
 	done
 	touch $@
+
+# datasheet curves: tt runs of the benches behind them, one at a time, then gnuplot
+DATASHEET_DIR     := $(BUILD)/datasheet
+DATASHEET_BENCHES := ota_ac channel noise linearity fpn
+
+datasheet-runs: $(SEQUENCER_VVP) layout
+	mkdir -p $(DATASHEET_DIR)
+	git rev-parse --short HEAD > $(DATASHEET_DIR)/commit
+	for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim signoff/watcds.toml $$bench --corner tt -j 1 --out $(DATASHEET_DIR)/$$bench \
+	    > $(DATASHEET_DIR)/$$bench.log 2>&1 || { echo "$$bench: run failed, see $(DATASHEET_DIR)/$$bench.log"; exit 1; }; \
+	done
+
+plots:
+	tclsh doc/plots.tcl
 
 $(BUILD):
 	mkdir -p $@
