@@ -16,15 +16,24 @@ $(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings
+.PHONY: all clean drives layout crossings seq-reset
 
-all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp layout
+all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/seq_reset.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
 
 $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_pair -o $@ $(SEQUENCER_SRC) $(PAIR_SRC)
+
+# sequencer reset test in Icarus
+VVP ?= vvp
+
+$(BUILD)/seq_reset.vvp: $(SEQUENCER_SRC) benches/verilog/seq_reset.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s seq_reset -o $@ $(SEQUENCER_SRC) benches/verilog/seq_reset.sv
+
+seq-reset: $(BUILD)/seq_reset.vvp
+	$(VVP) -n $<
 
 # drawn strip; Magic needs the kit's start-up file
 MAGIC    ?= magic
