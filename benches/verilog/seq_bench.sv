@@ -1,0 +1,514 @@
+`timescale 1ns/1ps
+
+// Self-checking bench of the sequencer around the channel model, two frames
+module seq_bench;
+
+    localparam int N_COLS     = 4;
+    localparam int INT_CYCLES = 300;
+
+    // sequence table, in clocks
+    localparam int FRAME_RESET_CYCLES = 50;
+    localparam int SIGNAL_CYCLES      = 100;
+    localparam int ROW_RESET_CYCLES   = 30;
+    localparam int COLUMN_CYCLES      = 20;
+    localparam int READ1_CLOCK        = 9;
+    localparam int STROBE_SPACING     = 10;
+
+    // exposure
+    // The benches scale the photocurrent to the window from frame reset release to
+    // shs falling, so the bench checks that window too.
+    localparam real QSAT      = 14e-15;
+    localparam real WINDOW    = 4e-6;
+    localparam real WINDOW_NS = 4000.0;
+
+    // The bench photocurrent fades out near 0.3 V, so no photodiode goes lower.
+    localparam real PD_LOWEST = 0.3;
+
+    // read tolerance
+    // Each read is held against the settled output. The model's output pole
+    // leaves exp(-90 ns / out_tau) of the last step at a read, and no step
+    // exceeds the 0.7 V output range, so a read pair may differ by twice that
+    // residue plus 0.01 mV of rounding. A pole slow enough to take this past
+    // 1 mV fails the bench instead of widening it.
+    localparam real LARGEST_STEP     = 0.7;
+    localparam real SETTLE_NS        = 90.0;
+    localparam real ROUNDING_MV      = 0.01;
+    localparam real TOLERANCE_MAX_MV = 1.0;
+    localparam real DARK_WINDOW_MV   = 3.0;
+
+    // stimulus times
+    localparam real RESET_RELEASE_NS = 20.0;
+    localparam real FIRST_START_NS   = 40.0;
+    localparam real SECOND_START_NS  = 6000.0;
+    localparam int  FRAMES           = 2;
+    localparam int  RUN_CYCLES       = 1300;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic              start = 1'b0;
+    logic              rst_n_pix, rsel, shs, shr, park, strobe;
+    logic [N_COLS-1:0] sel, cb;
+
+    real               out;
+
+    sequencer #(.N_COLS(N_COLS), .INT_CYCLES(INT_CYCLES), .SCAN_HOLD(1)) dut (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
+        .sel(sel), .cb(cb), .park(park), .strobe(strobe)
+    );
+
+    channel_model #(.N_COLS(N_COLS)) model (
+        .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
+        .sel(sel), .cb(cb), .park(park), .strobe(strobe), .out(out)
+    );
+
+    always #5 clk = !clk;
+
+    // check counters
+    int checks = 0;
+    int failures = 0;
+
+    task automatic check(input bit condition, input string reason);
+        checks++;
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %t: %s", $realtime, reason);
+        end
+    endtask
+
+    // controls, sampled once a clock between edges
+    typedef struct packed {
+        logic              rst_n_pix;
+        logic              rsel;
+        logic              shs;
+        logic              shr;
+        logic [N_COLS-1:0] sel;
+        logic [N_COLS-1:0] cb;
+        logic              park;
+        logic              strobe;
+    } controls_t;
+
+    typedef enum {WAIT, FRAME_RESET, INTEGRATION, SIGNAL, GAP, ROW_RESET, RELEASE, SCAN} stage_t;
+
+    controls_t         now, last;
+    logic [N_COLS-1:0] now_sel, last_sel, now_cb, last_cb;
+    stage_t            stage = WAIT;
+    bit                sampling = 0;
+    int                cycle = 0;
+    int                frames_done = 0;
+    int                strobes = 0;
+    int                column = 0;
+    int                column_strobes = 0;
+    bit                shr_seen = 0;
+    bit                change_due = 0;
+    bit [N_COLS-1:0]   read1_done, read2_done;
+    int                frame_reset_cycle, release_cycle, shs_rise_cycle, shs_fall_cycle;
+    int                row_reset_cycle, sel_rise_cycle, read1_cycle;
+    realtime           release_time;
+    realtime           last_rise = -1.0;
+
+    wire controls_t controls = {rst_n_pix, rsel, shs, shr, sel, cb, park, strobe};
+
+    function automatic int selected(logic [N_COLS-1:0] bits);
+        for (int k = 0; k < N_COLS; k++)
+            if (bits[k])
+                return k;
+        return -1;
+    endfunction
+
+    // reset and frame edges
+    task automatic check_reset_edges();
+        if (last.rst_n_pix && !now.rst_n_pix) begin
+            if (stage == WAIT) begin
+                stage = FRAME_RESET;
+                frame_reset_cycle = cycle;
+            end else if (stage == GAP) begin
+                check(cycle > shs_fall_cycle, "the row reset began on the edge where shs fell");
+                check(now.shr && !last.shr, "shr did not rise with the row reset");
+                stage = ROW_RESET;
+                row_reset_cycle = cycle;
+                shr_seen = 0;
+            end else begin
+                check(0, $sformatf("rst_n_pix fell in stage %s", stage.name()));
+            end
+        end
+
+        if (!last.rst_n_pix && now.rst_n_pix) begin
+            if (stage == FRAME_RESET) begin
+                check(cycle - frame_reset_cycle == FRAME_RESET_CYCLES,
+                      $sformatf("frame reset lasted %0d clocks", cycle - frame_reset_cycle));
+                check(!now.rsel && !last.rsel, "rsel was not low ahead of the frame reset release");
+                stage = INTEGRATION;
+                release_cycle = cycle;
+                release_time = last_rise;
+            end else if (stage == ROW_RESET) begin
+                check(cycle - row_reset_cycle == ROW_RESET_CYCLES,
+                      $sformatf("row reset lasted %0d clocks", cycle - row_reset_cycle));
+                check(shr_seen, "no reset sample during the row reset");
+                check(!last.shr, "shr was still high when rst_n_pix rose");
+                check(now.rsel, "rsel fell with or before the row reset release");
+                stage = RELEASE;
+            end else begin
+                check(0, $sformatf("rst_n_pix rose in stage %s", stage.name()));
+            end
+        end
+    endtask
+
+    // signal and reset samples
+    task automatic check_sample_edges();
+        if (!last.shs && now.shs) begin
+            check(stage == INTEGRATION, $sformatf("shs rose in stage %s", stage.name()));
+            check(cycle - release_cycle == INT_CYCLES,
+                  $sformatf("integration lasted %0d clocks", cycle - release_cycle));
+            stage = SIGNAL;
+            shs_rise_cycle = cycle;
+            read1_done = '0;
+            read2_done = '0;
+            column = 0;
+        end
+
+        if (last.shs && !now.shs) begin
+            check(stage == SIGNAL, $sformatf("shs fell in stage %s", stage.name()));
+            check(cycle - shs_rise_cycle == SIGNAL_CYCLES,
+                  $sformatf("signal sample lasted %0d clocks", cycle - shs_rise_cycle));
+            check(last_rise - release_time == WINDOW_NS,
+                  $sformatf("exposure window of %0.1f ns", last_rise - release_time));
+            stage = GAP;
+            shs_fall_cycle = cycle;
+        end
+
+        if (!last.shr && now.shr)
+            check(stage == ROW_RESET && cycle == row_reset_cycle, "shr rose away from the row reset edge");
+        if (now.shr)
+            shr_seen = 1;
+
+        if (!last.rsel && now.rsel)
+            check((stage == FRAME_RESET && cycle == frame_reset_cycle) || (stage == SIGNAL && cycle == shs_rise_cycle),
+                  $sformatf("rsel rose in stage %s", stage.name()));
+
+        if (last.rsel && !now.rsel) begin
+            if (stage == RELEASE)
+                check(last.rst_n_pix, "rsel fell before rst_n_pix rose");
+            else
+                check(stage == FRAME_RESET, $sformatf("rsel fell in stage %s", stage.name()));
+        end
+    endtask
+
+    // column scan
+    task automatic check_scan_edges();
+        for (int k = 0; k < N_COLS; k++) begin
+            if (last_sel[k] && !now_sel[k]) begin
+                check(stage == SCAN && k == column, $sformatf("sel[%0d] fell out of turn", k));
+                check(cycle - sel_rise_cycle == COLUMN_CYCLES,
+                      $sformatf("sel[%0d] was high for %0d clocks", k, cycle - sel_rise_cycle));
+                check(column_strobes == 2, $sformatf("column %0d had %0d strobes", k, column_strobes));
+                check(read2_done[k], $sformatf("sel[%0d] fell before read 2", k));
+                column = k + 1;
+                if (k == N_COLS - 1) begin
+                    stage = WAIT;
+                    frames_done++;
+                end
+            end
+        end
+
+        for (int k = 0; k < N_COLS; k++) begin
+            if (!last_sel[k] && now_sel[k]) begin
+                check((stage == RELEASE && k == 0) || (stage == SCAN && k == column),
+                      $sformatf("sel[%0d] rose out of order in stage %s", k, stage.name()));
+                if (k == 0)
+                    check(!now.rsel, "the scan began before rsel fell");
+                else
+                    check(last_sel[k-1] && !now_sel[k-1], $sformatf("sel[%0d] rose apart from the fall of sel[%0d]", k, k - 1));
+                stage = SCAN;
+                column = k;
+                column_strobes = 0;
+                sel_rise_cycle = cycle;
+            end
+        end
+
+        for (int k = 0; k < N_COLS; k++) begin
+            if (now_cb[k]) begin
+                check(now_sel[k], $sformatf("cb[%0d] high without sel[%0d]", k, k));
+                check(read1_done[k], $sformatf("cb[%0d] high before read 1 of its column", k));
+            end
+            if (last_cb[k] && !now_cb[k]) begin
+                check(read2_done[k], $sformatf("cb[%0d] fell before read 2", k));
+                check(!now_sel[k], $sformatf("cb[%0d] opened while sel[%0d] was high", k, k));
+            end
+        end
+    endtask
+
+    // strobes
+    task automatic check_strobe();
+        int k;
+
+        if (change_due) begin
+            check(now.sel != last.sel || now.cb != last.cb, "no switch change one clock after a strobe");
+            check(!now.strobe, "strobe longer than one clock");
+            change_due = 0;
+        end
+
+        if (now.strobe && !last.strobe) begin
+            strobes++;
+            column_strobes++;
+            change_due = 1;
+            check(now.sel == last.sel && now.cb == last.cb, "sel or cb changed on the strobe edge");
+            k = selected(now.sel);
+            check(k >= 0, "strobe with no column selected");
+            if (k >= 0) begin
+                if (!now_cb[k] && !read1_done[k]) begin
+                    check(cycle - sel_rise_cycle == READ1_CLOCK,
+                          $sformatf("read 1 of column %0d at clock %0d of the column", k, cycle - sel_rise_cycle));
+                    read1_done[k] = 1;
+                    read1_cycle = cycle;
+                end else if (!read1_done[k]) begin
+                    check(0, $sformatf("first strobe of column %0d with its crowbar closed", k));
+                end else begin
+                    check(!read2_done[k], $sformatf("third strobe on column %0d", k));
+                    check(now_cb[k], $sformatf("read 2 of column %0d without its crowbar", k));
+                    check(cycle - read1_cycle == STROBE_SPACING,
+                          $sformatf("reads of column %0d %0d clocks apart", k, cycle - read1_cycle));
+                    read2_done[k] = 1;
+                end
+            end
+        end
+    endtask
+
+    // every clock
+    task automatic check_clock();
+        check(!$isunknown(now), $sformatf("unknown control %b", now));
+        if (now.shs)
+            check(now.rsel && now.rst_n_pix, "shs high without rsel and rst_n_pix high");
+        if (now.shr)
+            check(now.rsel && !now.rst_n_pix, "shr high outside the row reset or without rsel");
+        check($onehot0(now.sel), $sformatf("sel %b selects more than one column", now.sel));
+        check(now.park == (now.sel == '0), $sformatf("park %b with sel %b", now.park, now.sel));
+        if (stage == INTEGRATION || stage == WAIT || stage == SCAN)
+            check(!now.rsel, $sformatf("rsel high in stage %s", stage.name()));
+        if (stage != SCAN)
+            check(now.park, $sformatf("buses not parked in stage %s", stage.name()));
+    endtask
+
+    always @(negedge clk) begin
+        if (rst_n) begin
+            now = controls;
+            now_sel = now.sel;
+            now_cb = now.cb;
+            if (!sampling) begin
+                check(now === {1'b1, 1'b0, 1'b0, 1'b0, {N_COLS{1'b0}}, {N_COLS{1'b0}}, 1'b1, 1'b0},
+                      $sformatf("controls %b after reset are not the idle ones", now));
+                sampling = 1;
+            end else begin
+                check_reset_edges();
+                check_sample_edges();
+                check_scan_edges();
+                check_strobe();
+                check_clock();
+            end
+            last = now;
+            last_sel = now_sel;
+            last_cb = now_cb;
+            cycle++;
+        end
+    end
+
+    // model parameters, read from the model's own file
+    string parameter_names[$];
+    real   parameter_values[$];
+
+    task automatic read_parameters(input string path);
+        int    file, fields, line_number;
+        string line, name, text, extra;
+        real   value;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "seq_bench: cannot open parameter file %s", path);
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number++;
+            name = "";
+            fields = $sscanf(line, "%s %s %s", name, text, extra);
+            if (fields <= 0 || name.substr(0, 0) == "#")
+                continue;
+            if (fields != 2 || $sscanf(text, "%g%s", value, extra) != 1)
+                $fatal(1, "seq_bench: %s:%0d: expected a name and a number", path, line_number);
+            parameter_names.push_back(name);
+            parameter_values.push_back(value);
+        end
+        $fclose(file);
+    endtask
+
+    function automatic real model_value(input string name);
+        foreach (parameter_names[i])
+            if (parameter_names[i] == name)
+                return parameter_values[i];
+        $fatal(1, "seq_bench: parameter %s is missing", name);
+        return 0.0;
+    endfunction
+
+    // model equations
+    // photodiode depth below VRST for a charge, with the junction capacitance
+    // rising linearly with the depth
+    function automatic real photodiode_depth(input real taken);
+        real cap, rise, depth;
+        cap = model_value("pd_cap");
+        rise = model_value("pd_cap_rise");
+        if (rise == 0.0)
+            depth = taken / cap;
+        else
+            depth = ($sqrt(1.0 + 2.0 * rise * taken / cap) - 1.0) / rise;
+        return (depth < model_value("vrst") - PD_LOWEST) ? depth : model_value("vrst") - PD_LOWEST;
+    endfunction
+
+    function automatic real column_level(input real depth);
+        real follow, floor_level, knee;
+        follow = model_value("col_dark") - model_value("pixel_gain") * depth
+               + model_value("pixel_curve") * depth * depth;
+        floor_level = model_value("col_floor");
+        knee = model_value("col_knee");
+        return floor_level + knee * $ln(1.0 + $exp((follow - floor_level) / knee));
+    endfunction
+
+    function automatic real held(input real level, input string side);
+        return level + model_value({"sample_", side, "_pedestal"})
+             + model_value("sample_slope") * (level - model_value("col_dark"));
+    endfunction
+
+    function automatic real follower(input int k, input real hold, input string side);
+        return model_value($sformatf("follower_%s_offset%0d", side, k % 4))
+             + model_value({"follower_", side, "_gain"}) * hold
+             + model_value({"follower_", side, "_curve"}) * hold * hold;
+    endfunction
+
+    // settled delta-difference output of column k, in mV
+    function automatic real expected_dds(input int k, input real exposure);
+        real amps, release_depth, taken, hold_s, hold_r, mean, read1, read2;
+        amps = exposure * QSAT / WINDOW;
+
+        // The release feedthrough lifts the photodiode by pd_release, the
+        // photocurrent starts pd_start_delay after the release, and the column
+        // line lags the photodiode by col_lag.
+        release_depth = -model_value("pd_release");
+        taken = model_value("pd_cap") * (release_depth + 0.5 * model_value("pd_cap_rise") * release_depth ** 2)
+              + amps * (WINDOW - model_value("col_lag") - model_value("pd_start_delay"));
+        hold_s = held(column_level(photodiode_depth(taken)), "s");
+        hold_r = held(column_level(0.0), "r");
+
+        mean = model_value("crowbar_weight") * hold_s + (1.0 - model_value("crowbar_weight")) * hold_r
+             + model_value("crowbar_shift");
+        read1 = follower(k, hold_r, "r") - follower(k, hold_s, "s");
+        read2 = follower(k, mean, "r") - follower(k, mean, "s");
+        return model_value("sub_gain") * (read1 - read2) * 1e3;
+    endfunction
+
+    // exposures, as fractions of the saturation charge
+    real exposure [FRAMES][N_COLS] = '{'{0.0, 0.3, 0.6, 0.9}, '{0.75, 0.45, 0.15, 0.0}};
+
+    // reads at the strobes
+    real read1_level [N_COLS];
+    bit  read1_taken [N_COLS];
+    real dds_mv [FRAMES][N_COLS];
+    bit  dds_done [FRAMES][N_COLS];
+    real tolerance_mv;
+
+    // The model moves out only at control edges, so out is read 1 ps after the
+    // strobe edge, once the model has seen it.
+    always @(posedge strobe) begin : read_out
+        int  k, frame;
+        real expected;
+        #0.001;
+        k = selected(sel);
+        frame = frames_done;
+        if (k >= 0 && frame < FRAMES) begin
+            if (!cb[k]) begin
+                read1_level[k] = out;
+                read1_taken[k] = 1;
+            end else if (read1_taken[k]) begin
+                read1_taken[k] = 0;
+                dds_mv[frame][k] = (read1_level[k] - out) * 1e3;
+                dds_done[frame][k] = 1;
+                expected = expected_dds(k, exposure[frame][k]);
+                check((dds_mv[frame][k] - expected <= tolerance_mv)
+                      && (expected - dds_mv[frame][k] <= tolerance_mv),
+                      $sformatf("frame %0d column %0d at %.2f qsat reads %.4f mV, expected %.4f mV",
+                                frame + 1, k, exposure[frame][k], dds_mv[frame][k], expected));
+                if (exposure[frame][k] == 0.0)
+                    check(dds_mv[frame][k] - expected_dds(k, 0.0) <= DARK_WINDOW_MV
+                          && expected_dds(k, 0.0) - dds_mv[frame][k] <= DARK_WINDOW_MV,
+                          $sformatf("dark column %0d reads %.4f mV", k, dds_mv[frame][k]));
+            end
+        end
+    end
+
+    // Monotonic in exposure over every read of both frames
+    task automatic check_monotonic();
+        for (int f = 0; f < FRAMES; f++)
+            for (int k = 0; k < N_COLS; k++)
+                for (int g = 0; g < FRAMES; g++)
+                    for (int j = 0; j < N_COLS; j++)
+                        if (dds_done[f][k] && dds_done[g][j] && exposure[f][k] < exposure[g][j])
+                            check(dds_mv[f][k] < dds_mv[g][j],
+                                  $sformatf("%.2f qsat reads %.4f mV, not below %.4f mV at %.2f qsat",
+                                            exposure[f][k], dds_mv[f][k], dds_mv[g][j], exposure[g][j]));
+    endtask
+
+    // control edges
+    always @(posedge clk)
+        last_rise = $realtime;
+
+    always @(controls)
+        if (sampling)
+            check(clk === 1'b1 && $realtime == last_rise, $sformatf("controls changed to %b off a rising clock edge", controls));
+
+    // stimulus
+    initial begin : stimulus
+        string path;
+
+        $timeformat(-9, 1, " ns", 0);
+        if (!$value$plusargs("params=%s", path))
+            $fatal(1, "seq_bench: no +params=FILE");
+        read_parameters(path);
+        tolerance_mv = 2.0 * LARGEST_STEP * 1e3 * $exp(-SETTLE_NS * 1e-9 / model_value("out_tau")) + ROUNDING_MV;
+        if (!(tolerance_mv <= TOLERANCE_MAX_MV))
+            $fatal(1, "seq_bench: out_tau of %g s leaves reads %.3f mV apart", model_value("out_tau"), tolerance_mv);
+
+        // The model's own initial values are set by time 1 ns.
+        #1;
+        model.load_parameters(path);
+        for (int k = 0; k < N_COLS; k++)
+            model.set_photocurrent(k, exposure[0][k] * QSAT / WINDOW);
+
+        #(RESET_RELEASE_NS - $realtime) rst_n = 1'b1;
+
+        #(FIRST_START_NS - $realtime) start = 1'b1;
+        #20 start = 1'b0;
+
+        wait (frames_done == 1);
+        for (int k = 0; k < N_COLS; k++)
+            model.set_photocurrent(k, exposure[1][k] * QSAT / WINDOW);
+
+        #(SECOND_START_NS - $realtime) start = 1'b1;
+        #20 start = 1'b0;
+    end
+
+    // end of run
+    initial begin
+        repeat (RUN_CYCLES) @(posedge clk);
+        check(frames_done == FRAMES, $sformatf("%0d frames completed", frames_done));
+        check(strobes == 2 * N_COLS * FRAMES, $sformatf("%0d strobes", strobes));
+        check(stage == WAIT, $sformatf("run ended in stage %s", stage.name()));
+        for (int f = 0; f < FRAMES; f++)
+            for (int k = 0; k < N_COLS; k++)
+                check(dds_done[f][k], $sformatf("no read pair of frame %0d column %0d", f + 1, k));
+        check_monotonic();
+        $display("seq_bench: read pairs within %.3f mV of the model's settled output", tolerance_mv);
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $finish(0);
+    end
+
+endmodule
