@@ -18,13 +18,20 @@ PAIR_SRC := benches/verilog/sequencer_pair.sv
 
 .PHONY: all clean drives layout crossings
 
-all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp layout
+all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
 
 $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_pair -o $@ $(SEQUENCER_SRC) $(PAIR_SRC)
+
+# channel model around the 4-column sequencer
+MODEL_SRC := model/channel.sv
+MODEL_RUN_SRC := benches/verilog/model_run.sv
+
+$(BUILD)/model_run.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) $(MODEL_RUN_SRC) Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s model_run -o $@ $(SEQUENCER_SRC) $(MODEL_SRC) $(MODEL_RUN_SRC)
 
 # drawn strip; Magic needs the kit's start-up file
 MAGIC    ?= magic
