@@ -98,3 +98,30 @@ proc tests::match_near {expected actual} {
 }
 
 ::tcltest::customMatch near ::tests::match_near
+
+# Copies files and folders of the project, by their paths from the root, into a
+# fresh folder under build/tests. Returns the folder.
+proc tests::copy_project {name paths} {
+    variable root
+    set folder [file join $root build tests copies $name]
+    file delete -force $folder
+    foreach path $paths {
+        set target [file join $folder [file dirname $path]]
+        file mkdir $target
+        file copy [file join $root $path] $target
+    }
+    return $folder
+}
+
+# Runs make in a folder. Returns {exit_code output}, stdout and stderr together.
+proc tests::run_make {folder args} {
+    set code [catch {exec make --no-print-directory -s -C $folder {*}$args 2>@1} output options]
+    if {$code == 0} {
+        return [list 0 $output]
+    }
+    set error_code [dict get $options -errorcode]
+    if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+        return [list [lindex $error_code 2] $output]
+    }
+    error "cannot run make in $folder: $output"
+}

@@ -24,6 +24,9 @@ module seq_bench;
     // The bench photocurrent fades out near 0.3 V, so no photodiode goes lower.
     localparam real PD_LOWEST = 0.3;
 
+    // The model's follower offsets repeat with the four slices of the strip.
+    localparam int STRIP_COLS = 4;
+
     // read tolerance
     // Each read is held against the settled output. The model's output pole
     // leaves exp(-90 ns / out_tau) of the last step at a read, and no step
@@ -364,13 +367,16 @@ module seq_bench;
         return (depth < model_value("vrst") - PD_LOWEST) ? depth : model_value("vrst") - PD_LOWEST;
     endfunction
 
+    // The clamp floor and the pixel follower meet in a smooth maximum, written
+    // so that a sharp knee cannot overflow the exponential.
     function automatic real column_level(input real depth);
-        real follow, floor_level, knee;
+        real follow, floor_level, excess;
         follow = model_value("col_dark") - model_value("pixel_gain") * depth
                + model_value("pixel_curve") * depth * depth;
         floor_level = model_value("col_floor");
-        knee = model_value("col_knee");
-        return floor_level + knee * $ln(1.0 + $exp((follow - floor_level) / knee));
+        excess = (follow - floor_level) / model_value("col_knee");
+        return ((follow > floor_level) ? follow : floor_level)
+             + model_value("col_knee") * $ln(1.0 + $exp(-((excess > 0.0) ? excess : -excess)));
     endfunction
 
     function automatic real held(input real level, input string side);
@@ -379,7 +385,7 @@ module seq_bench;
     endfunction
 
     function automatic real follower(input int k, input real hold, input string side);
-        return model_value($sformatf("follower_%s_offset%0d", side, k % 4))
+        return model_value($sformatf("follower_%s_offset%0d", side, k % STRIP_COLS))
              + model_value({"follower_", side, "_gain"}) * hold
              + model_value({"follower_", side, "_curve"}) * hold * hold;
     endfunction
@@ -415,8 +421,8 @@ module seq_bench;
     bit  dds_done [FRAMES][N_COLS];
     real tolerance_mv;
 
-    // The model moves out only at control edges, so out is read 1 ps after the
-    // strobe edge, once the model has seen it.
+    // The model recomputes out on the strobe edge itself, so out is read 1 ps
+    // later to be sure that the model has run first.
     always @(posedge strobe) begin : read_out
         int  k, frame;
         real expected;
@@ -432,6 +438,8 @@ module seq_bench;
                 dds_mv[frame][k] = (read1_level[k] - out) * 1e3;
                 dds_done[frame][k] = 1;
                 expected = expected_dds(k, exposure[frame][k]);
+                $display("read frame %0d column %0d exposure %.2f dds_mv %.4f expected_mv %.4f",
+                         frame + 1, k, exposure[frame][k], dds_mv[frame][k], expected);
                 check((dds_mv[frame][k] - expected <= tolerance_mv)
                       && (expected - dds_mv[frame][k] <= tolerance_mv),
                       $sformatf("frame %0d column %0d at %.2f qsat reads %.4f mV, expected %.4f mV",
@@ -444,7 +452,7 @@ module seq_bench;
         end
     end
 
-    // Monotonic in exposure over every read of both frames
+    // monotonic over both frames
     task automatic check_monotonic();
         for (int f = 0; f < FRAMES; f++)
             for (int k = 0; k < N_COLS; k++)
@@ -476,7 +484,8 @@ module seq_bench;
         if (!(tolerance_mv <= TOLERANCE_MAX_MV))
             $fatal(1, "seq_bench: out_tau of %g s leaves reads %.3f mV apart", model_value("out_tau"), tolerance_mv);
 
-        // The model's own initial values are set by time 1 ns.
+        // Load after time zero, so that the model's initial block cannot
+        // overwrite the loaded state.
         #1;
         model.load_parameters(path);
         for (int k = 0; k < N_COLS; k++)
