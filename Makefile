@@ -16,7 +16,7 @@ $(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 # settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings seq-reset seq-bench
+.PHONY: all clean drives layout crossings seq-reset seq-bench model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
      $(BUILD)/seq_reset.vvp $(BUILD)/seq_bench.vvp layout
@@ -49,6 +49,25 @@ $(BUILD)/seq_bench.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_bench.
 
 seq-bench: $(BUILD)/seq_bench.vvp
 	$(VVP) -n $< +params=$(MODEL_PARAMS)
+
+# records on the model, too long for CI
+# Each runner is rebuilt first, and a failed build leaves no runner, so that
+# the record reports the failure instead of running an old build.
+RECORDS     := $(BUILD)/records
+FPN_SPREADS := tests/cases/model_fpn.params
+
+$(BUILD)/model_transfer.vvp $(BUILD)/model_fpn.vvp: $(BUILD)/%.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/%.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s $* -o $@ $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/$*.sv
+
+model-transfer:
+	rm -f $(BUILD)/model_transfer.vvp
+	-$(MAKE) --no-print-directory $(BUILD)/model_transfer.vvp
+	tclsh scripts/records.tcl transfer $(BUILD)/model_transfer.vvp $(MODEL_PARAMS) $(RECORDS)
+
+model-fpn:
+	rm -f $(BUILD)/model_fpn.vvp
+	-$(MAKE) --no-print-directory $(BUILD)/model_fpn.vvp
+	tclsh scripts/records.tcl fpn $(BUILD)/model_fpn.vvp $(MODEL_PARAMS) $(FPN_SPREADS) $(RECORDS)
 
 # drawn strip; Magic needs the kit's start-up file
 MAGIC    ?= magic

@@ -1,0 +1,177 @@
+`timescale 1ns/1ps
+
+// Column FPN record of the channel model: a dark row of 256 columns
+module model_fpn;
+
+    localparam int N_COLS     = 256;
+    localparam int STRIP_COLS = 4;
+    localparam int RUN_CYCLES = 6000;
+
+    logic              clk = 1'b0;
+    logic              rst_n = 1'b0;
+    logic              start = 1'b0;
+    wire               rst_n_pix, rsel, shs, shr, park, strobe;
+    wire  [N_COLS-1:0] sel, cb;
+    real               out;
+
+    sequencer #(.N_COLS(N_COLS), .INT_CYCLES(300), .SCAN_HOLD(1)) sequencer_unit (
+        .clk(clk), .rst_n(rst_n), .start(start),
+        .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
+        .sel(sel), .cb(cb), .park(park), .strobe(strobe)
+    );
+
+    channel_model #(.N_COLS(N_COLS)) channel (
+        .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
+        .sel(sel), .cb(cb), .park(park), .strobe(strobe), .out(out)
+    );
+
+    always #5 clk = !clk;
+
+    // column spreads
+    real read1_sigma = -1.0;
+    real residual_sigma = -1.0;
+    int  seed = -1;
+
+    task automatic read_spreads(input string path);
+        int    file, fields, line_number;
+        string line, name, text, extra;
+        real   value;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "model_fpn: cannot open %s", path);
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number++;
+            name = "";
+            fields = $sscanf(line, "%s %s %s", name, text, extra);
+            if (fields <= 0 || name.substr(0, 0) == "#")
+                continue;
+            if (fields != 2 || $sscanf(text, "%g%s", value, extra) != 1)
+                $fatal(1, "model_fpn: %s:%0d: expected a name and a number", path, line_number);
+            if (name == "read1_sigma")
+                read1_sigma = value;
+            else if (name == "residual_sigma")
+                residual_sigma = value;
+            else if (name == "seed")
+                seed = int'(value);
+            else
+                $fatal(1, "model_fpn: %s:%0d: unknown name %s", path, line_number, name);
+        end
+        $fclose(file);
+        if (!(read1_sigma > 0.0 && residual_sigma > 0.0 && seed >= 0))
+            $fatal(1, "model_fpn: %s needs positive read1_sigma and residual_sigma and a seed", path);
+    endtask
+
+    // draws, in volts
+    real offset_s [N_COLS];
+    real offset_r [N_COLS];
+    real pedestal [N_COLS];
+    real nominal_s [STRIP_COLS];
+    real nominal_r [STRIP_COLS];
+
+    function automatic real normal();
+        return $dist_normal(seed, 0, 1000000) * 1e-6;
+    endfunction
+
+    // The model holds one follower offset pair per slice of the strip, so each
+    // column's drawn pair is written into slot k mod 4 before its select rises.
+    task automatic load_offsets(input int k);
+        channel.follower_s_offset[k % STRIP_COLS] = nominal_s[k % STRIP_COLS] + offset_s[k];
+        channel.follower_r_offset[k % STRIP_COLS] = nominal_r[k % STRIP_COLS] + offset_r[k];
+    endtask
+
+    // The residue stands for charge injection mismatch of the sample switches.
+    // It is added to each signal hold node just after the model has taken its
+    // sample, referred through the read gain to give residual_sigma at the output.
+    always @(negedge shs) begin : add_pedestals
+        #0.001;
+        for (int k = 0; k < N_COLS; k++)
+            channel.hold_s[k] += pedestal[k];
+    end
+
+    // reads
+    int  record_file = 0;
+    int  pairs = 0;
+    real read1 [N_COLS];
+    bit  read1_taken [N_COLS];
+
+    // The model recomputes out on the strobe edge itself, so out is read 1 ps
+    // later to be sure that the model has run first.
+    always @(posedge strobe) begin : read_out
+        int k;
+        #0.001;
+        k = -1;
+        for (int j = 0; j < N_COLS; j++)
+            if (sel[j] === 1'b1)
+                k = j;
+        if (k < 0)
+            $fatal(1, "model_fpn: strobe with no column selected");
+        if (cb[k] !== 1'b1) begin
+            read1[k] = out;
+            read1_taken[k] = 1;
+        end else if (read1_taken[k]) begin
+            $fwrite(record_file, "%0d %.6f %.6f\n", k, read1[k] * 1e3, (read1[k] - out) * 1e3);
+            pairs++;
+            if (k + STRIP_COLS < N_COLS)
+                load_offsets(k + STRIP_COLS);
+        end else begin
+            $fatal(1, "model_fpn: read 2 of column %0d came without read 1", k);
+        end
+    end
+
+    initial begin : run
+        string params_path, spreads_path, table_path;
+        real   read_gain;
+
+        if (!$value$plusargs("params=%s", params_path))
+            $fatal(1, "model_fpn: no +params=FILE");
+        if (!$value$plusargs("spreads=%s", spreads_path))
+            $fatal(1, "model_fpn: no +spreads=FILE");
+        if (!$value$plusargs("table=%s", table_path))
+            $fatal(1, "model_fpn: no +table=FILE");
+        read_spreads(spreads_path);
+        record_file = $fopen(table_path, "w");
+        if (record_file == 0)
+            $fatal(1, "model_fpn: cannot write %s", table_path);
+        $fwrite(record_file, "# column, read 1 (mV) and delta-difference output (mV) of the channel model, dark\n");
+
+        // Load after time zero, so that the model's initial block cannot
+        // overwrite the loaded state.
+        #1;
+        channel.load_parameters(params_path);
+        for (int j = 0; j < STRIP_COLS; j++) begin
+            nominal_s[j] = channel.follower_s_offset[j];
+            nominal_r[j] = channel.follower_r_offset[j];
+        end
+
+        // The two offsets of a pair are drawn apart, so each carries 1/sqrt(2)
+        // of the read-1 spread. The pedestal reaches the output through the
+        // crowbar's weighted follower gain, curvature aside.
+        read_gain = channel.sub_gain * (channel.crowbar_weight * channel.follower_r_gain
+                  + (1.0 - channel.crowbar_weight) * channel.follower_s_gain);
+        for (int k = 0; k < N_COLS; k++) begin
+            offset_s[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
+            offset_r[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
+            pedestal[k] = normal() * residual_sigma / read_gain;
+        end
+        for (int k = 0; k < STRIP_COLS; k++)
+            load_offsets(k);
+
+        #19 rst_n = 1'b1;
+        #20 start = 1'b1;
+        #20 start = 1'b0;
+
+        for (int cycle = 0; cycle < RUN_CYCLES && pairs < N_COLS; cycle++)
+            @(posedge clk);
+        $fclose(record_file);
+        if (pairs != N_COLS)
+            $fatal(1, "model_fpn: %0d read pairs of %0d", pairs, N_COLS);
+        $display("model_fpn: %0d read pairs in %s", pairs, table_path);
+        $finish(0);
+    end
+
+endmodule

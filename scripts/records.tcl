@@ -1,0 +1,214 @@
+# Model records too long for CI, the transfer sweep and a 256-column FPN row
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval ::records {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Figures of a transfer sweep. The line is fitted over the points from dark up to
+# fit_high saturation charges, and its worst deviation there is given as a
+# percentage of the full swing, the output span of the whole sweep.
+proc ::records::transfer {exposures outputs fit_high} {
+    set exposures [measure::numbers transfer $exposures]
+    set outputs [measure::numbers transfer $outputs]
+    set fit_high [measure::number transfer $fit_high]
+    if {[llength $exposures] != [llength $outputs]} {
+        error "transfer: [llength $exposures] exposures but [llength $outputs] outputs"
+    }
+
+    # dark first
+    set points {}
+    foreach x $exposures y $outputs {
+        lappend points [list $x $y]
+    }
+    set points [lsort -real -index 0 $points]
+    if {[lindex $points 0 0] != 0.0} {
+        error "transfer: no dark point"
+    }
+
+    # least-squares line over the fit range
+    set fitted {}
+    foreach point $points {
+        if {[lindex $point 0] <= $fit_high} {
+            lappend fitted $point
+        }
+    }
+    set count [llength $fitted]
+    if {$count < 3} {
+        error "transfer: $count points up to $fit_high saturation charges, need 3"
+    }
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach point $fitted {
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $fitted {
+        lassign $point x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx <= 0} {
+        error "transfer: the fitted points share one exposure"
+    }
+    set slope [expr {$sxy / $sxx}]
+
+    set worst 0.0
+    foreach point $fitted {
+        lassign $point x y
+        set worst [expr {max($worst, abs($y - $mean_y - $slope * ($x - $mean_x)))}]
+    }
+
+    # full swing
+    set low [lindex $points 0 1]
+    set high $low
+    foreach point $points {
+        set low [expr {min($low, [lindex $point 1])}]
+        set high [expr {max($high, [lindex $point 1])}]
+    }
+    set full [expr {$high - $low}]
+    if {$full <= 0} {
+        error "transfer: the output does not move"
+    }
+
+    return [dict create \
+        points [llength $points] \
+        dark_mv [lindex $points 0 1] \
+        slope_mv_per_qsat $slope \
+        deviation_pct [expr {100.0 * $worst / $full}] \
+        full_swing_mv $full \
+        swing_mv [measure::fit_swing $exposures $outputs 0.01]]
+}
+
+# Sigma of read 1 and of the delta-difference output over a row, which must hold
+# columns 0 to count - 1 once each
+proc ::records::fpn {columns read1 dds count} {
+    if {![string is integer -strict $count] || $count < 2} {
+        error "fpn: column count must be an integer of at least 2, got \"$count\""
+    }
+    if {[llength $columns] != $count} {
+        error "fpn: [llength $columns] columns, expected $count"
+    }
+    set indices {}
+    foreach column [measure::numbers fpn $columns] {
+        if {$column != round($column)} {
+            error "fpn: column $column is not a whole number"
+        }
+        lappend indices [expr {round($column)}]
+    }
+    set sorted [lsort -integer $indices]
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $sorted $k] != $k} {
+            error "fpn: columns are not 0 to [expr {$count - 1}] once each"
+        }
+    }
+    set read1_sigma [measure::sigma $read1]
+    set dds_sigma [measure::sigma $dds]
+    return [dict create \
+        columns $count \
+        read1_sigma_mv $read1_sigma \
+        dds_sigma_mv $dds_sigma \
+        reduction_db [measure::ratio_db $read1_sigma $dds_sigma]]
+}
+
+# The record's first line: what ran, from which commit
+proc ::records::heading {name files} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        set commit "outside git"
+    } elseif {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne {}} {
+        append commit " with local changes"
+    }
+    return "$name: channel model, [join $files {, }], commit $commit"
+}
+
+proc ::records::run {runner arguments} {
+    if {![file exists $runner]} {
+        error "$runner is missing"
+    }
+    if {[catch {exec vvp -n $runner {*}$arguments 2>@1} output]} {
+        error "$runner failed: $output"
+    }
+    return $output
+}
+
+proc ::records::format_figures {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {[string is integer -strict $value]} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines [format "%s = %.4g" $name $value]
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::records::main {arguments} {
+    set kind [lindex $arguments 0]
+    switch -- $kind {
+        transfer {
+            if {[llength $arguments] != 4} {
+                error "usage: records.tcl transfer RUNNER PARAMS RECORDS"
+            }
+            lassign $arguments - runner params records
+            set name model-transfer
+            set files [list $params]
+        }
+        fpn {
+            if {[llength $arguments] != 5} {
+                error "usage: records.tcl fpn RUNNER PARAMS SPREADS RECORDS"
+            }
+            lassign $arguments - runner params spreads records
+            set name model-fpn
+            set files [list $params $spreads]
+        }
+        default {
+            error "usage: records.tcl transfer|fpn ..."
+        }
+    }
+
+    file mkdir $records
+    set table [file join $records [string map {- _} $name].dat]
+    set record [file join $records [string map {- _} $name].txt]
+    file delete -force $table
+
+    # A failed run is recorded too.
+    if {[catch {
+        if {$kind eq "transfer"} {
+            run $runner [list +params=$params +table=$table]
+            lassign [measure::read_table $table 2] exposures outputs
+            set figures [transfer $exposures $outputs 0.9]
+        } else {
+            run $runner [list +params=$params +spreads=$spreads +table=$table]
+            lassign [measure::read_table $table 3] columns read1 dds
+            set figures [fpn $columns $read1 $dds 256]
+        }
+    } message]} {
+        set text "[heading $name $files]\nfailed: $message"
+        set status 1
+    } else {
+        set text "[heading $name $files]\n[format_figures $figures]"
+        set status 0
+    }
+
+    set channel [open $record w]
+    puts $channel $text
+    close $channel
+    puts $text
+    return $status
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::records::main $::argv} status]} {
+        puts stderr "records: $status"
+        exit 1
+    }
+    exit $status
+}

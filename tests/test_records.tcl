@@ -1,0 +1,89 @@
+# Figures of the model records, scripts/records.tcl
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
+source [file join $::tests::root scripts records.tcl]
+
+proc transfer_case {name} {
+    lassign [measure::read_table [tests::case_path records $name] 2] exposures outputs
+    set figures [records::transfer $exposures $outputs 0.9]
+    lmap key {points dark_mv slope_mv_per_qsat deviation_pct full_swing_mv swing_mv} {
+        dict get $figures $key
+    }
+}
+
+proc fpn_case {name count} {
+    lassign [measure::read_table [tests::case_path records $name] 3] columns read1 dds
+    set figures [records::fpn $columns $read1 $dds $count]
+    lmap key {columns read1_sigma_mv dds_sigma_mv reduction_db} {dict get $figures $key}
+}
+
+# transfer
+# Over 0, 0.45 and 0.9 saturation charges the outputs 0, 460 and 900 mV fit
+# 3.333 + 1000 x mV, and the middle point lies 6.667 mV above it. The sweep spans
+# 950 mV, so the deviation is 0.7018% of it, and the 1% swing ends at 900 mV.
+test transfer-good {known line, deviation and swing} -body {
+    transfer_case transfer_good.dat
+} -match near -result {5 {~ 0 0 1e-9} {~ 1000 1e-9} {~ 0.701754 1e-5} {~ 950 1e-9} {~ 900 1e-9}}
+
+test transfer-reversed {row order does not matter} -body {
+    transfer_case transfer_reversed.dat
+} -match near -result {5 {~ 0 0 1e-9} {~ 1000 1e-9} {~ 0.701754 1e-5} {~ 950 1e-9} {~ 900 1e-9}}
+
+# The middle point 6.667 mV below the line counts as much as one above it.
+test transfer-dip {a point below the line} -body {
+    transfer_case transfer_dip.dat
+} -match near -result {5 {~ 0 0 1e-9} {~ 1000 1e-9} {~ 0.701754 1e-5} {~ 950 1e-9} {~ 900 1e-9}}
+
+test transfer-garbled {a garbled output must fail} -body {
+    transfer_case transfer_garbled.dat
+} -returnCodes error -match glob -result "*transfer_garbled.dat:2:*4.6e2x*"
+
+test transfer-no_dark {a sweep without a dark point must fail} -body {
+    transfer_case transfer_no_dark.dat
+} -returnCodes error -match glob -result "*no dark point*"
+
+test transfer-short {two points in the fit range must fail} -body {
+    transfer_case transfer_short.dat
+} -returnCodes error -match glob -result "*2 points up to 0.9*"
+
+test transfer-missing {a missing table must fail} -body {
+    transfer_case absent.dat
+} -returnCodes error -match glob -result "*absent.dat*"
+
+# fpn
+# Read 1 of 1, 2, 3 and 4 mV has sigma sqrt(5/3) = 1.290994 mV, and the outputs of
+# +-0.1 mV have sigma sqrt(0.04/3) = 0.115470 mV, so the reduction is
+# 20 log10(11.18034) = 20.9691 dB.
+test fpn-row {known sigmas, columns out of order} -body {
+    fpn_case fpn_row.dat 4
+} -match near -result {4 {~ 1.290994 1e-6} {~ 0.115470 1e-5} {~ 20.9691 1e-5}}
+
+test fpn-count {a row with fewer columns than expected must fail} -body {
+    fpn_case fpn_row.dat 5
+} -returnCodes error -match glob -result "*4 columns, expected 5*"
+
+test fpn-duplicate {a column read twice must fail} -body {
+    fpn_case fpn_duplicate.dat 4
+} -returnCodes error -match glob -result "*once each*"
+
+test fpn-fractional {a column that is not a whole number must fail} -body {
+    fpn_case fpn_fractional.dat 4
+} -returnCodes error -match glob -result "*2.5 is not a whole number*"
+
+# record of a failed run
+test records-failed_run {a missing runner is recorded as a failure} -body {
+    set records [file join $::tests::root build tests records_failed]
+    file delete -force $records
+    set code [catch {
+        exec [info nameofexecutable] [file join $::tests::root scripts records.tcl] transfer \
+            [file join $records absent.vvp] [tests::case_path seq_bench_linear.params] $records 2>@1
+    } output]
+    set channel [open [file join $records model_transfer.txt] r]
+    set text [read $channel]
+    close $channel
+    list $code [string match "*failed: *absent.vvp is missing*" $text]
+} -result {1 1}
+
+cleanupTests
