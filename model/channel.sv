@@ -28,16 +28,18 @@ module channel_model #(
     // take it over, so no photodiode discharges further.
     localparam real PD_LOWEST = 0.3;
 
-    localparam int PARAMETER_COUNT = 34;
+    localparam int PARAMETER_COUNT = 41;
 
     // references
     real vrst, vref;
 
-    // photodiode
-    real pd_cap, pd_cap_rise, pd_release, pd_start_delay;
+    // photodiode, idle and with its row selected
+    real pd_cap, pd_cap_rise, pd_selected_cap, pd_selected_cap_rise;
+    real pd_release, pd_start_delay, pd_select, pd_select_slope;
 
-    // pixel follower and column line
-    real col_dark, pixel_gain, pixel_curve, col_floor, col_knee, col_lag;
+    // pixel follower, clamp and column line
+    real col_reset, pixel_gain, pixel_curve, pixel_cubic, pixel_overdrive;
+    real col_floor, clamp_slope, col_lag;
 
     // sampling and crowbar
     real sample_s_pedestal, sample_r_pedestal, sample_slope;
@@ -48,22 +50,25 @@ module channel_model #(
     real follower_s_offset [STRIP_COLS];
     real follower_r_offset [STRIP_COLS];
     real bus_park_s, bus_park_r;
-    real sub_gain, sub_offset, out_tau;
+    real sub_gain, sub_offset, sub_common_gain, out_tau;
 
     bit loaded = 0;
 
     // per-column state, times in seconds
+    // Charge counts from the release, or from the row select once the row is
+    // selected, because the photodiode changes its law there.
     real photocurrent [N_COLS];
     real charge [N_COLS];
     real charge_time [N_COLS];
     real hold_s [N_COLS];
     real hold_r [N_COLS];
     bit  in_reset = 1;
+    bit  selected = 0;
 
     // output pole
     real out_start, out_target, out_change_time;
 
-    logic              last_rst_n_pix, last_shs, last_shr, last_park, last_strobe;
+    logic              last_rst_n_pix, last_rsel, last_shs, last_shr, last_park, last_strobe;
     logic [N_COLS-1:0] last_sel, last_cb;
 
     initial begin
@@ -92,36 +97,43 @@ module channel_model #(
             1:  return "vref";
             2:  return "pd_cap";
             3:  return "pd_cap_rise";
-            4:  return "pd_release";
-            5:  return "pd_start_delay";
-            6:  return "col_dark";
-            7:  return "pixel_gain";
-            8:  return "pixel_curve";
-            9:  return "col_floor";
-            10: return "col_knee";
-            11: return "col_lag";
-            12: return "sample_s_pedestal";
-            13: return "sample_r_pedestal";
-            14: return "sample_slope";
-            15: return "crowbar_weight";
-            16: return "crowbar_shift";
-            17: return "follower_s_gain";
-            18: return "follower_r_gain";
-            19: return "follower_s_curve";
-            20: return "follower_r_curve";
-            21: return "follower_s_offset0";
-            22: return "follower_s_offset1";
-            23: return "follower_s_offset2";
-            24: return "follower_s_offset3";
-            25: return "follower_r_offset0";
-            26: return "follower_r_offset1";
-            27: return "follower_r_offset2";
-            28: return "follower_r_offset3";
-            29: return "bus_park_s";
-            30: return "bus_park_r";
-            31: return "sub_gain";
-            32: return "sub_offset";
-            33: return "out_tau";
+            4:  return "pd_selected_cap";
+            5:  return "pd_selected_cap_rise";
+            6:  return "pd_release";
+            7:  return "pd_start_delay";
+            8:  return "pd_select";
+            9:  return "pd_select_slope";
+            10: return "col_reset";
+            11: return "pixel_gain";
+            12: return "pixel_curve";
+            13: return "pixel_cubic";
+            14: return "pixel_overdrive";
+            15: return "col_floor";
+            16: return "clamp_slope";
+            17: return "col_lag";
+            18: return "sample_s_pedestal";
+            19: return "sample_r_pedestal";
+            20: return "sample_slope";
+            21: return "crowbar_weight";
+            22: return "crowbar_shift";
+            23: return "follower_s_gain";
+            24: return "follower_r_gain";
+            25: return "follower_s_curve";
+            26: return "follower_r_curve";
+            27: return "follower_s_offset0";
+            28: return "follower_s_offset1";
+            29: return "follower_s_offset2";
+            30: return "follower_s_offset3";
+            31: return "follower_r_offset0";
+            32: return "follower_r_offset1";
+            33: return "follower_r_offset2";
+            34: return "follower_r_offset3";
+            35: return "bus_park_s";
+            36: return "bus_park_r";
+            37: return "sub_gain";
+            38: return "sub_offset";
+            39: return "sub_common_gain";
+            40: return "out_tau";
             default: return "";
         endcase
     endfunction
@@ -139,30 +151,37 @@ module channel_model #(
             1:  vref = value;
             2:  pd_cap = value;
             3:  pd_cap_rise = value;
-            4:  pd_release = value;
-            5:  pd_start_delay = value;
-            6:  col_dark = value;
-            7:  pixel_gain = value;
-            8:  pixel_curve = value;
-            9:  col_floor = value;
-            10: col_knee = value;
-            11: col_lag = value;
-            12: sample_s_pedestal = value;
-            13: sample_r_pedestal = value;
-            14: sample_slope = value;
-            15: crowbar_weight = value;
-            16: crowbar_shift = value;
-            17: follower_s_gain = value;
-            18: follower_r_gain = value;
-            19: follower_s_curve = value;
-            20: follower_r_curve = value;
-            21, 22, 23, 24: follower_s_offset[index - 21] = value;
-            25, 26, 27, 28: follower_r_offset[index - 25] = value;
-            29: bus_park_s = value;
-            30: bus_park_r = value;
-            31: sub_gain = value;
-            32: sub_offset = value;
-            33: out_tau = value;
+            4:  pd_selected_cap = value;
+            5:  pd_selected_cap_rise = value;
+            6:  pd_release = value;
+            7:  pd_start_delay = value;
+            8:  pd_select = value;
+            9:  pd_select_slope = value;
+            10: col_reset = value;
+            11: pixel_gain = value;
+            12: pixel_curve = value;
+            13: pixel_cubic = value;
+            14: pixel_overdrive = value;
+            15: col_floor = value;
+            16: clamp_slope = value;
+            17: col_lag = value;
+            18: sample_s_pedestal = value;
+            19: sample_r_pedestal = value;
+            20: sample_slope = value;
+            21: crowbar_weight = value;
+            22: crowbar_shift = value;
+            23: follower_s_gain = value;
+            24: follower_r_gain = value;
+            25: follower_s_curve = value;
+            26: follower_r_curve = value;
+            27, 28, 29, 30: follower_s_offset[index - 27] = value;
+            31, 32, 33, 34: follower_r_offset[index - 31] = value;
+            35: bus_park_s = value;
+            36: bus_park_r = value;
+            37: sub_gain = value;
+            38: sub_offset = value;
+            39: sub_common_gain = value;
+            40: out_tau = value;
         endcase
     endtask
 
@@ -203,11 +222,13 @@ module channel_model #(
         for (int i = 0; i < PARAMETER_COUNT; i++)
             if (!seen[i])
                 $fatal(1, "channel_model: %s: %s is missing", path, parameter_name(i));
-        if (pd_cap <= 0.0 || col_knee <= 0.0 || out_tau <= 0.0)
-            $fatal(1, "channel_model: %s: pd_cap, col_knee and out_tau must be positive", path);
+        if (pd_cap <= 0.0 || pd_selected_cap <= 0.0 || pixel_overdrive <= 0.0
+                || clamp_slope <= 0.0 || out_tau <= 0.0)
+            $fatal(1, "channel_model: %s: capacitances, pixel_overdrive, clamp_slope and out_tau must be positive",
+                   path);
 
         loaded = 1;
-        out_start = vref + sub_offset;
+        out_start = vref + sub_offset + sub_common_gain * 0.5 * (bus_park_s + bus_park_r);
         out_target = out_start;
         out_change_time = now_seconds();
         out = out_start;
@@ -227,50 +248,85 @@ module channel_model #(
 
     // Photodiode
 
-    // charge taken from the photodiode for a discharge depth u below VRST,
-    // with the junction capacitance rising linearly as the reverse bias falls
-    function automatic real pd_charge(input real depth);
-        return pd_cap * (depth + 0.5 * pd_cap_rise * depth * depth);
+    // Charge taken from the photodiode for a depth below VRST, with the
+    // capacitance rising linearly as the reverse bias falls, and its inverse.
+    function automatic real law_charge(input real depth, input real cap, input real rise);
+        return cap * (depth + 0.5 * rise * depth * depth);
     endfunction
 
-    function automatic real pd_depth(input real taken);
-        real scaled, root;
-        scaled = taken / pd_cap;
-        root = 1.0 + 2.0 * pd_cap_rise * scaled;
+    function automatic real law_depth(input real taken, input real cap, input real rise);
+        real root;
+        root = 1.0 + 2.0 * rise * taken / cap;
         if (root <= 0.0)
             return vrst - PD_LOWEST;
-        return 2.0 * scaled / (1.0 + $sqrt(root));
+        return 2.0 * taken / cap / (1.0 + $sqrt(root));
     endfunction
 
-    function automatic real photodiode(input int k, input real when);
-        real taken, depth;
-        if (in_reset)
-            return vrst;
-        taken = pd_charge(-pd_release) + charge[k] + photocurrent[k] * (when - charge_time[k]);
-        depth = pd_depth(taken);
-        if (depth > vrst - PD_LOWEST)
-            depth = vrst - PD_LOWEST;
-        return vrst - depth;
+    function automatic real depth_of_charge(input real taken);
+        if (selected)
+            return law_depth(taken, pd_selected_cap, pd_selected_cap_rise);
+        return law_depth(taken, pd_cap, pd_cap_rise);
     endfunction
+
+    function automatic real charge_of_depth(input real depth);
+        if (selected)
+            return law_charge(depth, pd_selected_cap, pd_selected_cap_rise);
+        return law_charge(depth, pd_cap, pd_cap_rise);
+    endfunction
+
+    function automatic real pd_depth(input int k, input real when);
+        real depth;
+        if (in_reset)
+            return 0.0;
+        depth = depth_of_charge(charge[k] + photocurrent[k] * (when - charge_time[k]));
+        return (depth > vrst - PD_LOWEST) ? vrst - PD_LOWEST : depth;
+    endfunction
+
+    // The law changes with the row select, so the charge restarts from the
+    // depth reached, in the new law's terms.
+    real depths [N_COLS];
+
+    task automatic restart_charge(input real now);
+        for (int k = 0; k < N_COLS; k++) begin
+            charge[k] = charge_of_depth(depths[k]);
+            charge_time[k] = now;
+        end
+    endtask
 
     // Column line
 
-    // The clamp and the pixel follower share the sink, so the column line is a
-    // smooth maximum of the follower level and the floor.
+    // The clamp and the pixel follower share the sink. The follower's current
+    // is square law in its overdrive and the clamp's exponential, and their
+    // sum is the sink current, which sets the column line between them.
+    function automatic real clamped_level(input real follow);
+        real low, high, level, drive, share;
+        low = ((follow < col_floor) ? follow : col_floor) - 1.0;
+        high = ((follow > col_floor) ? follow : col_floor) + 1.0;
+        for (int i = 0; i < 50; i++) begin
+            level = 0.5 * (low + high);
+            drive = (follow - level + pixel_overdrive) / pixel_overdrive;
+            share = (drive > 0.0) ? drive * drive : 0.0;
+            share += $exp((col_floor - level) / clamp_slope);
+            if (share > 1.0)
+                low = level;
+            else
+                high = level;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
     function automatic real column_line(input int k, input real when);
-        real depth, follow, excess;
+        real depth, follow;
         if (rsel !== 1'b1)
             return col_floor;
-        depth = vrst - photodiode(k, when - col_lag);
-        follow = col_dark - pixel_gain * depth + pixel_curve * depth * depth;
-        excess = (follow - col_floor) / col_knee;
-        if (excess > 40.0)
-            return follow;
-        return col_floor + col_knee * $ln(1.0 + $exp(excess));
+        depth = pd_depth(k, when - col_lag);
+        follow = col_reset - pixel_gain * depth + pixel_curve * depth * depth
+               + pixel_cubic * depth * depth * depth;
+        return clamped_level(follow);
     endfunction
 
     function automatic real sampled(input real level, input real pedestal);
-        return level + pedestal + sample_slope * (level - col_dark);
+        return level + pedestal + sample_slope * (level - col_reset);
     endfunction
 
     // Follower pair and subtractor
@@ -306,11 +362,12 @@ module channel_model #(
             bus_s = bus_park_s;
             bus_r = bus_park_r;
         end else begin
-            // floating buses drift together
-            bus_s = 0.0;
-            bus_r = 0.0;
+            // floating buses drift together, taken at the parked level
+            bus_s = 0.5 * (bus_park_s + bus_park_r);
+            bus_r = bus_s;
         end
-        return vref + sub_gain * (bus_r - bus_s) + sub_offset;
+        return vref + sub_offset + sub_gain * (bus_r - bus_s)
+             + sub_common_gain * 0.5 * (bus_r + bus_s);
     endfunction
 
     function automatic real output_at(input real when);
@@ -329,15 +386,31 @@ module channel_model #(
             $fatal(1, "channel_model: strobe before load_parameters");
 
         if (loaded) begin
-            // pixel reset and release
+            // pixel reset, release and row select
             if (rst_n_pix === 1'b0 && last_rst_n_pix !== 1'b0)
                 in_reset = 1;
             if (rst_n_pix === 1'b1 && last_rst_n_pix === 1'b0) begin
                 in_reset = 0;
+                selected = (rsel === 1'b1);
+                for (int k = 0; k < N_COLS; k++)
+                    depths[k] = -pd_release;
+                restart_charge(now);
+                for (int k = 0; k < N_COLS; k++)
+                    charge[k] -= photocurrent[k] * pd_start_delay;
+            end
+            if (rsel === 1'b1 && last_rsel !== 1'b1 && !in_reset && !selected) begin
                 for (int k = 0; k < N_COLS; k++) begin
-                    charge[k] = -photocurrent[k] * pd_start_delay;
-                    charge_time[k] = now;
+                    depths[k] = pd_depth(k, now);
+                    depths[k] -= pd_select + pd_select_slope * depths[k];
                 end
+                selected = 1;
+                restart_charge(now);
+            end
+            if (rsel !== 1'b1 && last_rsel === 1'b1 && !in_reset && selected) begin
+                for (int k = 0; k < N_COLS; k++)
+                    depths[k] = pd_depth(k, now);
+                selected = 0;
+                restart_charge(now);
             end
 
             // samples
@@ -371,6 +444,7 @@ module channel_model #(
         end
 
         last_rst_n_pix = rst_n_pix;
+        last_rsel = rsel;
         last_shs = shs;
         last_shr = shr;
         last_sel = sel;

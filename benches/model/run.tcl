@@ -1,0 +1,676 @@
+# Model bench: block runs set the channel model's parameters, then the model and
+# the transistor channel read the same six exposures
+
+package require Tcl 8.6
+
+set root [pwd]
+source [file join $root model fit.tcl]
+
+namespace eval bench {
+    variable root
+    variable dir
+
+    # bench exposure
+    variable qsat 14e-15
+    variable window 4e-6
+}
+set bench::root $root
+
+proc bench::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "model: $name is not set; the bench runs under signoff"
+    }
+    return $::env($name)
+}
+
+# Decks
+
+# Copies a template with its placeholders filled in
+proc bench::write_deck {template deck {extra {}}} {
+    variable root
+    variable dir
+    set channel [open [file join $root benches model $template] r]
+    set text [read $channel]
+    close $channel
+    set map [list @HEADER@ [setting SIGNOFF_HEADER] @NETLIST@ [setting SIGNOFF_NETLIST] \
+                 @ROOT@ $root @DIR@ $dir {*}$extra]
+    set text [string map $map $text]
+    if {[regexp {@[A-Z]+@} $text placeholder]} {
+        error "model: $template: $placeholder is not filled in"
+    }
+    set path [file join $dir $deck]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# The drives name the sequencer as $ROOT/build/..., which signoff fills in
+# only in its own decks, so the copies here are filled in by hand.
+proc bench::copy_drive {name} {
+    variable root
+    variable dir
+    set channel [open [file join $root benches include $name] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $dir $name] w]
+    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    close $channel
+}
+
+# Runs one deck in batch and returns its log. ngspice goes on after some
+# errors (a missing vector in wrdata, for one), so its log is searched too.
+proc bench::run_deck {deck} {
+    variable dir
+    set log [file rootname $deck].log
+    set started [clock milliseconds]
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {$failed} {
+        puts [string trimright $text]
+        error "model: ngspice failed on [file tail $deck]: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]
+                || [regexp {simulation interrupted|timestep too small} $line]} {
+            puts [string trimright $text]
+            error "model: [file tail $deck]: $line"
+        }
+    }
+    puts "[file tail $deck]: [format %.0f $seconds] s"
+    return $log
+}
+
+# Pixel and column
+
+# The pixel deck's controls: the sequencer's frame up to the signal phase,
+# with each edge at the sequencer's clock edge. Its rows are then held
+# selected with the signal sample open.
+namespace eval bench {
+    variable pixel_exposures {0 0.1 0.25 0.4 0.55 0.75 0.95 1.3}
+    variable release_time 545e-9
+    variable select_time 3545e-9
+    variable idle_span {1.0e-6 3.5e-6}
+    variable selected_span {4.0e-6 7.5e-6}
+}
+
+proc bench::pixel_fit {path} {
+    variable pixel_exposures
+    variable qsat
+    variable window
+    variable release_time
+    variable select_time
+    variable idle_span
+    variable selected_span
+
+    variable pixel_time
+    set vectors [fit::read_wrdata $path 17]
+    set time [lindex $vectors 0]
+    set pixel_time $time
+    set pds [lrange $vectors 1 8]
+    set cols [lrange $vectors 9 16]
+    set vrst_wave [lindex $vectors 17]
+    set currents [lmap x $pixel_exposures {expr {$x * $qsat / $window}}]
+    if {[lindex $time end] < [lindex $selected_span 1]} {
+        error "model: $path ends at [lindex $time end] s"
+    }
+
+    # levels before the row select
+    set idle_time [expr {[lindex $idle_span 1] - 0.1e-6}]
+    set vrst [fit::value_at $time $vrst_wave $idle_time]
+    set floor 0.0
+    foreach col $cols {
+        set floor [expr {$floor + [fit::value_at $time $col $idle_time] / 8.0}]
+    }
+    set dark_depth [expr {$vrst - [fit::value_at $time [lindex $pds 0] $idle_time]}]
+    set pd_release [expr {-$dark_depth}]
+
+    # Sample indices every 20 ns of the linearized 1 ns grid
+    set stride 20
+
+    # idle law, the release delay as a charge
+    set rows {}
+    set targets {}
+    foreach pd [lrange $pds 1 end] current [lrange $currents 1 end] {
+        for {set i 0} {$i < [llength $time]} {incr i $stride} {
+            set t [lindex $time $i]
+            if {$t < [lindex $idle_span 0] || $t > [lindex $idle_span 1]} {
+                continue
+            }
+            set depth [expr {$vrst - [lindex $pd $i]}]
+            lappend rows [list [expr {$depth - $dark_depth}] \
+                              [expr {$depth ** 2 - $dark_depth ** 2}] $current]
+            lappend targets [expr {$current * ($t - $release_time)}]
+        }
+    }
+    lassign [fit::least_squares $rows $targets] idle_first idle_second start_delay
+    set pd_cap $idle_first
+    set pd_cap_rise [expr {2.0 * $idle_second / $idle_first}]
+
+    # selected law, while the follower conducts
+    set rows {}
+    set targets {}
+    foreach pd [lrange $pds 1 end] col [lrange $cols 1 end] current [lrange $currents 1 end] {
+        set first {}
+        for {set i 0} {$i < [llength $time]} {incr i $stride} {
+            set t [lindex $time $i]
+            if {$t < [lindex $selected_span 0] || $t > [lindex $selected_span 1]
+                    || [lindex $col $i] < $floor + 0.15} {
+                continue
+            }
+            set depth [expr {$vrst - [lindex $pd $i]}]
+            if {$first eq {}} {
+                set first [list $t $depth]
+            }
+            lassign $first t0 depth0
+            lappend rows [list [expr {$depth - $depth0}] [expr {$depth ** 2 - $depth0 ** 2}]]
+            lappend targets [expr {$current * ($t - $t0)}]
+        }
+    }
+    lassign [fit::least_squares $rows $targets] selected_first selected_second
+    set pd_selected_cap $selected_first
+    set pd_selected_cap_rise [expr {2.0 * $selected_second / $selected_first}]
+
+    # select step, from the idle law just before the select and the selected
+    # law run back to it from the first settled point
+    set depths {}
+    set steps {}
+    foreach pd $pds current $currents {
+        set taken [expr {[law_charge $dark_depth $pd_cap $pd_cap_rise]
+                         + $current * ($select_time - $release_time - $start_delay)}]
+        set before [law_depth $taken $pd_cap $pd_cap_rise]
+        set settled [lindex $selected_span 0]
+        set depth [expr {$vrst - [fit::value_at $time $pd $settled]}]
+        set taken [expr {[law_charge $depth $pd_selected_cap $pd_selected_cap_rise]
+                         - $current * ($settled - $select_time)}]
+        set after [law_depth $taken $pd_selected_cap $pd_selected_cap_rise]
+        # Near the floor the follower turns off and the step changes its law.
+        if {$before < 0.65} {
+            lappend depths $before
+            lappend steps [expr {$before - $after}]
+        }
+    }
+    lassign [fit::line $depths $steps] pd_select pd_select_slope
+
+    # column line against the photodiode, with its lag, and the clamp knee
+    set samples {}
+    foreach pd $pds col $cols {
+        for {set i 0} {$i < [llength $time]} {incr i [expr {$stride / 2}]} {
+            set t [lindex $time $i]
+            if {$t >= [lindex $selected_span 0] && $t <= [lindex $selected_span 1]} {
+                lappend samples [list $pd $t [lindex $col $i]]
+            }
+        }
+    }
+    set slope 0.035
+    set overdrive 0.3
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set lag [fit::golden [list bench::transfer_error $samples $vrst $floor $slope $overdrive] \
+                     0.0 100e-9 0.1e-9]
+        set transfer [transfer_fit $samples $vrst $floor $slope $overdrive $lag]
+        set follow {}
+        set measured {}
+        foreach sample $samples {
+            lassign $sample pd t level
+            if {$level < $floor + 0.25} {
+                set depth [expr {$vrst - [pd_at $pd [expr {$t - $lag}]]}]
+                lappend follow [fit::evaluate $transfer $depth]
+                lappend measured $level
+            }
+        }
+        lassign [fit::knee $follow $measured $floor $slope $overdrive] slope overdrive
+    }
+    set worst 0.0
+    foreach sample $samples {
+        lassign $sample pd t level
+        set depth [expr {$vrst - [pd_at $pd [expr {$t - $lag}]]}]
+        set model [fit::clamped_level [fit::evaluate $transfer $depth] $floor $slope $overdrive]
+        set worst [expr {max($worst, abs($model - $level))}]
+    }
+    lassign $transfer col_reset gain curve cubic
+
+    return [dict create \
+        vrst $vrst \
+        pd_cap $pd_cap pd_cap_rise $pd_cap_rise \
+        pd_selected_cap $pd_selected_cap pd_selected_cap_rise $pd_selected_cap_rise \
+        pd_release $pd_release pd_start_delay $start_delay \
+        pd_select $pd_select pd_select_slope $pd_select_slope \
+        col_reset $col_reset pixel_gain [expr {-$gain}] pixel_curve $curve pixel_cubic $cubic \
+        pixel_overdrive $overdrive col_floor $floor clamp_slope $slope col_lag $lag \
+        fit_column_mv [expr {$worst * 1000.0}]]
+}
+
+proc bench::pd_at {pd t} {
+    variable pixel_time
+    return [fit::value_at $pixel_time $pd $t]
+}
+
+proc bench::law_charge {depth cap rise} {
+    return [expr {$cap * ($depth + 0.5 * $rise * $depth * $depth)}]
+}
+
+proc bench::law_depth {taken cap rise} {
+    return [expr {2.0 * $taken / $cap / (1.0 + sqrt(1.0 + 2.0 * $rise * $taken / $cap))}]
+}
+
+# Cubic of the follower level in the photodiode depth, over the samples whose
+# line stands clear of the floor
+proc bench::transfer_fit {samples vrst floor slope overdrive lag} {
+    set depths {}
+    set follow {}
+    foreach sample $samples {
+        lassign $sample pd t level
+        if {$level < $floor + 0.1} {
+            continue
+        }
+        lappend depths [expr {$vrst - [pd_at $pd [expr {$t - $lag}]]}]
+        lappend follow [fit::unclamped_level $level $floor $slope $overdrive]
+    }
+    return [fit::polynomial $depths $follow 3]
+}
+
+proc bench::transfer_error {samples vrst floor slope overdrive lag} {
+    set coefficients [transfer_fit $samples $vrst $floor $slope $overdrive $lag]
+    set sum 0.0
+    foreach sample $samples {
+        lassign $sample pd t level
+        if {$level < $floor + 0.1} {
+            continue
+        }
+        set depth [expr {$vrst - [pd_at $pd [expr {$t - $lag}]]}]
+        set residual [expr {[fit::evaluate $coefficients $depth]
+                            - [fit::unclamped_level $level $floor $slope $overdrive]}]
+        set sum [expr {$sum + $residual * $residual}]
+    }
+    return $sum
+}
+
+# Read path
+
+# Column lines of the readout deck: signal levels by frame, then reset levels
+namespace eval bench {
+    variable readout_signal {{1.40 1.15 0.90 0.70} {1.30 1.05 0.80 0.65} {1.35 1.10 0.85 0.75}}
+    variable readout_reset {1.42 1.38 1.45}
+    variable readout_starts {40e-9 3100e-9 6200e-9}
+}
+
+# One PWL source a column. The reset level takes over when the row reset
+# starts, 1715 ns after each start pulse.
+proc bench::readout_levels {} {
+    variable readout_signal
+    variable readout_reset
+    variable readout_starts
+    set lines {}
+    for {set column 0} {$column < 4} {incr column} {
+        set points [list 0 [lindex $readout_signal 0 $column]]
+        set index 0
+        foreach start $readout_starts signal $readout_signal reset $readout_reset {
+            set level [lindex $signal $column]
+            if {$index > 0} {
+                lappend points [format %.5gn [expr {$start * 1e9 + 1}]] $level
+            }
+            set switch [expr {$start * 1e9 + 1715.2}]
+            lappend points [format %.5gn $switch] $level [format %.5gn [expr {$switch + 1}]] $reset
+            incr index
+            if {$index < [llength $readout_starts]} {
+                lappend points [format %.5gn [expr {[lindex $readout_starts $index] * 1e9 - 1}]] $reset
+            }
+        }
+        lappend lines "VLEVEL$column level$column 0 PWL([join $points])"
+    }
+    return [join $lines \n]
+}
+
+proc bench::readout_fit {log data col_reset} {
+    set samples [fit::tagged_lines $log sample 9 3]
+    set parks [fit::tagged_lines $log park 4 3]
+    set reads [fit::tagged_lines $log read 13 24]
+
+    # reads by frame and column
+    set points {}
+    foreach read $reads {
+        lassign $read strobe t hs0 hr0 hs1 hr1 hs2 hr2 hs3 hr3 bus_s bus_r out
+        set index [expr {int($strobe) - 1}]
+        set frame [expr {$index / 8}]
+        set column [expr {($index / 2) % 4}]
+        set second [expr {$index % 2}]
+        set hold [list $hs0 $hr0 $hs1 $hr1 $hs2 $hr2 $hs3 $hr3]
+        dict set points $frame $column $second \
+            [list $t [lindex $hold [expr {2 * $column}]] [lindex $hold [expr {2 * $column + 1}]] \
+                 $bus_s $bus_r $out]
+    }
+
+    # pedestals against the column line at each sample
+    set signal_offsets {}
+    set signal_excess {}
+    set reset_points {}
+    foreach sample $samples {
+        set frame [expr {int([lindex $sample 0]) - 1}]
+        for {set column 0} {$column < 4} {incr column} {
+            set signal [lindex $sample [expr {1 + $column}]]
+            set reset [lindex $sample [expr {5 + $column}]]
+            lassign [dict get $points $frame $column 0] t hs hr
+            lappend signal_excess [expr {$signal - $col_reset}]
+            lappend signal_offsets [expr {$hs - $signal}]
+            lappend reset_points [list $reset $hr]
+        }
+    }
+    lassign [fit::line $signal_excess $signal_offsets] pedestal_s sample_slope
+    set pedestal_r 0.0
+    foreach point $reset_points {
+        lassign $point reset hr
+        set pedestal_r [expr {$pedestal_r + ($hr - $reset - $sample_slope * ($reset - $col_reset))
+                              / [llength $reset_points]}]
+    }
+
+    # crowbar, against the levels of read 1
+    set spread {}
+    set moved {}
+    dict for {frame columns} $points {
+        dict for {column pair} $columns {
+            lassign [dict get $pair 0] t hs hr
+            lassign [dict get $pair 1] t2 hs2 hr2
+            lappend spread [expr {$hs - $hr}]
+            lappend moved [expr {($hs2 + $hr2) / 2.0 - $hr}]
+        }
+    }
+    lassign [fit::line $spread $moved] crowbar_shift crowbar_weight
+
+    # followers, an offset a column and one gain and curve for each side
+    foreach side {s r} hold_index {1 2} bus_index {3 4} {
+        set rows {}
+        set targets {}
+        dict for {frame columns} $points {
+            dict for {column pair} $columns {
+                foreach second {0 1} {
+                    set point [dict get $pair $second]
+                    set hold [lindex $point $hold_index]
+                    set row [lrepeat 4 0.0]
+                    lset row $column 1.0
+                    lappend rows [concat $row [list $hold [expr {$hold * $hold}]]]
+                    lappend targets [lindex $point $bus_index]
+                }
+            }
+        }
+        set coefficients [fit::least_squares $rows $targets]
+        for {set column 0} {$column < 4} {incr column} {
+            dict set result follower_${side}_offset$column [lindex $coefficients $column]
+        }
+        dict set result follower_${side}_gain [lindex $coefficients 4]
+        dict set result follower_${side}_curve [lindex $coefficients 5]
+    }
+
+    # parked buses
+    set park_s 0.0
+    set park_r 0.0
+    foreach park $parks {
+        set park_s [expr {$park_s + [lindex $park 1] / [llength $parks]}]
+        set park_r [expr {$park_r + [lindex $park 2] / [llength $parks]}]
+    }
+
+    dict set result sample_s_pedestal $pedestal_s
+    dict set result sample_r_pedestal $pedestal_r
+    dict set result sample_slope $sample_slope
+    dict set result crowbar_weight $crowbar_weight
+    dict set result crowbar_shift $crowbar_shift
+    dict set result bus_park_s $park_s
+    dict set result bus_park_r $park_r
+    dict set result out_tau [settling_fit $data $points]
+    return $result
+}
+
+# One time constant for every read, fitted to the tail of the output's
+# approach to its strobe level. Each read switches one clock after the
+# previous strobe, 90 ns before its own.
+proc bench::settling_fit {data points} {
+    lassign [fit::read_wrdata $data 5] time out
+    set reads {}
+    dict for {frame columns} $points {
+        dict for {column pair} $columns {
+            foreach second {0 1} {
+                lassign [dict get $pair $second] strobe
+                lappend reads $strobe
+            }
+        }
+    }
+
+    set rows {}
+    set targets {}
+    set used 0
+    foreach strobe $reads {
+        set final [fit::value_at $time $out $strobe]
+        set switch [expr {$strobe - 90e-9}]
+        set tail {}
+        for {set dt 5e-9} {$dt < 80e-9} {set dt [expr {$dt + 0.5e-9}]} {
+            set error [expr {abs([fit::value_at $time $out [expr {$switch + $dt}]] - $final)}]
+            if {$error < 20e-3 && $error > 0.5e-3} {
+                lappend tail [list $dt [expr {log($error)}]]
+            }
+        }
+        if {[llength $tail] < 4} {
+            continue
+        }
+        foreach point $tail {
+            lassign $point dt logarithm
+            set row [lrepeat [llength $reads] 0.0]
+            lset row $used 1.0
+            lappend rows [concat $row [list $dt]]
+            lappend targets $logarithm
+        }
+        incr used
+    }
+    if {$used < 2} {
+        error "model: only $used reads settle through 20 mV to 0.5 mV"
+    }
+    # unused intercepts dropped
+    set rows [lmap row $rows {concat [lrange $row 0 [expr {$used - 1}]] [lindex $row end]}]
+    set slope [lindex [fit::least_squares $rows $targets] end]
+    if {$slope >= 0} {
+        error "model: the output does not settle (log slope $slope)"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# Subtractor
+
+# out = VREF + offset + gain (in_r - in_s) + common (in_r + in_s)/2, where
+# VREF is the bench source ahead of its 50 ohm
+proc bench::subtractor_fit {data vref} {
+    lassign [fit::read_wrdata $data 4] sweep in_r in_s out
+    set rows {}
+    set targets {}
+    foreach r $in_r s $in_s o $out {
+        lappend rows [list 1.0 [expr {$r - $s}] [expr {($r + $s) / 2.0}]]
+        lappend targets [expr {$o - $vref}]
+    }
+    lassign [fit::least_squares $rows $targets] offset gain common
+    set worst 0.0
+    foreach row $rows target $targets {
+        lassign $row one difference mean
+        set worst [expr {max($worst, abs($offset + $gain * $difference + $common * $mean - $target))}]
+    }
+    return [dict create sub_offset $offset sub_gain $gain sub_common_gain $common \
+                fit_subtractor_mv [expr {$worst * 1000.0}]]
+}
+
+# Parameters
+
+# Every parameter in the model's order, with the unit and scale of its figure
+namespace eval bench {
+    variable parameters {
+        vrst v 1 vref v 1
+        pd_cap ff 1e15 pd_cap_rise per_v 1 pd_selected_cap ff 1e15 pd_selected_cap_rise per_v 1
+        pd_release mv 1e3 pd_start_delay ns 1e9 pd_select mv 1e3 pd_select_slope {} 1
+        col_reset v 1 pixel_gain {} 1 pixel_curve per_v 1 pixel_cubic per_v2 1
+        pixel_overdrive mv 1e3 col_floor v 1 clamp_slope mv 1e3 col_lag ns 1e9
+        sample_s_pedestal mv 1e3 sample_r_pedestal mv 1e3 sample_slope {} 1
+        crowbar_weight {} 1 crowbar_shift mv 1e3
+        follower_s_gain {} 1 follower_r_gain {} 1 follower_s_curve per_v 1 follower_r_curve per_v 1
+        follower_s_offset0 v 1 follower_s_offset1 v 1 follower_s_offset2 v 1 follower_s_offset3 v 1
+        follower_r_offset0 v 1 follower_r_offset1 v 1 follower_r_offset2 v 1 follower_r_offset3 v 1
+        bus_park_s v 1 bus_park_r v 1
+        sub_gain {} 1 sub_offset mv 1e3 sub_common_gain {} 1 out_tau ns 1e9
+    }
+}
+
+proc bench::write_parameters {path values} {
+    variable parameters
+    set channel [open $path w]
+    puts $channel "# Channel model parameters from the model bench at $::env(SIGNOFF_CORNER),\
+        $::env(SIGNOFF_VDD) V, $::env(SIGNOFF_TEMP) C"
+    foreach {name unit scale} $parameters {
+        if {![dict exists $values $name]} {
+            error "model: no value for $name"
+        }
+        puts $channel [format "%s %.9g" $name [dict get $values $name]]
+    }
+    close $channel
+}
+
+proc bench::print_parameters {values} {
+    variable parameters
+    foreach {name unit scale} $parameters {
+        set figure [expr {$unit eq {} ? "param_$name" : "param_${name}_$unit"}]
+        puts [format "%s = %.6g" $figure [expr {[dict get $values $name] * $scale}]]
+    }
+}
+
+# The bench's VREF source, from the supplies that every deck includes
+proc bench::vref_source {} {
+    variable root
+    set path [file join $root benches include supplies.inc]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^VREF\s+\S+\s+0\s+(\S+)\s*$} $text -> value]} {
+        error "model: no VREF source in $path"
+    }
+    return [::measure::number $path $value]
+}
+
+# Comparison
+
+namespace eval bench {
+    variable compare_exposures {{0 0.18 0.36 0.54} {0.72 0.90 0 0.36}}
+    variable compare_starts_ns {40 6000}
+}
+
+proc bench::model_reads {parameters_path} {
+    variable root
+    variable dir
+    variable compare_exposures
+    variable compare_starts_ns
+    variable qsat
+    variable window
+    set vvp [file join $root build model_run.vvp]
+    if {![file exists $vvp]} {
+        error "model: $vvp is missing; run make all"
+    }
+    set frames [lmap exposures $compare_exposures {
+        join [lmap x $exposures {format %.6g [expr {$x * $qsat / $window}]}] ,
+    }]
+    set log [file join $dir model_run.log]
+    if {[catch {exec vvp -n $vvp +params=$parameters_path +photocurrents=[join $frames {;}] \
+                    +starts_ns=[join $compare_starts_ns ,] >& $log} message]} {
+        error "model: the model run failed: $message (see $log)"
+    }
+    set reads {}
+    set channel [open $log r]
+    foreach line [split [read $channel] \n] {
+        if {[string match "read *" $line]} {
+            if {![regexp {^read frame=(\d+) column=(\d+) read1=(\S+) read2=(\S+) dds_mv=(\S+)$} \
+                      $line -> frame column read1 read2 dds]} {
+                close $channel
+                error "model: $log: unreadable line \"$line\""
+            }
+            lappend reads [::measure::number $log $dds]
+        }
+    }
+    close $channel
+    if {[llength $reads] != 8} {
+        error "model: $log holds [llength $reads] reads, expected 8"
+    }
+    return $reads
+}
+
+proc bench::transistor_reads {log} {
+    set reads {}
+    set index 0
+    foreach read [fit::tagged_lines $log transistor_read 3 8] {
+        lassign $read number read1 read2
+        if {$number != $index} {
+            error "model: $log: read $number where $index was expected"
+        }
+        lappend reads [expr {($read1 - $read2) * 1000.0}]
+        incr index
+    }
+    return $reads
+}
+
+proc bench::exposure_parameters {} {
+    variable compare_exposures
+    set names {}
+    foreach prefix {xa xb} exposures $compare_exposures {
+        set column 0
+        foreach x $exposures {
+            lappend names "$prefix$column=$x"
+            incr column
+        }
+    }
+    return ".param [join $names]"
+}
+
+# Main
+
+proc bench::main {} {
+    variable dir
+    set dir [setting SIGNOFF_DIR]
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        setting $name
+    }
+    copy_drive drive4.inc
+    copy_drive drive4_short.inc
+
+    # block runs
+    set vref [vref_source]
+    set values [dict create vref $vref]
+    run_deck [write_deck subtractor.sp subtractor.sp]
+    set values [dict merge $values [subtractor_fit [file join $dir subtractor.dat] $vref]]
+    run_deck [write_deck pixel.sp pixel.sp]
+    set values [dict merge $values [pixel_fit [file join $dir pixel.dat]]]
+    set log [run_deck [write_deck readout.sp readout.sp [list @LEVELS@ [readout_levels]]]]
+    set values [dict merge $values \
+                    [readout_fit $log [file join $dir readout.dat] [dict get $values col_reset]]]
+
+    set parameters_path [file join $dir model.params]
+    write_parameters $parameters_path $values
+    print_parameters $values
+    foreach name {fit_column_mv fit_subtractor_mv} {
+        puts [format "%s = %.4g" $name [dict get $values $name]]
+    }
+
+    # model and transistors
+    set model [model_reads $parameters_path]
+    set log [run_deck [write_deck compare.sp compare.sp [list @EXPOSURES@ [exposure_parameters] \
+                                                               @SAVE@ {} @WRITE@ {}]]]
+    set transistor [transistor_reads $log]
+
+    set index 0
+    foreach a $transistor b $model {
+        puts [format "read %d (frame %d, column %d): transistor %.3f mV, model %.3f mV, difference %.3f mV" \
+                  $index [expr {$index / 4 + 1}] [expr {$index % 4}] $a $b [expr {$b - $a}]]
+        incr index
+    }
+    lassign [fit::worst_difference $model $transistor] error worst
+    puts [format "error_mv = %.4f" $error]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch bench::main message]} {
+        puts stderr $message
+        exit 1
+    }
+}
