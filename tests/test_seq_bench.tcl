@@ -32,6 +32,17 @@ test seq_bench-linear {known read pairs and no failure} -body {
     1 0 {~ 0 0 1e-6} 1  1 1 {~ 210 1e-6} 1  1 2 {~ 420 1e-6} 1  1 3 {~ 630 1e-6} 1
     2 0 {~ 525 1e-6} 1  2 1 {~ 315 1e-6} 1  2 2 {~ 105 1e-6} 1  2 3 {~ 0 0 1e-6} 1}
 
+test seq_bench-select {known read pairs with the photodiode's steps} -body {
+    lassign [run_bench [copy_sources select] [tests::case_path seq_bench_select.params]] code output
+    set result [list $code {*}[tests::pick $output failures]]
+    foreach {- frame column dds expected} [read_pairs $output] {
+        lappend result $frame $column $expected [expr {abs($dds - $expected) <= 0.01}]
+    }
+    set result
+} -match near -result {0 0
+    1 0 {~ 40 1e-6} 1  1 1 {~ 286.75 1e-6} 1  1 2 {~ 533.5 1e-6} 1  1 3 {~ 780.25 1e-6} 1
+    2 0 {~ 656.875 1e-6} 1  2 1 {~ 410.125 1e-6} 1  2 2 {~ 163.375 1e-6} 1  2 3 {~ 40 1e-6} 1}
+
 test seq_bench-gain_doubled {a model that doubles its reads fails every read pair} -body {
     set folder [copy_sources gain_doubled]
     exec patch -s -p1 -d $folder -i [tests::case_path model_gain_doubled.patch]

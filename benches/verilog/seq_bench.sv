@@ -13,6 +13,7 @@ module seq_bench;
     localparam int COLUMN_CYCLES      = 20;
     localparam int READ1_CLOCK        = 9;
     localparam int STROBE_SPACING     = 10;
+    localparam real CLOCK_NS          = 10.0;
 
     // exposure
     // The benches scale the photocurrent to the window from frame reset release to
@@ -354,34 +355,51 @@ module seq_bench;
     endfunction
 
     // model equations
-    // photodiode depth below VRST for a charge, with the junction capacitance
-    // rising linearly with the depth
-    function automatic real photodiode_depth(input real taken);
-        real cap, rise, depth;
-        cap = model_value("pd_cap");
-        rise = model_value("pd_cap_rise");
-        if (rise == 0.0)
+    // Charge taken from the photodiode for a depth below VRST, with the
+    // capacitance rising linearly with the depth, and its inverse.
+    function automatic real law_charge(input real depth, input real cap, input real rise);
+        return cap * (depth + 0.5 * rise * depth * depth);
+    endfunction
+
+    function automatic real law_depth(input real taken, input real cap, input real rise);
+        real root, depth;
+        root = 1.0 + 2.0 * rise * taken / cap;
+        if (root <= 0.0)
+            depth = model_value("vrst") - PD_LOWEST;
+        else if (rise == 0.0)
             depth = taken / cap;
         else
-            depth = ($sqrt(1.0 + 2.0 * rise * taken / cap) - 1.0) / rise;
+            depth = ($sqrt(root) - 1.0) / rise;
         return (depth < model_value("vrst") - PD_LOWEST) ? depth : model_value("vrst") - PD_LOWEST;
     endfunction
 
-    // The clamp floor and the pixel follower meet in a smooth maximum, written
-    // so that a sharp knee cannot overflow the exponential.
+    // The pixel follower's square-law current and the clamp's exponential one
+    // share the sink, which sets the column line. Their sum falls as the line
+    // rises, so the level is found by bisection.
     function automatic real column_level(input real depth);
-        real follow, floor_level, excess;
-        follow = model_value("col_dark") - model_value("pixel_gain") * depth
-               + model_value("pixel_curve") * depth * depth;
+        real follow, floor_level, overdrive, slope, low, high, level, drive, share;
+        follow = model_value("col_reset") - model_value("pixel_gain") * depth
+               + model_value("pixel_curve") * depth ** 2 + model_value("pixel_cubic") * depth ** 3;
         floor_level = model_value("col_floor");
-        excess = (follow - floor_level) / model_value("col_knee");
-        return ((follow > floor_level) ? follow : floor_level)
-             + model_value("col_knee") * $ln(1.0 + $exp(-((excess > 0.0) ? excess : -excess)));
+        overdrive = model_value("pixel_overdrive");
+        slope = model_value("clamp_slope");
+        low = ((follow < floor_level) ? follow : floor_level) - 1.0;
+        high = ((follow > floor_level) ? follow : floor_level) + 1.0;
+        repeat (60) begin
+            level = 0.5 * (low + high);
+            drive = (follow - level + overdrive) / overdrive;
+            share = ((drive > 0.0) ? drive * drive : 0.0) + $exp((floor_level - level) / slope);
+            if (share > 1.0)
+                low = level;
+            else
+                high = level;
+        end
+        return 0.5 * (low + high);
     endfunction
 
     function automatic real held(input real level, input string side);
         return level + model_value({"sample_", side, "_pedestal"})
-             + model_value("sample_slope") * (level - model_value("col_dark"));
+             + model_value("sample_slope") * (level - model_value("col_reset"));
     endfunction
 
     function automatic real follower(input int k, input real hold, input string side);
@@ -390,25 +408,39 @@ module seq_bench;
              + model_value({"follower_", side, "_curve"}) * hold * hold;
     endfunction
 
+    // output above VREF and the subtractor's own offset
+    function automatic real subtracted(input real bus_s, input real bus_r);
+        return model_value("sub_gain") * (bus_r - bus_s)
+             + model_value("sub_common_gain") * 0.5 * (bus_r + bus_s);
+    endfunction
+
     // settled delta-difference output of column k, in mV
     function automatic real expected_dds(input int k, input real exposure);
-        real amps, release_depth, taken, hold_s, hold_r, mean, read1, read2;
+        real amps, idle, taken, depth, hold_s, hold_r, mean, read1, read2;
         amps = exposure * QSAT / WINDOW;
 
-        // The release feedthrough lifts the photodiode by pd_release, the
-        // photocurrent starts pd_start_delay after the release, and the column
-        // line lags the photodiode by col_lag.
-        release_depth = -model_value("pd_release");
-        taken = model_value("pd_cap") * (release_depth + 0.5 * model_value("pd_cap_rise") * release_depth ** 2)
-              + amps * (WINDOW - model_value("col_lag") - model_value("pd_start_delay"));
-        hold_s = held(column_level(photodiode_depth(taken)), "s");
+        // The photodiode starts pd_release above VRST and its photocurrent
+        // pd_start_delay after the release. It follows the idle law until the
+        // row select rises with shs, steps by pd_select there and then follows
+        // the selected law. The column line lags it by col_lag.
+        idle = INT_CYCLES * CLOCK_NS * 1e-9;
+        taken = law_charge(-model_value("pd_release"), model_value("pd_cap"), model_value("pd_cap_rise"))
+              + amps * (idle - model_value("pd_start_delay"));
+        depth = law_depth(taken, model_value("pd_cap"), model_value("pd_cap_rise"));
+        depth -= model_value("pd_select") + model_value("pd_select_slope") * depth;
+        taken = law_charge(depth, model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"))
+              + amps * (SIGNAL_CYCLES * CLOCK_NS * 1e-9 - model_value("col_lag"));
+        depth = law_depth(taken, model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+
+        // The reset level is sampled while the pixel is held in reset.
+        hold_s = held(column_level(depth), "s");
         hold_r = held(column_level(0.0), "r");
 
         mean = model_value("crowbar_weight") * hold_s + (1.0 - model_value("crowbar_weight")) * hold_r
              + model_value("crowbar_shift");
-        read1 = follower(k, hold_r, "r") - follower(k, hold_s, "s");
-        read2 = follower(k, mean, "r") - follower(k, mean, "s");
-        return model_value("sub_gain") * (read1 - read2) * 1e3;
+        read1 = subtracted(follower(k, hold_s, "s"), follower(k, hold_r, "r"));
+        read2 = subtracted(follower(k, mean, "s"), follower(k, mean, "r"));
+        return (read1 - read2) * 1e3;
     endfunction
 
     // exposures, as fractions of the saturation charge
