@@ -7,6 +7,9 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set log [file join $root build tests all.log]
 file mkdir [file dirname $log]
 
+# tcltest appends to its log, so a log left by an earlier run would give its totals.
+file delete $log
+
 # runAllTests prints its totals and forgets them, so they are read back from its log.
 ::tcltest::configure -testdir [file join $root tests] -file test_*.tcl \
     -outfile $log -singleproc 0
