@@ -289,3 +289,82 @@ coupling, so C(hs, hr) within a slice fell from 2.36 to 0.51 fF. Every transient
 bench now starts the hold capacitors at the level that a dark row's crowbar
 leaves (1.387 V at tt), and the hold-coupling row of the strip counts the
 coupling between hold nodes of different slices too.
+
+Fault check started the whole specification
+-------------------------------------------
+
+The crowbar-on-strobe fault was first checked with ``signoff run`` on a copy of
+the configuration that held only this fault and ``--only faults``. The faults
+check first runs every row of the configuration on the clean project, at eight
+jobs, so it started eight fpn decks in parallel. That run was stopped after
+about ten minutes. The fault was then checked by hand, by applying the patch to
+an exported copy and running ``make seq-bench`` there (144 failures against 0
+on the clean copy). In CI the faults check runs as part of the whole run.
+
+Exposure window in the sequencer bench
+--------------------------------------
+
+The first bench run reported a window of 3995 ns from the frame reset release
+to shs falling, against 4000 ns. The bench samples the controls between edges,
+and it had subtracted the half clock from only one end. It now takes both
+times from the rising edge before each sample, and the window reads 4000 ns.
+
+Sequencer bench against a changing model
+----------------------------------------
+
+The bench computes each expected read pair from the model's equations, and the
+first version followed the model's first parameter set. When the model gained
+the photodiode's select step, a clamp set by the shared sink current and the
+subtractor's common-mode gain, the bench stopped with ``parameter col_dark is
+missing``, as it should. It now follows the new equations.
+
+Before that change the bench wrote the clamp as a smooth maximum, and the
+linear test case, with a 1 mV knee, made its exponential overflow, so every
+expected read was NaN and every read pair failed. The smooth maximum was
+rewritten in a form that cannot overflow, and the clamp is now found by
+bisection, as in the model.
+
+Icarus limits met by the logic benches
+--------------------------------------
+
+Icarus 13 rejected several constructs in the benches, each of which now has a
+plain form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Construct
+     - Seen
+     - Used instead
+   * - variable index into a vector member of a packed struct
+     - "Array/part index expressions must be constant here"
+     - copies of ``sel`` and ``cb`` as plain vectors
+   * - associative array indexed by string
+     - "Type names are not valid expressions here"
+     - two queues, names and values
+   * - ``case`` on a string
+     - "%cmp/u operand width mismatch" at run time
+     - an ``if`` chain
+   * - ``$isunknown`` on a real
+     - "value format 9 not supported" on every call
+     - no check, because a real cannot be X
+   * - names ``parameter`` and ``table``
+     - syntax errors (both are keywords)
+     - other names
+
+Test log read from an earlier run
+---------------------------------
+
+``tests/all.tcl`` reads its totals back from ``build/tests/all.log``. tcltest
+appends to that file, and the runner read the first totals in it, so a second
+run printed the first run's count (85 passed where 134 had run). A failure
+in a later run would have been hidden in the same way. The runner now deletes
+the log before it starts.
+
+Reading the model's output at a strobe
+--------------------------------------
+
+The model recomputes its output on every control edge, the strobe included,
+and the benches' own processes wake on the same edge. Reading ``out`` in that
+process could return the level from before the model had run. The sequencer
+bench and the record runners therefore read ``out`` 1 ps after the strobe edge.
