@@ -64,12 +64,16 @@ proc plot_fpn {} {
     set mean_first [expr {[tcl::mathop::+ {*}$first] / [llength $first]}]
     set dds [lmap a $first b $second {expr {$a - $b}}]
     set mean_dds [expr {[tcl::mathop::+ {*}$dds] / [llength $dds]}]
-    set table [file join $runs fpn_columns.dat]
+    set table [file join $::runs fpn_columns.dat]
     set channel [open $table w]
     foreach k $columns a $first d $dds {
-        puts $channel [format "%s %.6g %.6g" $k [expr {($a - $mean_first) * 1e3}] [expr {($d - $mean_dds) * 1e3}]]
+        puts $channel [format "%d %.6g %.6g" [expr {int($k)}] [expr {($a - $mean_first) * 1e3}] [expr {($d - $mean_dds) * 1e3}]]
     }
     close $channel
+    set limit 0.5
+    foreach a $first d $dds {
+        set limit [expr {max($limit, 1.2e3 * abs($a - $mean_first), 1.2e3 * abs($d - $mean_dds))}]
+    }
     gnuplot fpn [format {
     set title "Dark column FPN, 16 Monte Carlo columns, 3.0 V (extracted strip)\n%s" noenhanced
     set xlabel "column"
@@ -77,10 +81,11 @@ proc plot_fpn {} {
     set style data histogram
     set style histogram clustered gap 1
     set style fill solid 0.8
+    set yrange [-%g:%g]
     set key left top
     plot '%s' using 2:xtic(1) title sprintf("read 1 alone, sigma %.2f mV", %g), \
          '' using 3 title sprintf("read 1 minus read 2, sigma %.2f mV", %g)
-    } [caption fpn] $table [expr {[measure::sigma $first] * 1e3}] [expr {[measure::sigma $first] * 1e3}] \
+    } [caption fpn] $limit $limit $table [expr {[measure::sigma $first] * 1e3}] [expr {[measure::sigma $first] * 1e3}] \
         [expr {[measure::sigma $dds] * 1e3}] [expr {[measure::sigma $dds] * 1e3}]]
 }
 
