@@ -28,7 +28,7 @@ module channel_model #(
     // take it over, so no photodiode discharges further.
     localparam real PD_LOWEST = 0.3;
 
-    localparam int PARAMETER_COUNT = 41;
+    localparam int PARAMETER_COUNT = 43;
 
     // references
     real vrst, vref;
@@ -39,14 +39,14 @@ module channel_model #(
 
     // pixel follower, clamp and column line
     real col_reset, pixel_gain, pixel_curve, pixel_cubic, pixel_overdrive;
-    real col_floor, clamp_slope, col_lag;
+    real col_floor, clamp_slope, col_lag, reset_residue;
 
     // sampling and crowbar
     real sample_s_pedestal, sample_r_pedestal, sample_slope;
     real crowbar_weight, crowbar_shift;
 
     // follower pair, buses and subtractor
-    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve;
+    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve, follower_s_coupling;
     real follower_s_offset [STRIP_COLS];
     real follower_r_offset [STRIP_COLS];
     real bus_park_s, bus_park_r;
@@ -62,6 +62,7 @@ module channel_model #(
     real charge_time [N_COLS];
     real hold_s [N_COLS];
     real hold_r [N_COLS];
+    real col_before_reset [N_COLS];
     bit  in_reset = 1;
     bit  selected = 0;
 
@@ -82,6 +83,7 @@ module channel_model #(
             charge_time[k] = 0.0;
             hold_s[k] = 0.0;
             hold_r[k] = 0.0;
+            col_before_reset[k] = 0.0;
         end
     end
 
@@ -111,29 +113,31 @@ module channel_model #(
             15: return "col_floor";
             16: return "clamp_slope";
             17: return "col_lag";
-            18: return "sample_s_pedestal";
-            19: return "sample_r_pedestal";
-            20: return "sample_slope";
-            21: return "crowbar_weight";
-            22: return "crowbar_shift";
-            23: return "follower_s_gain";
-            24: return "follower_r_gain";
-            25: return "follower_s_curve";
-            26: return "follower_r_curve";
-            27: return "follower_s_offset0";
-            28: return "follower_s_offset1";
-            29: return "follower_s_offset2";
-            30: return "follower_s_offset3";
-            31: return "follower_r_offset0";
-            32: return "follower_r_offset1";
-            33: return "follower_r_offset2";
-            34: return "follower_r_offset3";
-            35: return "bus_park_s";
-            36: return "bus_park_r";
-            37: return "sub_gain";
-            38: return "sub_offset";
-            39: return "sub_common_gain";
-            40: return "out_tau";
+            18: return "reset_residue";
+            19: return "sample_s_pedestal";
+            20: return "sample_r_pedestal";
+            21: return "sample_slope";
+            22: return "crowbar_weight";
+            23: return "crowbar_shift";
+            24: return "follower_s_gain";
+            25: return "follower_r_gain";
+            26: return "follower_s_curve";
+            27: return "follower_r_curve";
+            28: return "follower_s_coupling";
+            29: return "follower_s_offset0";
+            30: return "follower_s_offset1";
+            31: return "follower_s_offset2";
+            32: return "follower_s_offset3";
+            33: return "follower_r_offset0";
+            34: return "follower_r_offset1";
+            35: return "follower_r_offset2";
+            36: return "follower_r_offset3";
+            37: return "bus_park_s";
+            38: return "bus_park_r";
+            39: return "sub_gain";
+            40: return "sub_offset";
+            41: return "sub_common_gain";
+            42: return "out_tau";
             default: return "";
         endcase
     endfunction
@@ -165,23 +169,25 @@ module channel_model #(
             15: col_floor = value;
             16: clamp_slope = value;
             17: col_lag = value;
-            18: sample_s_pedestal = value;
-            19: sample_r_pedestal = value;
-            20: sample_slope = value;
-            21: crowbar_weight = value;
-            22: crowbar_shift = value;
-            23: follower_s_gain = value;
-            24: follower_r_gain = value;
-            25: follower_s_curve = value;
-            26: follower_r_curve = value;
-            27, 28, 29, 30: follower_s_offset[index - 27] = value;
-            31, 32, 33, 34: follower_r_offset[index - 31] = value;
-            35: bus_park_s = value;
-            36: bus_park_r = value;
-            37: sub_gain = value;
-            38: sub_offset = value;
-            39: sub_common_gain = value;
-            40: out_tau = value;
+            18: reset_residue = value;
+            19: sample_s_pedestal = value;
+            20: sample_r_pedestal = value;
+            21: sample_slope = value;
+            22: crowbar_weight = value;
+            23: crowbar_shift = value;
+            24: follower_s_gain = value;
+            25: follower_r_gain = value;
+            26: follower_s_curve = value;
+            27: follower_r_curve = value;
+            28: follower_s_coupling = value;
+            29, 30, 31, 32: follower_s_offset[index - 29] = value;
+            33, 34, 35, 36: follower_r_offset[index - 33] = value;
+            37: bus_park_s = value;
+            38: bus_park_r = value;
+            39: sub_gain = value;
+            40: sub_offset = value;
+            41: sub_common_gain = value;
+            42: out_tau = value;
         endcase
     endtask
 
@@ -325,15 +331,25 @@ module channel_model #(
         return clamped_level(follow);
     endfunction
 
+    // The line is still settling from its signal level when the reset level
+    // is held, so a residue of that step remains.
+    function automatic real reset_level(input int k, input real when);
+        if (!in_reset || rsel !== 1'b1)
+            return column_line(k, when);
+        return col_reset + reset_residue * (col_before_reset[k] - col_reset);
+    endfunction
+
     function automatic real sampled(input real level, input real pedestal);
         return level + pedestal + sample_slope * (level - col_reset);
     endfunction
 
     // Follower pair and subtractor
 
-    function automatic real follower_s(input int k, input real hold);
+    // The subtractor holds its inverting input halfway between bus_r and VREF,
+    // so bus_r sets part of the current that the s follower carries.
+    function automatic real follower_s(input int k, input real hold, input real bus_r);
         return follower_s_offset[k % STRIP_COLS] + follower_s_gain * hold
-             + follower_s_curve * hold * hold;
+             + follower_s_curve * hold * hold + follower_s_coupling * bus_r;
     endfunction
 
     function automatic real follower_r(input int k, input real hold);
@@ -344,20 +360,21 @@ module channel_model #(
     // Two selected followers on one bus share it, so the bus takes their mean.
     function automatic real output_target();
         real bus_s, bus_r;
-        int  selected;
+        int  count;
         bus_s = 0.0;
         bus_r = 0.0;
-        selected = 0;
+        count = 0;
         for (int k = 0; k < N_COLS; k++) begin
             if (sel[k] === 1'b1) begin
-                bus_s += follower_s(k, hold_s[k]);
                 bus_r += follower_r(k, hold_r[k]);
-                selected++;
+                count++;
             end
         end
-        if (selected > 0) begin
-            bus_s /= selected;
-            bus_r /= selected;
+        if (count > 0) begin
+            bus_r /= count;
+            for (int k = 0; k < N_COLS; k++)
+                if (sel[k] === 1'b1)
+                    bus_s += follower_s(k, hold_s[k], bus_r) / count;
         end else if (park === 1'b1) begin
             bus_s = bus_park_s;
             bus_r = bus_park_r;
@@ -387,8 +404,11 @@ module channel_model #(
 
         if (loaded) begin
             // pixel reset, release and row select
-            if (rst_n_pix === 1'b0 && last_rst_n_pix !== 1'b0)
+            if (rst_n_pix === 1'b0 && last_rst_n_pix !== 1'b0) begin
+                for (int k = 0; k < N_COLS; k++)
+                    col_before_reset[k] = column_line(k, now);
                 in_reset = 1;
+            end
             if (rst_n_pix === 1'b1 && last_rst_n_pix === 1'b0) begin
                 in_reset = 0;
                 selected = (rsel === 1'b1);
@@ -419,7 +439,7 @@ module channel_model #(
                     hold_s[k] = sampled(column_line(k, now), sample_s_pedestal);
             if (shr === 1'b0 && last_shr === 1'b1)
                 for (int k = 0; k < N_COLS; k++)
-                    hold_r[k] = sampled(column_line(k, now), sample_r_pedestal);
+                    hold_r[k] = sampled(reset_level(k, now), sample_r_pedestal);
 
             // crowbar
             for (int k = 0; k < N_COLS; k++) begin

@@ -1,4 +1,4 @@
-watcds model bench, pixel: eight pixels on two strips, integrated and then read with the row held selected
+watcds model bench, pixel: eight pixels on two strips, integrated, read with the row held selected, then reset
 
 .include @HEADER@
 .include @NETLIST@
@@ -10,23 +10,28 @@ watcds model bench, pixel: eight pixels on two strips, integrated and then read 
 .param x0=0 x1=0.1 x2=0.25 x3=0.4 x4=0.55 x5=0.75 x6=0.95 x7=1.3
 
 * controls at VDDL through 1 kohm, with the sequencer's frame timing up to the signal
-* phase, which is then held for 4 us so the brighter pixels run down into the floor
-.param edge=0.1n trelease=545n tdeselect=525n tselect=3545n
-VRSTN rstn_src 0 PWL(0 {vdd_logic} 45n {vdd_logic} {45n+edge} 0 {trelease} 0 {trelease+edge} {vdd_logic})
-VRSEL rsel_src 0 PWL(0 0 45n 0 {45n+edge} {vdd_logic} {tdeselect} {vdd_logic} {tdeselect+edge} 0
+* phase, which is then held for 4 us so the brighter pixels run down into the floor,
+* and then the sequencer's row reset with its reset sample
+* Each edge comes 0.2 ns after its clock edge, as the sequencer's through d_cosim.
+.param edge=0.1n tframe=50.2n trelease=550.2n tdeselect=530.2n tselect=3550.2n
+.param tsignal=7550.2n treset=7560.2n tsample=7840.2n tend=7860.2n
+VRSTN rstn_src 0 PWL(0 {vdd_logic} {tframe} {vdd_logic} {tframe+edge} 0 {trelease} 0 {trelease+edge} {vdd_logic}
++ {treset} {vdd_logic} {treset+edge} 0 {tend} 0 {tend+edge} {vdd_logic})
+VRSEL rsel_src 0 PWL(0 0 {tframe} 0 {tframe+edge} {vdd_logic} {tdeselect} {vdd_logic} {tdeselect+edge} 0
 + {tselect} 0 {tselect+edge} {vdd_logic})
-VSHS shs_src 0 PWL(0 0 {tselect} 0 {tselect+edge} {vdd_logic})
+VSHS shs_src 0 PWL(0 0 {tselect} 0 {tselect+edge} {vdd_logic} {tsignal} {vdd_logic} {tsignal+edge} 0)
+VSHR shr_src 0 PWL(0 0 {treset} 0 {treset+edge} {vdd_logic} {tsample} {vdd_logic} {tsample+edge} 0)
 RRSTN rstn_src d_rst_n_pix 1k
 RRSEL rsel_src d_rsel 1k
 RSHS shs_src d_shs 1k
-VLOW d_low 0 0
+RSHR shr_src d_shr 1k
 
 * row controls as in the channel
 XLSRST d_rst_n_pix rst_drive rst_b vddl avdd 0 level_shifter
 XRRST rst_drive pix_rst_n 0 rhigh w=0.5u l=18u b=0
 XLSRSEL d_rsel pix_rsel rsel_b vddl avdd 0 level_shifter
 XLSSHS d_shs shs shs_b vddl avdd 0 level_shifter
-XLSSHR d_low shr shr_b vddl avdd 0 level_shifter
+XLSSHR d_shr shr shr_b vddl avdd 0 level_shifter
 CROWRST pix_rst_n 0 1p
 CROWSEL pix_rsel 0 1p
 
@@ -76,11 +81,18 @@ VBUSR bus_r 0 2.3
 
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
 
+* hold capacitors start where a dark row's crowbar leaves them, as in the channel bench,
+* because the reset sample charges CR from there
+.ic v(xstrip0.xc0_hs)=1.387 v(xstrip0.xc0_hr)=1.387 v(xstrip0.xc1_hs)=1.387 v(xstrip0.xc1_hr)=1.387
++ v(xstrip0.xc2_hs)=1.387 v(xstrip0.xc2_hr)=1.387 v(xstrip0.xc3_hs)=1.387 v(xstrip0.xc3_hr)=1.387
+.ic v(xstrip1.xc0_hs)=1.387 v(xstrip1.xc0_hr)=1.387 v(xstrip1.xc1_hs)=1.387 v(xstrip1.xc1_hr)=1.387
++ v(xstrip1.xc2_hs)=1.387 v(xstrip1.xc2_hr)=1.387 v(xstrip1.xc3_hs)=1.387 v(xstrip1.xc3_hr)=1.387
+
 .control
 set num_threads=1
 save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(vrst)
-tran 1n 7.6u uic
+tran 1n 7.9u uic
 linearize
 wrdata @DIR@/pixel.dat v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(vrst)

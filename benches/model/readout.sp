@@ -16,12 +16,14 @@ VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
 * Each column line is driven through 5 kohm, about a pixel follower's output resistance,
 * from its signal level until the row reset starts and from its reset level after that.
 * While the row is not selected the source follows the line, so the clamp holds it
-* as it would with no pixel on it.
+* as it would with no pixel on it. The handover follows rsel smoothly, because a hard
+* switch in a behavioural source stalls the time step.
 @LEVELS@
-BCOL0 src0 0 V=v(d_rsel) > vdd_logic/2 ? v(level0) : v(col0)
-BCOL1 src1 0 V=v(d_rsel) > vdd_logic/2 ? v(level1) : v(col1)
-BCOL2 src2 0 V=v(d_rsel) > vdd_logic/2 ? v(level2) : v(col2)
-BCOL3 src3 0 V=v(d_rsel) > vdd_logic/2 ? v(level3) : v(col3)
+.func selected() {1/(1 + exp(-(v(d_rsel) - vdd_logic/2)/20m))}
+BCOL0 src0 0 V=v(col0) + (v(level0) - v(col0))*selected()
+BCOL1 src1 0 V=v(col1) + (v(level1) - v(col1))*selected()
+BCOL2 src2 0 V=v(col2) + (v(level2) - v(col2))*selected()
+BCOL3 src3 0 V=v(col3) + (v(level3) - v(col3))*selected()
 RSRC0 src0 col0 5k
 RSRC1 src1 col1 5k
 RSRC2 src2 col2 5k

@@ -75,7 +75,7 @@ proc bench::run_deck {deck} {
     }
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line]
-                || [regexp {simulation interrupted|timestep too small} $line]} {
+                || [regexp -nocase {simulation interrupted|timestep too small|aborted} $line]} {
             puts [string trimright $text]
             error "model: [file tail $deck]: $line"
         }
@@ -91,10 +91,12 @@ proc bench::run_deck {deck} {
 # selected with the signal sample open.
 namespace eval bench {
     variable pixel_exposures {0 0.1 0.25 0.4 0.55 0.75 0.95 1.3}
-    variable release_time 545e-9
-    variable select_time 3545e-9
+    variable release_time 550e-9
+    variable select_time 3550e-9
     variable idle_span {1.0e-6 3.5e-6}
     variable selected_span {4.0e-6 7.5e-6}
+    variable reset_start 7560.2e-9
+    variable reset_sample 7840.25e-9
 }
 
 proc bench::pixel_fit {path} {
@@ -105,6 +107,8 @@ proc bench::pixel_fit {path} {
     variable select_time
     variable idle_span
     variable selected_span
+    variable reset_start
+    variable reset_sample
 
     variable pixel_time
     set vectors [fit::read_wrdata $path 17]
@@ -114,7 +118,7 @@ proc bench::pixel_fit {path} {
     set cols [lrange $vectors 9 16]
     set vrst_wave [lindex $vectors 17]
     set currents [lmap x $pixel_exposures {expr {$x * $qsat / $window}}]
-    if {[lindex $time end] < [lindex $selected_span 1]} {
+    if {[lindex $time end] < $reset_sample} {
         error "model: $path ends at [lindex $time end] s"
     }
 
@@ -232,6 +236,22 @@ proc bench::pixel_fit {path} {
     }
     lassign $transfer col_reset gain curve cubic
 
+    # residue of the column line's step to its reset level at the reset sample
+    set products 0.0
+    set squares 0.0
+    foreach col $cols {
+        set before [expr {$col_reset - [fit::value_at $time $col $reset_start]}]
+        set after [expr {$col_reset - [fit::value_at $time $col $reset_sample]}]
+        if {$before > 0.05 && $before < $col_reset - $floor - 0.1} {
+            set products [expr {$products + $before * $after}]
+            set squares [expr {$squares + $before * $before}]
+        }
+    }
+    if {$squares == 0.0} {
+        error "model: no pixel steps to its reset level from clear of the floor"
+    }
+    set reset_residue [expr {$products / $squares}]
+
     return [dict create \
         vrst $vrst \
         pd_cap $pd_cap pd_cap_rise $pd_cap_rise \
@@ -240,6 +260,7 @@ proc bench::pixel_fit {path} {
         pd_select $pd_select pd_select_slope $pd_select_slope \
         col_reset $col_reset pixel_gain [expr {-$gain}] pixel_curve $curve pixel_cubic $cubic \
         pixel_overdrive $overdrive col_floor $floor clamp_slope $slope col_lag $lag \
+        reset_residue $reset_residue \
         fit_column_mv [expr {$worst * 1000.0}]]
 }
 
@@ -297,8 +318,8 @@ namespace eval bench {
     variable readout_starts {40e-9 3100e-9 6200e-9}
 }
 
-# One PWL source a column. The reset level takes over when the row reset
-# starts, 1715 ns after each start pulse.
+# One PWL source a column. The reset level takes over between the signal
+# sample and the row reset, 1715 ns after each start pulse.
 proc bench::readout_levels {} {
     variable readout_signal
     variable readout_reset
@@ -312,8 +333,8 @@ proc bench::readout_levels {} {
             if {$index > 0} {
                 lappend points [format %.5gn [expr {$start * 1e9 + 1}]] $level
             }
-            set switch [expr {$start * 1e9 + 1715.2}]
-            lappend points [format %.5gn $switch] $level [format %.5gn [expr {$switch + 1}]] $reset
+            set switch [expr {$start * 1e9 + 1715}]
+            lappend points [format %.5gn $switch] $level [format %.5gn [expr {$switch + 2}]] $reset
             incr index
             if {$index < [llength $readout_starts]} {
                 lappend points [format %.5gn [expr {[lindex $readout_starts $index] * 1e9 - 1}]] $reset
@@ -379,7 +400,8 @@ proc bench::readout_fit {log data col_reset} {
     }
     lassign [fit::line $spread $moved] crowbar_shift crowbar_weight
 
-    # followers, an offset a column and one gain and curve for each side
+    # followers, an offset a column and one gain and curve for each side, and
+    # for the s side its response to bus_r through the subtractor
     foreach side {s r} hold_index {1 2} bus_index {3 4} {
         set rows {}
         set targets {}
@@ -390,7 +412,11 @@ proc bench::readout_fit {log data col_reset} {
                     set hold [lindex $point $hold_index]
                     set row [lrepeat 4 0.0]
                     lset row $column 1.0
-                    lappend rows [concat $row [list $hold [expr {$hold * $hold}]]]
+                    set row [concat $row [list $hold [expr {$hold * $hold}]]]
+                    if {$side eq "s"} {
+                        lappend row [lindex $point 4]
+                    }
+                    lappend rows $row
                     lappend targets [lindex $point $bus_index]
                 }
             }
@@ -401,6 +427,9 @@ proc bench::readout_fit {log data col_reset} {
         }
         dict set result follower_${side}_gain [lindex $coefficients 4]
         dict set result follower_${side}_curve [lindex $coefficients 5]
+        if {$side eq "s"} {
+            dict set result follower_s_coupling [lindex $coefficients 6]
+        }
     }
 
     # parked buses
@@ -505,10 +534,11 @@ namespace eval bench {
         pd_cap ff 1e15 pd_cap_rise per_v 1 pd_selected_cap ff 1e15 pd_selected_cap_rise per_v 1
         pd_release mv 1e3 pd_start_delay ns 1e9 pd_select mv 1e3 pd_select_slope {} 1
         col_reset v 1 pixel_gain {} 1 pixel_curve per_v 1 pixel_cubic per_v2 1
-        pixel_overdrive mv 1e3 col_floor v 1 clamp_slope mv 1e3 col_lag ns 1e9
+        pixel_overdrive mv 1e3 col_floor v 1 clamp_slope mv 1e3 col_lag ns 1e9 reset_residue {} 1
         sample_s_pedestal mv 1e3 sample_r_pedestal mv 1e3 sample_slope {} 1
         crowbar_weight {} 1 crowbar_shift mv 1e3
         follower_s_gain {} 1 follower_r_gain {} 1 follower_s_curve per_v 1 follower_r_curve per_v 1
+        follower_s_coupling {} 1
         follower_s_offset0 v 1 follower_s_offset1 v 1 follower_s_offset2 v 1 follower_s_offset3 v 1
         follower_r_offset0 v 1 follower_r_offset1 v 1 follower_r_offset2 v 1 follower_r_offset3 v 1
         bus_park_s v 1 bus_park_r v 1

@@ -5,7 +5,7 @@ module model_run;
 
     localparam int N_COLS = 4;
 
-    logic clk = 1'b0;
+    logic clk = 1'b1;
     logic rst_n = 1'b0;
     logic start = 1'b0;
 
@@ -28,7 +28,7 @@ module model_run;
         .sel(sel), .cb(cb), .park(park), .strobe(strobe), .out(out)
     );
 
-    // 100 MHz, rising at 5 ns and every 10 ns after, as the decks' clock
+    // 100 MHz, rising every 10 ns from 10 ns, as the decks' clock
     always #5 clk = ~clk;
 
     // Plusargs

@@ -1,0 +1,134 @@
+Channel model
+=============
+
+``model/channel.sv`` is a real-number SystemVerilog model of one channel
+(``channel_model``, parameter ``N_COLS``). It takes the sequencer's outputs
+as its inputs, so the sequencer drives it directly, and gives the analog
+output as ``output real out`` in volts. It runs in Icarus Verilog
+(``iverilog -g2012``) and is event driven. Nothing is integrated in time. Each
+control edge recomputes what that edge changes, and the output settles by
+``exp(-dt/out_tau)`` evaluated at the next edge or strobe, so hundreds of
+columns cost little.
+
+Every parameter comes from block simulations at the corner in question. The
+model bench (``benches/model/run.tcl``) simulates the blocks, fits the
+parameters and writes them to ``model.params`` in its run folder, and then
+compares the model with the transistor channel. ``tests/cases/model_tt.params``
+is a copy of the file that it wrote at tt.
+
+How the model reads a pixel
+---------------------------
+
+We follow one column through a frame.
+
+1. While ``rst_n_pix`` is low the photodiode sits at VRST. When the reset is
+   released it steps up by ``pd_release`` (the reset switch's feedthrough) and
+   starts to discharge ``pd_start_delay`` later, once the release ramp has
+   turned the reset switch off.
+2. The photodiode integrates its photocurrent as a charge. Its capacitance
+   rises linearly as the reverse bias falls, ``C = pd_cap (1 + pd_cap_rise u)``
+   for a depth ``u`` below VRST, so its voltage is a square-root function of the
+   integrated charge, which the model inverts in closed form.
+3. When ``rsel`` rises the pixel follower turns on and pulls the photodiode down
+   by ``pd_select + pd_select_slope u``. With the row selected the follower's
+   gate is bootstrapped, so the photodiode follows a second law
+   (``pd_selected_cap``, ``pd_selected_cap_rise``) from there.
+4. The follower alone would put the column line at
+   ``col_reset - pixel_gain u + pixel_curve u^2 + pixel_cubic u^3``. It shares
+   the 10 uA sink with the clamp, whose current is exponential in its gate
+   drive (``clamp_slope``) while the follower's is square law in its overdrive
+   (``pixel_overdrive``). The line sits where the two currents add up to the
+   sink current, so it follows the pixel down to ``col_floor`` and bends into it
+   over a knee of a few tens of millivolts. The line lags the photodiode by
+   ``col_lag`` (2 pF and the hold capacitor against the follower's gm).
+5. When ``shs`` falls CS takes the line plus ``sample_s_pedestal`` plus
+   ``sample_slope`` per volt of the line below ``col_reset``. When ``shr`` falls
+   CR takes the reset level the same way with ``sample_r_pedestal``. The line
+   has not quite settled from its signal level by then, so ``reset_residue`` of
+   that step remains. The pedestals include the select kick that each column
+   gets when its ``sel`` rises, because they are measured at read 1.
+6. While ``sel[k]`` is high the column drives the buses. Each follower gives
+   ``offset + gain h + curve h^2``, with an offset for each column position in
+   the strip of four. The subtractor holds its inverting input halfway between
+   bus_r and VREF, so bus_r changes the s follower's current and bus_s moves by
+   ``follower_s_coupling`` per volt of bus_r. With no column selected and
+   ``park`` high the buses sit at ``bus_park_s`` and ``bus_park_r``.
+7. The subtractor gives ``vref + sub_offset + sub_gain (bus_r - bus_s) +
+   sub_common_gain (bus_r + bus_s)/2``.
+8. When ``cb[k]`` rises both capacitors go to
+   ``crowbar_weight hs + (1 - crowbar_weight) hr + crowbar_shift``.
+
+For example, at tt a pixel at 54% of saturation ends its 4 us window about
+0.47 V below VRST. Its line is then 0.976 V against a 1.368 V reset level, and
+the converter sees about 302 mV after both reads.
+
+Interface
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 64
+
+   * - Port or task
+     - Type
+     - Meaning
+   * - ``rst_n_pix``, ``rsel``, ``shs``, ``shr``, ``park``, ``strobe``
+     - input
+     - the sequencer's row controls, park and strobe
+   * - ``sel[N_COLS-1:0]``, ``cb[N_COLS-1:0]``
+     - input
+     - column select and crowbar
+   * - ``out``
+     - output real
+     - the subtractor output in volts, updated at every control edge and strobe
+   * - ``set_photocurrent(column, amps)``
+     - task
+     - photocurrent of the pixel on a column, positive discharges it
+   * - ``load_parameters(path)``
+     - task
+     - reads ``name value`` lines in SI units, ``#`` starts a comment line;
+       a missing, unknown, repeated or unreadable entry is a ``$fatal``
+
+``benches/verilog/model_run.sv`` runs the model around the 4-column sequencer
+(INT_CYCLES 300) and prints one line a column and frame::
+
+    make build/model_run.vvp
+    vvp -n build/model_run.vvp +params=tests/cases/model_tt.params \
+        +photocurrents=0,6.3e-10,1.26e-9,1.89e-9 +starts_ns=40
+
+Exposure in the benches is ``x qsat / twin`` with qsat = 14 fC and twin = 4 us,
+the window from the frame reset's release to the fall of ``shs``.
+
+Model bench
+-----------
+
+The bench runs three block decks at the corner, fits them with the procedures
+in ``model/fit.tcl`` and then runs the comparison. No parameter is taken from
+the comparison run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Deck
+     - Contents
+     - Parameters
+   * - ``pixel.sp``
+     - eight pixels with the bench photodiode and 2 pF lines on two strips with
+       the bias, driven with the sequencer's frame timing up to the signal
+       phase, which is held for 4 us, and then its row reset
+     - photodiode laws, release, select step, pixel transfer, floor and knee,
+       lag, reset residue
+   * - ``readout.sp``
+     - the channel with its sequencer (INT_CYCLES 20), the column lines driven
+       through 5 kOhm at twelve known signal and three reset levels over three
+       frames
+     - pedestals, crowbar, followers, park levels, output time constant
+   * - ``subtractor.sp``
+     - the subtractor with the bias, DC sweeps of both inputs
+     - subtractor gain, common-mode gain and offset
+   * - ``compare.sp``
+     - the channel as in the channel bench, two frames at x = 0, 0.18, 0.36,
+       0.54 and x = 0.72, 0.90, 0, 0.36
+     - none; the model reads the same exposures and ``error_mv`` is the largest
+       difference of the eight delta-difference outputs
