@@ -289,3 +289,80 @@ coupling, so C(hs, hr) within a slice fell from 2.36 to 0.51 fF. Every transient
 bench now starts the hold capacitors at the level that a dark row's crowbar
 leaves (1.387 V at tt), and the hold-coupling row of the strip counts the
 coupling between hold nodes of different slices too.
+
+Model: the clamp knee
+---------------------
+
+The first pixel transfer in the model bent the column line into its floor as a
+soft maximum of the follower level and the floor, with one knee width. Fitted to
+the pixel deck at tt it left errors of up to 5 mV in the knee, too high just
+above it and too low below. The knee is not symmetric because the pixel
+follower's current is square law in its overdrive while the wide clamp runs in
+weak inversion. The model now solves the sharing of the sink current between
+the two (``pixel_overdrive`` about 0.30 V, ``clamp_slope`` about 39 mV at tt),
+and the worst column error over the whole pixel run is 1.1 mV
+(``fit_column_mv``).
+
+Model: the photodiode moves when the row is selected
+----------------------------------------------------
+
+In the pixel deck the photodiode of a dark pixel drops by 25 mV when ``rsel``
+rises, and recovers only partly as the column line settles. The pixel follower
+turns on and its channel charge comes partly from the gate. The step grows to
+28 mV at half the swing. With the follower conducting, its bootstrapped gate also
+changes the photodiode's capacitance by up to 1.5%. The model applies the step
+(``pd_select``, ``pd_select_slope``) at the rising edge of ``rsel`` and switches
+to a second charge law there. The column line also trails the photodiode by
+about 40 ns (``col_lag``), which is worth 6 mV at 90% of saturation.
+
+Model: the reset level has not settled
+--------------------------------------
+
+The first comparison at tt gave 2.2 mV at x = 0.36, against about 0.3 mV for the
+dark pixel. The model's CR level at read 1 was 1.2 to 1.8 mV above the
+transistors' for the bright columns. The column line is still climbing towards
+its reset level when ``shr`` falls, 280 ns after the row reset starts, because
+the reset gate ramps for about 60 ns and the line's last millivolts settle with
+about 40 ns. A brighter pixel starts further down and leaves more behind. The
+read path deck drives its lines through 5 kOhm and settles fully, so it could
+not show this. The pixel deck now ends with the sequencer's row reset and
+measures the residue (``reset_residue``, 0.0039 at tt), and the largest
+difference fell to 1.64 mV. The transistor channel shows a smaller residue
+(about 0.0025) in the comparison run, whose reset starts after a 1 us signal
+phase instead of the pixel deck's 4 us.
+
+Model: one follower gain does not fit both reads
+------------------------------------------------
+
+The s follower's gain is 0.78 in read 1 and 0.86 in read 2 at tt. The
+subtractor holds its inverting input halfway between bus_r and VREF. In read 1
+bus_r stays at the dark level while bus_s moves, so the whole swing of bus_s
+changes the resistor current and with it the follower's current. In read 2 both
+buses move together and the current changes half as much. The model gives
+bus_s a term in bus_r (``follower_s_coupling``, 0.098 at tt). The two sides of
+the subtractor also differ in gain (1.0045 and 0.9967), which a single gain fits
+only to 1.6 mV. A common-mode term (``sub_common_gain``) brings the DC fit to
+0.38 mV.
+
+Model bench: a stalled read path deck and errors that ngspice lets pass
+-----------------------------------------------------------------------
+
+The read path deck first switched each column source between its signal and
+reset levels with a conditional behavioural source on ``d_rsel``, and moved the
+level on the same edge as the row reset. At tt the transient stopped with
+"Timestep too small" on ``vddl#branch`` at 4.82 us. The handover now follows
+``d_rsel`` through a smooth step, and the level moves 5 ns before the reset.
+In an early comparison run a ``wrdata`` of a node that does not exist printed an
+error and ngspice still exited with status 0. The model bench now reads each
+log and stops on any error, abort or time-step failure.
+
+Model: what it leaves out
+-------------------------
+
+The transistor channel reads the same exposure about 0.8 mV differently in the
+first and second frame (5.74 and 6.56 mV dark, 203.36 and 204.09 mV at
+x = 0.36, tt). The read path deck shows a frame-to-frame shift of the same size
+in its signal pedestal. The model has no memory of earlier frames, so this
+shift stays in its error. The first column of a row is also kicked about
+0.4 mV more on CR when the park path lets go of the buses, which the model
+spreads over all columns.

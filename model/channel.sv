@@ -46,7 +46,8 @@ module channel_model #(
     real crowbar_weight, crowbar_shift;
 
     // follower pair, buses and subtractor
-    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve, follower_s_coupling;
+    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve;
+    real follower_s_coupling;
     real follower_s_offset [STRIP_COLS];
     real follower_r_offset [STRIP_COLS];
     real bus_park_s, bus_park_r;
@@ -54,12 +55,13 @@ module channel_model #(
 
     bit loaded = 0;
 
-    // per-column state, times in seconds
-    // Charge counts from the release, or from the row select once the row is
-    // selected, because the photodiode changes its law there.
+    // Per-column state, with times in seconds. The charge counts from the
+    // release, or from the row select once the row is selected, because the
+    // photodiode changes its law there.
     real photocurrent [N_COLS];
     real charge [N_COLS];
     real charge_time [N_COLS];
+    real depths [N_COLS];
     real hold_s [N_COLS];
     real hold_r [N_COLS];
     real col_before_reset [N_COLS];
@@ -230,8 +232,8 @@ module channel_model #(
                 $fatal(1, "channel_model: %s: %s is missing", path, parameter_name(i));
         if (pd_cap <= 0.0 || pd_selected_cap <= 0.0 || pixel_overdrive <= 0.0
                 || clamp_slope <= 0.0 || out_tau <= 0.0)
-            $fatal(1, "channel_model: %s: capacitances, pixel_overdrive, clamp_slope and out_tau must be positive",
-                   path);
+            $fatal(1, "channel_model: %s: %s", path,
+                   "capacitances, pixel_overdrive, clamp_slope and out_tau must be positive");
 
         loaded = 1;
         out_start = vref + sub_offset + sub_common_gain * 0.5 * (bus_park_s + bus_park_r);
@@ -290,8 +292,6 @@ module channel_model #(
 
     // The law changes with the row select, so the charge restarts from the
     // depth reached, in the new law's terms.
-    real depths [N_COLS];
-
     task automatic restart_charge(input real now);
         for (int k = 0; k < N_COLS; k++) begin
             charge[k] = charge_of_depth(depths[k]);

@@ -380,7 +380,8 @@ proc ::fit::tagged_lines {path tag fields {expected {}}} {
             continue
         }
         if {[llength $words] != $fields + 1} {
-            error "$path:$line_number: $tag with [expr {[llength $words] - 1}] fields, expected $fields"
+            set found [expr {[llength $words] - 1}]
+            error "$path:$line_number: $tag with $found fields, expected $fields"
         }
         lappend result [::measure::numbers $path:$line_number [lrange $words 1 end]]
     }

@@ -146,7 +146,8 @@ test worst_difference-lengths {} -body {
 # Readers
 
 test tagged_lines-good {} -body {
-    set reads [fit::tagged_lines [tests::case_path model_reads_good compare.log] transistor_read 3 8]
+    set path [tests::case_path model_reads_good compare.log]
+    set reads [fit::tagged_lines $path transistor_read 3 8]
     list [llength $reads] [lindex $reads 5]
 } -result {8 {5.0 2.00858 1.51156}}
 
@@ -160,7 +161,8 @@ test tagged_lines-garbled {} -body {
 
 test tagged_lines-fields {} -body {
     fit::tagged_lines [tests::case_path model_reads_fields compare.log] transistor_read 3 8
-} -returnCodes error -match glob -result "*compare.log:10: transistor_read with 2 fields, expected 3*"
+} -returnCodes error -match glob \
+    -result "*compare.log:10: transistor_read with 2 fields, expected 3*"
 
 test tagged_lines-none {} -body {
     fit::tagged_lines [tests::case_path model_reads_good compare.log] park 4

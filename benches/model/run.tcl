@@ -337,7 +337,8 @@ proc bench::readout_levels {} {
             lappend points [format %.5gn $switch] $level [format %.5gn [expr {$switch + 2}]] $reset
             incr index
             if {$index < [llength $readout_starts]} {
-                lappend points [format %.5gn [expr {[lindex $readout_starts $index] * 1e9 - 1}]] $reset
+                set next [expr {[lindex $readout_starts $index] * 1e9 - 1}]
+                lappend points [format %.5gn $next] $reset
             }
         }
         lappend lines "VLEVEL$column level$column 0 PWL([join $points])"
@@ -519,7 +520,8 @@ proc bench::subtractor_fit {data vref} {
     set worst 0.0
     foreach row $rows target $targets {
         lassign $row one difference mean
-        set worst [expr {max($worst, abs($offset + $gain * $difference + $common * $mean - $target))}]
+        set residual [expr {$offset + $gain * $difference + $common * $mean - $target}]
+        set worst [expr {max($worst, abs($residual))}]
     }
     return [dict create sub_offset $offset sub_gain $gain sub_common_gain $common \
                 fit_subtractor_mv [expr {$worst * 1000.0}]]
@@ -690,8 +692,9 @@ proc bench::main {} {
 
     set index 0
     foreach a $transistor b $model {
-        puts [format "read %d (frame %d, column %d): transistor %.3f mV, model %.3f mV, difference %.3f mV" \
-                  $index [expr {$index / 4 + 1}] [expr {$index % 4}] $a $b [expr {$b - $a}]]
+        puts [format "read %d (frame %d, column %d): %s %.3f mV, %s %.3f mV, %s %.3f mV" \
+                  $index [expr {$index / 4 + 1}] [expr {$index % 4}] transistor $a model $b \
+                  difference [expr {$b - $a}]]
         incr index
     }
     lassign [fit::worst_difference $model $transistor] error worst

@@ -158,6 +158,16 @@ the tests and then `signoff run` on every configuration in `signoff/`:
 watcds.toml (every row of the specification) and strip.toml (DRC, LVS and the
 hold-node coupling of the drawn strip).
 
+The real-number model of the channel (`model/channel.sv`, described in
+doc/model.rst) runs around the sequencer in Icarus with the parameters that the
+model bench fitted at tt:
+
+    make && vvp -n build/model_run.vvp +params=tests/cases/model_tt.params \
+        +photocurrents=0,6.3e-10,1.26e-9,1.89e-9 +starts_ns=40
+
+`signoff sim signoff/watcds.toml model --corner tt` refits the parameters
+from block simulations and compares the model with the transistor channel.
+
 `make crossings` runs the shortest bench of each block at the supply,
 temperature and passives pairings that the locked corners leave out
 (crossings/crossings.toml, never run in CI). doc/crossings.rst records them.
@@ -178,6 +188,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | cells/ | one SPICE subcircuit a block: pixel, column, strip, bias, bus_load, level_shifter, ota, subtractor, and the channel top levels |
 | layout/ | the Magic script that draws the strip |
 | rtl/ | the sequencer |
+| model/ | the real-number channel model and the fitter of the model bench |
 | benches/ | ngspice decks, their shared includes and post-processing scripts |
 | scripts/ | measurement code and the generator of the d_cosim drive includes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
