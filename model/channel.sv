@@ -28,7 +28,7 @@ module channel_model #(
     // take it over, so no photodiode discharges further.
     localparam real PD_LOWEST = 0.3;
 
-    localparam int PARAMETER_COUNT = 43;
+    localparam int PARAMETER_COUNT = 44;
 
     // references
     real vrst, vref;
@@ -51,7 +51,7 @@ module channel_model #(
     real follower_s_offset [STRIP_COLS];
     real follower_r_offset [STRIP_COLS];
     real bus_park_s, bus_park_r;
-    real sub_gain, sub_offset, sub_common_gain, out_tau;
+    real sub_gain, sub_curve, sub_offset, sub_common_gain, out_tau;
 
     bit loaded = 0;
 
@@ -137,9 +137,10 @@ module channel_model #(
             37: return "bus_park_s";
             38: return "bus_park_r";
             39: return "sub_gain";
-            40: return "sub_offset";
-            41: return "sub_common_gain";
-            42: return "out_tau";
+            40: return "sub_curve";
+            41: return "sub_offset";
+            42: return "sub_common_gain";
+            43: return "out_tau";
             default: return "";
         endcase
     endfunction
@@ -187,9 +188,10 @@ module channel_model #(
             37: bus_park_s = value;
             38: bus_park_r = value;
             39: sub_gain = value;
-            40: sub_offset = value;
-            41: sub_common_gain = value;
-            42: out_tau = value;
+            40: sub_curve = value;
+            41: sub_offset = value;
+            42: sub_common_gain = value;
+            43: out_tau = value;
         endcase
     endtask
 
@@ -236,7 +238,7 @@ module channel_model #(
                    "capacitances, pixel_overdrive, clamp_slope and out_tau must be positive");
 
         loaded = 1;
-        out_start = vref + sub_offset + sub_common_gain * 0.5 * (bus_park_s + bus_park_r);
+        out_start = subtractor(bus_park_r, bus_park_s);
         out_target = out_start;
         out_change_time = now_seconds();
         out = out_start;
@@ -357,6 +359,13 @@ module channel_model #(
              + follower_r_curve * hold * hold;
     endfunction
 
+    function automatic real subtractor(input real bus_r, input real bus_s);
+        real difference;
+        difference = bus_r - bus_s;
+        return vref + sub_offset + sub_gain * difference + sub_curve * difference * difference
+             + sub_common_gain * 0.5 * (bus_r + bus_s);
+    endfunction
+
     // Two selected followers on one bus share it, so the bus takes their mean.
     function automatic real output_target();
         real bus_s, bus_r;
@@ -383,8 +392,7 @@ module channel_model #(
             bus_s = 0.5 * (bus_park_s + bus_park_r);
             bus_r = bus_s;
         end
-        return vref + sub_offset + sub_gain * (bus_r - bus_s)
-             + sub_common_gain * 0.5 * (bus_r + bus_s);
+        return subtractor(bus_r, bus_s);
     endfunction
 
     function automatic real output_at(input real when);

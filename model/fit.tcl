@@ -161,9 +161,16 @@ proc ::fit::evaluate {coefficients x} {
     return $sum
 }
 
-# Largest absolute difference of model and fitted values
-proc ::fit::residual {predicted actual} {
-    return [lindex [worst_difference $predicted $actual] 0]
+# Sum of coefficients times basis values, for one row of least_squares
+proc ::fit::evaluate_basis {coefficients row} {
+    if {[llength $coefficients] != [llength $row]} {
+        error "evaluate_basis: [llength $coefficients] coefficients for [llength $row] values"
+    }
+    set sum 0.0
+    foreach coefficient $coefficients value $row {
+        set sum [expr {$sum + $coefficient * $value}]
+    }
+    return $sum
 }
 
 # Clamp and knee

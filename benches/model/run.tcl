@@ -506,24 +506,33 @@ proc bench::settling_fit {data points} {
 
 # Subtractor
 
-# out = VREF + offset + gain (in_r - in_s) + common (in_r + in_s)/2, where
-# VREF is the bench source ahead of its 50 ohm
+# out = VREF + offset + gain d + curve d^2 + common (in_r + in_s)/2 with
+# d = in_r - in_s, where VREF is the bench source ahead of its 50 ohm. Only the
+# points that a read can reach are fitted, because the output stage leaves
+# its linear range below VREF.
 proc bench::subtractor_fit {data vref} {
     lassign [fit::read_wrdata $data 4] sweep in_r in_s out
     set rows {}
     set targets {}
     foreach r $in_r s $in_s o $out {
-        lappend rows [list 1.0 [expr {$r - $s}] [expr {($r + $s) / 2.0}]]
+        set difference [expr {$r - $s}]
+        if {$difference < -0.05 || $difference > 0.75} {
+            continue
+        }
+        lappend rows [list 1.0 $difference [expr {$difference ** 2}] [expr {($r + $s) / 2.0}]]
         lappend targets [expr {$o - $vref}]
     }
-    lassign [fit::least_squares $rows $targets] offset gain common
+    if {[llength $rows] < 20} {
+        error "model: $data holds [llength $rows] points in the read range"
+    }
+    set coefficients [fit::least_squares $rows $targets]
+    lassign $coefficients offset gain curve common
     set worst 0.0
     foreach row $rows target $targets {
-        lassign $row one difference mean
-        set residual [expr {$offset + $gain * $difference + $common * $mean - $target}]
+        set residual [expr {[fit::evaluate_basis $coefficients $row] - $target}]
         set worst [expr {max($worst, abs($residual))}]
     }
-    return [dict create sub_offset $offset sub_gain $gain sub_common_gain $common \
+    return [dict create sub_offset $offset sub_gain $gain sub_curve $curve sub_common_gain $common \
                 fit_subtractor_mv [expr {$worst * 1000.0}]]
 }
 
@@ -544,7 +553,7 @@ namespace eval bench {
         follower_s_offset0 v 1 follower_s_offset1 v 1 follower_s_offset2 v 1 follower_s_offset3 v 1
         follower_r_offset0 v 1 follower_r_offset1 v 1 follower_r_offset2 v 1 follower_r_offset3 v 1
         bus_park_s v 1 bus_park_r v 1
-        sub_gain {} 1 sub_offset mv 1e3 sub_common_gain {} 1 out_tau ns 1e9
+        sub_gain {} 1 sub_curve per_v 1 sub_offset mv 1e3 sub_common_gain {} 1 out_tau ns 1e9
     }
 }
 
