@@ -28,7 +28,7 @@ module channel_model #(
     // take it over, so no photodiode discharges further.
     localparam real PD_LOWEST = 0.3;
 
-    localparam int PARAMETER_COUNT = 43;
+    localparam int PARAMETER_COUNT = 44;
 
     // references
     real vrst, vref;
@@ -46,20 +46,22 @@ module channel_model #(
     real crowbar_weight, crowbar_shift;
 
     // follower pair, buses and subtractor
-    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve, follower_s_coupling;
+    real follower_s_gain, follower_r_gain, follower_s_curve, follower_r_curve;
+    real follower_s_coupling;
     real follower_s_offset [STRIP_COLS];
     real follower_r_offset [STRIP_COLS];
     real bus_park_s, bus_park_r;
-    real sub_gain, sub_offset, sub_common_gain, out_tau;
+    real sub_gain, sub_curve, sub_offset, sub_common_gain, out_tau;
 
     bit loaded = 0;
 
-    // per-column state, times in seconds
-    // Charge counts from the release, or from the row select once the row is
-    // selected, because the photodiode changes its law there.
+    // Per-column state, with times in seconds. The charge counts from the
+    // release, or from the row select once the row is selected, because the
+    // photodiode changes its law there.
     real photocurrent [N_COLS];
     real charge [N_COLS];
     real charge_time [N_COLS];
+    real depths [N_COLS];
     real hold_s [N_COLS];
     real hold_r [N_COLS];
     real col_before_reset [N_COLS];
@@ -135,9 +137,10 @@ module channel_model #(
             37: return "bus_park_s";
             38: return "bus_park_r";
             39: return "sub_gain";
-            40: return "sub_offset";
-            41: return "sub_common_gain";
-            42: return "out_tau";
+            40: return "sub_curve";
+            41: return "sub_offset";
+            42: return "sub_common_gain";
+            43: return "out_tau";
             default: return "";
         endcase
     endfunction
@@ -185,9 +188,10 @@ module channel_model #(
             37: bus_park_s = value;
             38: bus_park_r = value;
             39: sub_gain = value;
-            40: sub_offset = value;
-            41: sub_common_gain = value;
-            42: out_tau = value;
+            40: sub_curve = value;
+            41: sub_offset = value;
+            42: sub_common_gain = value;
+            43: out_tau = value;
         endcase
     endtask
 
@@ -230,11 +234,11 @@ module channel_model #(
                 $fatal(1, "channel_model: %s: %s is missing", path, parameter_name(i));
         if (pd_cap <= 0.0 || pd_selected_cap <= 0.0 || pixel_overdrive <= 0.0
                 || clamp_slope <= 0.0 || out_tau <= 0.0)
-            $fatal(1, "channel_model: %s: capacitances, pixel_overdrive, clamp_slope and out_tau must be positive",
-                   path);
+            $fatal(1, "channel_model: %s: %s", path,
+                   "capacitances, pixel_overdrive, clamp_slope and out_tau must be positive");
 
         loaded = 1;
-        out_start = vref + sub_offset + sub_common_gain * 0.5 * (bus_park_s + bus_park_r);
+        out_start = subtractor(bus_park_r, bus_park_s);
         out_target = out_start;
         out_change_time = now_seconds();
         out = out_start;
@@ -290,8 +294,6 @@ module channel_model #(
 
     // The law changes with the row select, so the charge restarts from the
     // depth reached, in the new law's terms.
-    real depths [N_COLS];
-
     task automatic restart_charge(input real now);
         for (int k = 0; k < N_COLS; k++) begin
             charge[k] = charge_of_depth(depths[k]);
@@ -357,6 +359,13 @@ module channel_model #(
              + follower_r_curve * hold * hold;
     endfunction
 
+    function automatic real subtractor(input real bus_r, input real bus_s);
+        real difference;
+        difference = bus_r - bus_s;
+        return vref + sub_offset + sub_gain * difference + sub_curve * difference * difference
+             + sub_common_gain * 0.5 * (bus_r + bus_s);
+    endfunction
+
     // Two selected followers on one bus share it, so the bus takes their mean.
     function automatic real output_target();
         real bus_s, bus_r;
@@ -383,8 +392,7 @@ module channel_model #(
             bus_s = 0.5 * (bus_park_s + bus_park_r);
             bus_r = bus_s;
         end
-        return vref + sub_offset + sub_gain * (bus_r - bus_s)
-             + sub_common_gain * 0.5 * (bus_r + bus_s);
+        return subtractor(bus_r, bus_s);
     endfunction
 
     function automatic real output_at(input real when);

@@ -161,9 +161,16 @@ proc ::fit::evaluate {coefficients x} {
     return $sum
 }
 
-# Largest absolute difference of model and fitted values
-proc ::fit::residual {predicted actual} {
-    return [lindex [worst_difference $predicted $actual] 0]
+# Sum of coefficients times basis values, for one row of least_squares
+proc ::fit::evaluate_basis {coefficients row} {
+    if {[llength $coefficients] != [llength $row]} {
+        error "evaluate_basis: [llength $coefficients] coefficients for [llength $row] values"
+    }
+    set sum 0.0
+    foreach coefficient $coefficients value $row {
+        set sum [expr {$sum + $coefficient * $value}]
+    }
+    return $sum
 }
 
 # Clamp and knee
@@ -380,7 +387,8 @@ proc ::fit::tagged_lines {path tag fields {expected {}}} {
             continue
         }
         if {[llength $words] != $fields + 1} {
-            error "$path:$line_number: $tag with [expr {[llength $words] - 1}] fields, expected $fields"
+            set found [expr {[llength $words] - 1}]
+            error "$path:$line_number: $tag with $found fields, expected $fields"
         }
         lappend result [::measure::numbers $path:$line_number [lrange $words 1 end]]
     }

@@ -164,6 +164,16 @@ corners and a 5% derate, and prints the worst setup and hold slack and the
 violations left after detailed routing. Everything it writes stays under
 build/flow.
 
+The real-number model of the channel (`model/channel.sv`, described in
+doc/model.rst) runs around the sequencer in Icarus with the parameters that the
+model bench fitted at tt:
+
+    make && vvp -n build/model_run.vvp +params=tests/cases/model_tt.params \
+        +photocurrents=0,6.3e-10,1.26e-9,1.89e-9 +starts_ns=40
+
+`signoff sim signoff/watcds.toml model --corner tt` refits the parameters
+from block simulations and compares the model with the transistor channel.
+
 `make crossings` runs the shortest bench of each block at the supply,
 temperature and passives pairings that the locked corners leave out
 (crossings/crossings.toml, never run in CI). doc/crossings.rst records them.
@@ -186,6 +196,7 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | layout/ | the Magic script that draws the strip |
 | rtl/ | the sequencer |
 | flow/ | the OpenROAD flow script of the sequencer and its report readers |
+| model/ | the real-number channel model and the fitter of the model bench |
 | benches/ | ngspice decks, their shared includes and post-processing scripts |
 | scripts/ | measurement code and the generator of the d_cosim drive includes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
