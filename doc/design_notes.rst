@@ -324,6 +324,14 @@ expected read was NaN and every read pair failed. The smooth maximum was
 rewritten in a form that cannot overflow, and the clamp is now found by
 bisection, as in the model.
 
+When the model gained the reset-level residue and the subtractor's curve term,
+the bench's copy of the equations fell behind again and eight read pairs
+missed by up to 0.5 mV. The bench now calls the model's own functions
+(``law_charge``, ``law_depth``, ``clamped_level``, ``sampled``, the two
+followers and ``subtractor``) and adds only the window lengths and the order
+of events, so a change inside an equation no longer needs a change in the
+bench.
+
 Icarus limits met by the logic benches
 --------------------------------------
 
