@@ -326,11 +326,11 @@ bisection, as in the model.
 
 When the model gained the reset-level residue and the subtractor's curve term,
 the bench's copy of the equations fell behind again and eight read pairs
-missed by up to 0.5 mV. The bench now calls the model's own functions
-(``law_charge``, ``law_depth``, ``clamped_level``, ``sampled``, the two
-followers and ``subtractor``) and adds only the window lengths and the order
-of events, so a change inside an equation no longer needs a change in the
-bench.
+missed by up to 0.5 mV. Calling the model's own functions from the bench
+was tried and dropped, because the test model that doubles its subtractor gain
+then passed: the expectation doubled with it. The bench keeps its own copy of
+the equations, now with the residue, the s follower's coupling to bus_r and
+the curve term, and its test parameter files set those three terms to zero.
 
 Icarus limits met by the logic benches
 --------------------------------------

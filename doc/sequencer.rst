@@ -55,11 +55,10 @@ ever changes away from a rising clock edge.
      - both frames finished and 16 strobes seen
 
 Each read pair is compared with the delta-difference output that the model's
-equations give from the same parameter file. The bench calls the model's own
-functions for the photodiode, column line, samples, followers and subtractor,
-and strings them together at the window lengths that the sequence checks hold.
-A change to the model's order of events must be followed in the bench, while a
-change inside one of its equations needs none. The exposures
+equations give from the same parameter file. The bench evaluates those
+equations itself, at the window lengths that the sequence checks hold, so a
+model that does not follow its own parameters fails here, and a change to the
+model's equations must be followed in the bench. The exposures
 are 0, 0.3, 0.6 and 0.9 of the saturation charge on columns 0 to 3 in the first
 frame and 0.75, 0.45, 0.15 and 0 in the second. Every read must lie within the
 tolerance of its expectation, the two dark reads within 3 mV of the dark level,

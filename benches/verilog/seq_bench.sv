@@ -25,6 +25,9 @@ module seq_bench;
     // The bench photocurrent fades out near 0.3 V, so no photodiode goes lower.
     localparam real PD_LOWEST = 0.3;
 
+    // The model's follower offsets repeat with the four slices of the strip.
+    localparam int STRIP_COLS = 4;
+
     // read tolerance
     // Each read is held against the settled output. The model's output pole
     // leaves exp(-90 ns / out_tau) of the last step at a read, and no step
@@ -313,55 +316,140 @@ module seq_bench;
         end
     end
 
-    // Expected reads. The bench composes the model's own functions over the
-    // window lengths that the sequence checks hold, so the check is on the
-    // order and timing of the controls, not on a second copy of the equations.
-    function automatic real depth_after(input real taken, input real cap, input real rise);
-        real depth;
-        depth = model.law_depth(taken, cap, rise);
-        return (depth > model.vrst - PD_LOWEST) ? model.vrst - PD_LOWEST : depth;
+    // model parameters, read from the model's own file
+    string parameter_names[$];
+    real   parameter_values[$];
+
+    task automatic read_parameters(input string path);
+        int    file, fields, line_number;
+        string line, name, text, extra;
+        real   value;
+
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "seq_bench: cannot open parameter file %s", path);
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number++;
+            name = "";
+            fields = $sscanf(line, "%s %s %s", name, text, extra);
+            if (fields <= 0 || name.substr(0, 0) == "#")
+                continue;
+            if (fields != 2 || $sscanf(text, "%g%s", value, extra) != 1)
+                $fatal(1, "seq_bench: %s:%0d: expected a name and a number", path, line_number);
+            parameter_names.push_back(name);
+            parameter_values.push_back(value);
+        end
+        $fclose(file);
+    endtask
+
+    function automatic real model_value(input string name);
+        foreach (parameter_names[i])
+            if (parameter_names[i] == name)
+                return parameter_values[i];
+        $fatal(1, "seq_bench: parameter %s is missing", name);
+        return 0.0;
     endfunction
 
-    function automatic real line_at(input real depth);
-        return model.clamped_level(model.col_reset - model.pixel_gain * depth
-                                   + model.pixel_curve * depth ** 2 + model.pixel_cubic * depth ** 3);
+    // model equations
+    // Charge taken from the photodiode for a depth below VRST, with the
+    // capacitance rising linearly with the depth, and its inverse.
+    function automatic real law_charge(input real depth, input real cap, input real rise);
+        return cap * (depth + 0.5 * rise * depth * depth);
     endfunction
 
-    function automatic real settled_out(input int k, input real hold_s, input real hold_r);
-        real bus_r;
-        bus_r = model.follower_r(k, hold_r);
-        return model.subtractor(bus_r, model.follower_s(k, hold_s, bus_r));
+    function automatic real law_depth(input real taken, input real cap, input real rise);
+        real root, depth;
+        root = 1.0 + 2.0 * rise * taken / cap;
+        if (root <= 0.0)
+            depth = model_value("vrst") - PD_LOWEST;
+        else if (rise == 0.0)
+            depth = taken / cap;
+        else
+            depth = ($sqrt(root) - 1.0) / rise;
+        return (depth < model_value("vrst") - PD_LOWEST) ? depth : model_value("vrst") - PD_LOWEST;
+    endfunction
+
+    // The pixel follower's square-law current and the clamp's exponential one
+    // share the sink, which sets the column line. Their sum falls as the line
+    // rises, so the level is found by bisection.
+    function automatic real column_level(input real depth);
+        real follow, floor_level, overdrive, slope, low, high, level, drive, share;
+        follow = model_value("col_reset") - model_value("pixel_gain") * depth
+               + model_value("pixel_curve") * depth ** 2 + model_value("pixel_cubic") * depth ** 3;
+        floor_level = model_value("col_floor");
+        overdrive = model_value("pixel_overdrive");
+        slope = model_value("clamp_slope");
+        low = ((follow < floor_level) ? follow : floor_level) - 1.0;
+        high = ((follow > floor_level) ? follow : floor_level) + 1.0;
+        repeat (60) begin
+            level = 0.5 * (low + high);
+            drive = (follow - level + overdrive) / overdrive;
+            share = ((drive > 0.0) ? drive * drive : 0.0) + $exp((floor_level - level) / slope);
+            if (share > 1.0)
+                low = level;
+            else
+                high = level;
+        end
+        return 0.5 * (low + high);
+    endfunction
+
+    function automatic real held(input real level, input string side);
+        return level + model_value({"sample_", side, "_pedestal"})
+             + model_value("sample_slope") * (level - model_value("col_reset"));
+    endfunction
+
+    function automatic real follower(input int k, input real hold, input string side);
+        return model_value($sformatf("follower_%s_offset%0d", side, k % STRIP_COLS))
+             + model_value({"follower_", side, "_gain"}) * hold
+             + model_value({"follower_", side, "_curve"}) * hold * hold;
+    endfunction
+
+    // The s follower shares its current with the subtractor input that bus_r sets.
+    function automatic real output_of(input int k, input real hold_s, input real hold_r);
+        real bus_s, bus_r, difference;
+        bus_r = follower(k, hold_r, "r");
+        bus_s = follower(k, hold_s, "s") + model_value("follower_s_coupling") * bus_r;
+        difference = bus_r - bus_s;
+        return model_value("sub_gain") * difference + model_value("sub_curve") * difference * difference
+             + model_value("sub_common_gain") * 0.5 * (bus_r + bus_s);
     endfunction
 
     // settled delta-difference output of column k, in mV
     function automatic real expected_dds(input int k, input real exposure);
-        real amps, taken, depth, selected_charge, signal, before_reset, reset;
-        real hold_s, hold_r, mean;
+        real amps, idle, taken, selected, depth, hold_s, hold_r, mean, read1, read2;
         amps = exposure * QSAT / WINDOW;
 
         // The photodiode starts pd_release above VRST and its photocurrent
         // pd_start_delay after the release. It follows the idle law until the
         // row select rises with shs, steps by pd_select there and then follows
         // the selected law. The column line lags it by col_lag.
-        taken = model.law_charge(-model.pd_release, model.pd_cap, model.pd_cap_rise)
-              + amps * (INT_CYCLES * CLOCK_NS * 1e-9 - model.pd_start_delay);
-        depth = depth_after(taken, model.pd_cap, model.pd_cap_rise);
-        depth -= model.pd_select + model.pd_select_slope * depth;
-        selected_charge = model.law_charge(depth, model.pd_selected_cap, model.pd_selected_cap_rise);
-        signal = line_at(depth_after(selected_charge + amps * (SIGNAL_CYCLES * CLOCK_NS * 1e-9 - model.col_lag),
-                                     model.pd_selected_cap, model.pd_selected_cap_rise));
+        idle = INT_CYCLES * CLOCK_NS * 1e-9;
+        taken = law_charge(-model_value("pd_release"), model_value("pd_cap"), model_value("pd_cap_rise"))
+              + amps * (idle - model_value("pd_start_delay"));
+        depth = law_depth(taken, model_value("pd_cap"), model_value("pd_cap_rise"));
+        depth -= model_value("pd_select") + model_value("pd_select_slope") * depth;
+        selected = law_charge(depth, model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+        depth = law_depth(selected + amps * (SIGNAL_CYCLES * CLOCK_NS * 1e-9 - model_value("col_lag")),
+                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+
+        hold_s = held(column_level(depth), "s");
 
         // The row reset starts one clock after shs falls, and the reset level
-        // keeps a residue of the line's level there.
-        before_reset = line_at(depth_after(selected_charge
-                                           + amps * ((SIGNAL_CYCLES + 1) * CLOCK_NS * 1e-9 - model.col_lag),
-                                           model.pd_selected_cap, model.pd_selected_cap_rise));
-        reset = model.col_reset + model.reset_residue * (before_reset - model.col_reset);
+        // keeps reset_residue of the line's step from its level there.
+        depth = law_depth(selected + amps * ((SIGNAL_CYCLES + 1) * CLOCK_NS * 1e-9 - model_value("col_lag")),
+                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+        hold_r = held(model_value("col_reset")
+                      + model_value("reset_residue") * (column_level(depth) - model_value("col_reset")), "r");
 
-        hold_s = model.sampled(signal, model.sample_s_pedestal);
-        hold_r = model.sampled(reset, model.sample_r_pedestal);
-        mean = model.crowbar_weight * hold_s + (1.0 - model.crowbar_weight) * hold_r + model.crowbar_shift;
-        return (settled_out(k, hold_s, hold_r) - settled_out(k, mean, mean)) * 1e3;
+        mean = model_value("crowbar_weight") * hold_s + (1.0 - model_value("crowbar_weight")) * hold_r
+             + model_value("crowbar_shift");
+        read1 = output_of(k, hold_s, hold_r);
+        read2 = output_of(k, mean, mean);
+        return (read1 - read2) * 1e3;
     endfunction
 
     // exposures, as fractions of the saturation charge
@@ -432,14 +520,15 @@ module seq_bench;
         $timeformat(-9, 1, " ns", 0);
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "seq_bench: no +params=FILE");
+        read_parameters(path);
+        tolerance_mv = 2.0 * LARGEST_STEP * 1e3 * $exp(-SETTLE_NS * 1e-9 / model_value("out_tau")) + ROUNDING_MV;
+        if (!(tolerance_mv <= TOLERANCE_MAX_MV))
+            $fatal(1, "seq_bench: out_tau of %g s leaves reads %.3f mV apart", model_value("out_tau"), tolerance_mv);
 
         // Load after time zero, so that the model's initial block cannot
         // overwrite the loaded state.
         #1;
         model.load_parameters(path);
-        tolerance_mv = 2.0 * LARGEST_STEP * 1e3 * $exp(-SETTLE_NS * 1e-9 / model.out_tau) + ROUNDING_MV;
-        if (!(tolerance_mv <= TOLERANCE_MAX_MV))
-            $fatal(1, "seq_bench: out_tau of %g s leaves reads %.3f mV apart", model.out_tau, tolerance_mv);
         for (int k = 0; k < N_COLS; k++)
             model.set_photocurrent(k, exposure[0][k] * QSAT / WINDOW);
 

@@ -1,0 +1,182 @@
+watcds column readout channel
+=============================
+
+watcds reads one row of 3T photodiode pixels column by column and drives a
+single-ended output for the column converter. It is built on IHP SG13G2: the
+analog part on sg13_hv devices from AVDD, the sequencer on sg13g2_stdcell
+from VDDL. Each column holds its pixel's signal and reset levels on two 1 pF
+MIM capacitors (CS and CR) and is read twice through its own PMOS follower
+pair and a shared resistive subtractor, so that the converter can remove the
+column's own offset without trim.
+
+How it works
+------------
+
+A row is read in three steps. The row select puts each pixel's follower on
+its column line, and the column samples the signal level onto CS (``shs``).
+The pixel is then reset with the row still selected, and the reset level is
+sampled onto CR (``shr``) before the reset is released, so an overexposed
+pixel cannot droop into it. During the scan each column in turn connects its
+follower pair to the two buses (``sel[k]``), and the subtractor gives
+
+    out = VREF + (bus_r - bus_s)
+
+The first read (read 1) carries the signal minus the reset level, plus the
+difference of the two followers' offsets. The crowbar switch (``cb[k]``) then
+shorts CS to CR, so both followers see the same gate voltage, and the second
+read (read 2) carries the offset alone. The converter takes read 1 minus
+read 2, which is delta-difference sampling (DDS). The follower pair's
+threshold mismatch, which plain correlated double sampling leaves in the image
+as vertical stripes, cancels.
+
+As an example, the channel bench at tt (extracted strip, commit 4b87119)
+reads column 2, exposed to 0.6 of the saturation charge, at 1.847 V in read 1
+and 1.512 V in read 2, so the converter sees 335 mV. In the same run the dark
+column gives 6 mV and the saturated one 644 mV.
+
+.. image:: reads.png
+
+The two reads of one column. The strobe marks each read, one clock ahead of
+the switch change that follows it: the crowbar closes one clock after read 1,
+and read 2 is taken with it still closed.
+
+Between rows the buses are parked at their dark level, so the output waits
+near VREF and the first column of a row starts from a settled loop. Each
+follower source carries a 1.5 uA hold current, so a column's select kick does
+not depend on how long it waited.
+
+Pins
+----
+
+The top level is ``channel`` in cells/channel.spice (one strip of four
+columns); ``channel16`` has sixteen. The sequencer is ``sequencer`` in
+rtl/sequencer.sv.
+
+================================  =========  ======  =====================================================
+Signal                            Direction  Domain  Description
+================================  =========  ======  =====================================================
+col0 to col3                      in         AVDD    column lines from the pixels (2 pF each)
+pix_rst_n, pix_rsel               out        AVDD    row reset (active low, ramped release) and row select
+d_rst_n_pix, d_rsel, d_shs, d_shr in         VDDL    row controls from the sequencer
+d_sel0 to d_sel3, d_cb0 to d_cb3  in         VDDL    column select and crowbar from the sequencer
+d_park                            in         VDDL    park the buses, high when no column is selected
+ibias                             in         AVDD    10 uA bias current into the reference diode
+vref                              in         AVDD    output reference, 1.5 V
+vrst                              in         AVDD    pixel reset level, 2.5 V
+out                               out        AVDD    out = VREF + (bus_r - bus_s), 5 pF load
+bus_s, bus_r                      inout      AVDD    horizontal buses, 3 pF wire estimate each
+load_s, load_r, sub_s, sub_r      inout      AVDD    tied to bus_s and bus_r (the benches put ammeters between)
+avdd, vddl, vss                   supply             3.3 V analog, 1.2 V logic, ground
+================================  =========  ======  =====================================================
+
+==========  =========  ======  ==========================================================
+Sequencer   Direction  Domain  Description
+==========  =========  ======  ==========================================================
+clk         in         VDDL    100 MHz clock, every output changes on its rising edge
+rst_n       in         VDDL    asynchronous reset, active low, all outputs defined
+start       in         VDDL    high in idle starts one frame
+rst_n_pix   out        VDDL    pixel reset, active low
+rsel        out        VDDL    row select
+shs, shr    out        VDDL    signal and reset sample
+sel[N-1:0]  out        VDDL    column select, one at a time
+cb[N-1:0]   out        VDDL    crowbar, per column
+park        out        VDDL    high when no column is selected
+strobe      out        VDDL    converter strobe, read 1 and read 2 of each column
+==========  =========  ======  ==========================================================
+
+Parameters: N_COLS (columns), INT_CYCLES (integration in clocks) and
+SCAN_HOLD (stretches only the column scan, for the settling reference).
+
+Operating conditions
+--------------------
+
+==========================================  =====  =====  =====  ====
+Parameter                                   Min    Typ    Max    Unit
+==========================================  =====  =====  =====  ====
+AVDD                                        3.0    3.3    3.6    V
+VDDL                                        1.08   1.2    1.32   V
+Temperature                                 -20    27     85     C
+VRST                                               2.5           V
+VREF                                               1.5           V
+IBIAS                                              10            uA
+Clock                                              100           MHz
+Pixel period (one column, two reads)               200           ns
+Output load                                        5             pF
+Saturation charge on the photodiode                14            fC
+==========================================  =====  =====  =====  ====
+
+Timing
+------
+
+Every control leaves the sequencer on a rising clock edge. A frame starts when
+``start`` is seen high in idle. Counts are clocks of 10 ns.
+
+.. code-block:: text
+
+   phase      | frame reset | integration | signal | gap | row reset | reset level | scan
+   clocks     | 50          | INT_CYCLES  | 100    | 1   | 30        | 22          | 20 per column
+   rst_n_pix  ‾\____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   rsel       _/‾‾‾‾‾‾‾‾‾‾\___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+   shs        ________________________________/‾‾‾‾‾‾‾\_____________________________________________
+   shr        ____________________________________________/‾‾‾‾‾‾‾‾\_____________________________
+   park       ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+
+The row select falls two clocks before the frame reset ends, so the pixel
+follower starts from the same state at every release. ``shr`` falls two
+clocks before the row reset ends, and ``rsel`` stays high for 21 clocks of the
+reset-level phase while the ramped release completes.
+
+.. code-block:: text
+
+   clock      0         9    10        19   0 (column k+1)
+   sel[k]     /‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+   cb[k]      _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+   strobe     __________/‾‾‾‾\_________/‾‾‾‾\_______
+   sel[k+1]   ______________________________/‾‾‾‾‾‾‾
+                        read 1 (90 ns)  read 2 (190 ns)
+
+The crowbar of a column is decoded from its own select, so no column's
+crowbar can close while its capacitors hold an unread sample, and it stays
+closed through read 2. The next column's select rises on the edge where this
+column's select and crowbar fall.
+
+Curves
+------
+
+Every curve below was drawn by ``make plots`` (doc/plots.tcl, gnuplot) from
+the tt runs that ``make datasheet-runs`` made at commit 4b87119. Each plot's
+title names its bench and run folder.
+
+.. image:: transfer.png
+
+The DDS output rises by about 0.5 V per saturation charge from a dark level of
+a few mV. The best-fit line holds to within 1% of the span up to the dashed
+marker, which sets the saturation swing (539 mV at 3.0 V here). Beyond it the
+output bends towards its saturated level.
+
+.. image:: fpn.png
+
+The dark output of 16 Monte Carlo columns about the row mean, read 1 alone and
+read 1 minus read 2. The follower pair's threshold mismatch is in read 1 and
+cancels in the difference. In this sample the spread falls from 1.33 mV to
+0.17 mV, a reduction of 17.7 dB.
+
+.. image:: noise.png
+
+The read path's output noise density at 85 C, and the same density times
+2|sin(pi f T)|. Integrated, the weighted curve gives the continuous-time noise
+of read 1 minus read 2, since the 1/f part is common to both reads and the
+white part adds twice.
+
+.. image:: loop_gain.png
+
+The subtractor's loop gain at the dark point with the resistor network and
+5 pF as load, found by voltage and current injection without breaking the
+loop. The unity-gain frequency is 22.7 MHz with 72.4 degrees of phase margin.
+
+.. image:: strip.png
+
+The drawn strip of four column slices at a 62 um pitch: sink and clamp at the
+top, the sample and crowbar switches, CS and CR with vss shields between the
+plates, the follower pair in common centroid and the select switches at the
+bottom (layout/strip.tcl, doc/strip.png.txt names the commit).
