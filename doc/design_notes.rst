@@ -327,8 +327,9 @@ bisection, as in the model.
 When the model gained the reset-level residue and the subtractor's curve term,
 the bench's copy of the equations fell behind again and eight read pairs
 missed by up to 0.5 mV. Calling the model's own functions from the bench
-was tried and dropped, because the test model that doubles its subtractor gain
-then passed: the expectation doubled with it. The bench keeps its own copy of
+was tried and dropped. The expectation then comes from the same function as
+the read, so a model that doubles its subtractor gain would double both and
+the bench's test of that case could not fail. The bench keeps its own copy of
 the equations, now with the residue, the s follower's coupling to bus_r and
 the curve term, and its test parameter files set those three terms to zero.
 
