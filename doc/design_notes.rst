@@ -344,6 +344,19 @@ the subtractor also differ in gain (1.0045 and 0.9967), which a single gain fits
 only to 1.6 mV. A common-mode term (``sub_common_gain``) brings the DC fit to
 0.38 mV.
 
+Model: the subtractor fit at ff_hot
+-----------------------------------
+
+The first ff_hot run of the model bench gave 2.00 mV, with the model 2 mV high
+at x = 0.18 and 0.36 and 1.6 mV low at x = 0.90. Its subtractor fit missed the
+DC points by up to 6.2 mV (``fit_subtractor_mv``). The sweep reached outputs
+below VREF, where the OTA's output stage leaves its linear range, and those
+points pulled the gain of a straight-line fit. The fit now takes only the
+points that a read can reach (bus_r - bus_s from -0.05 to 0.75 V) and has a
+square term (``sub_curve``). Its worst DC error at ff_hot fell to 0.65 mV, and
+the outputs that it predicts from the read path deck's bus levels are within
+0.53 mV of the transistors'.
+
 Model bench: a stalled read path deck and errors that ngspice lets pass
 -----------------------------------------------------------------------
 

@@ -53,8 +53,8 @@ We follow one column through a frame.
    bus_r and VREF, so bus_r changes the s follower's current and bus_s moves by
    ``follower_s_coupling`` per volt of bus_r. With no column selected and
    ``park`` high the buses sit at ``bus_park_s`` and ``bus_park_r``.
-7. The subtractor gives ``vref + sub_offset + sub_gain (bus_r - bus_s) +
-   sub_common_gain (bus_r + bus_s)/2``.
+7. The subtractor gives ``vref + sub_offset + sub_gain d + sub_curve d^2 +
+   sub_common_gain (bus_r + bus_s)/2`` with ``d = bus_r - bus_s``.
 8. When ``cb[k]`` rises both capacitors go to
    ``crowbar_weight hs + (1 - crowbar_weight) hr + crowbar_shift``.
 
@@ -125,8 +125,9 @@ the comparison run.
        frames
      - pedestals, crowbar, followers, park levels, output time constant
    * - ``subtractor.sp``
-     - the subtractor with the bias, DC sweeps of both inputs
-     - subtractor gain, common-mode gain and offset
+     - the subtractor with the bias, DC sweeps of both inputs, fitted where
+       bus_r - bus_s lies between -0.05 and 0.75 V
+     - subtractor gain, curve, common-mode gain and offset
    * - ``compare.sp``
      - the channel as in the channel bench, two frames at x = 0, 0.18, 0.36,
        0.54 and x = 0.72, 0.90, 0, 0.36

@@ -117,9 +117,10 @@ module model_run;
                 for (int k = 0; k < N_COLS; k++)
                     channel.set_photocurrent(k, frame_currents[f][k]);
             end
-            #(start_times[f] - $realtime);
+            // 0.1 ns late, as in the decks, so that start never lands on a clock edge
+            #(start_times[f] + 0.1 - $realtime);
             start = 1'b1;
-            #20 start = 1'b0;
+            #19.9 start = 1'b0;
         end
     end
 
