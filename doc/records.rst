@@ -8,10 +8,9 @@ short record into ``build/records/`` and prints the record. A run that fails is
 recorded too, with its reason, and the target then exits non-zero.
 
 Every figure below comes from the model, not from the schematic or the
-extracted strip. The runs used commit 21847dd, where
-``tests/cases/model_tt.params`` still holds hand-set starting values rather
-than values from the model bench, so the figures describe the model as set up
-by hand. They must be run again once the model bench writes that file.
+extracted strip. The runs used commit 23b6b07, with the parameters that the
+model bench fitted at tt (``tests/cases/model_tt.params``, whose first line
+names the run that wrote it).
 
 Transfer
 --------
@@ -30,15 +29,15 @@ sweep. The swing within 1% is found as in the linearity bench.
    * - read pairs
      - 301
    * - dark output
-     - 8.14 mV
+     - 6.05 mV
    * - slope of the fitted line
-     - 638.9 mV per saturation charge
+     - 545.0 mV per saturation charge
    * - largest deviation up to 0.9 of saturation
-     - 0.55% of the full swing
+     - 0.29% of the full swing
    * - full swing
-     - 751.4 mV
+     - 640.7 mV
    * - swing within 1% of a best-fit line
-     - 616.2 mV
+     - 540.4 mV
 
 FPN row
 -------
@@ -59,16 +58,18 @@ into its slice's place before the column is selected.
      - Over the row
    * - read 1 sigma
      - 1.56 mV
-     - 1.505 mV
+     - 1.512 mV
    * - delta-difference sigma
      - 0.25 mV
-     - 0.237 mV
+     - 0.207 mV
    * - reduction
      -
-     - 16.05 dB
+     - 17.29 dB
 
-A sigma taken over 256 columns has a sampling spread of about 4.4%, and both
-figures lie within 1.2 standard errors of what was drawn. Read 1 carries the
-residue as well as the offsets, so its expectation is about 1.58 mV. The
-delta-difference step removes the follower offsets entirely in the model, and
-only the drawn residue is left.
+A sigma taken over 256 columns has a sampling spread of about 4.4%. Read 1
+lies within it of what was drawn. The delta-difference sigma comes out 17%
+low, more than the sampling spread explains. The runner refers the residue
+to the output through the crowbar's weighted follower gain and leaves out the
+followers' curvature and the s follower's coupling to bus_r, which the fitted
+tt parameters now hold, so the drawn 0.25 mV reaches the output smaller. The
+model removes the follower offsets entirely, and only that residue is left.
