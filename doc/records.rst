@@ -71,5 +71,6 @@ lies within it of what was drawn. The delta-difference sigma comes out 17%
 low, more than the sampling spread explains. The runner refers the residue
 to the output through the crowbar's weighted follower gain and leaves out the
 followers' curvature and the s follower's coupling to bus_r, which the fitted
-tt parameters now hold, so the drawn 0.25 mV reaches the output smaller. The
+tt parameters now hold. That is the likely cause, but it was not traced
+further. The
 model removes the follower offsets entirely, and only that residue is left.
