@@ -52,22 +52,22 @@ The top level is ``channel`` in cells/channel.spice (one strip of four
 columns); ``channel16`` has sixteen. The sequencer is ``sequencer`` in
 rtl/sequencer.sv.
 
-================================  =========  ======  =====================================================
-Signal                            Direction  Domain  Description
-================================  =========  ======  =====================================================
-col0 to col3                      in         AVDD    column lines from the pixels (2 pF each)
-pix_rst_n, pix_rsel               out        AVDD    row reset (active low, ramped release) and row select
-d_rst_n_pix, d_rsel, d_shs, d_shr in         VDDL    row controls from the sequencer
-d_sel0 to d_sel3, d_cb0 to d_cb3  in         VDDL    column select and crowbar from the sequencer
-d_park                            in         VDDL    park the buses, high when no column is selected
-ibias                             in         AVDD    10 uA bias current into the reference diode
-vref                              in         AVDD    output reference, 1.5 V
-vrst                              in         AVDD    pixel reset level, 2.5 V
-out                               out        AVDD    out = VREF + (bus_r - bus_s), 5 pF load
-bus_s, bus_r                      inout      AVDD    horizontal buses, 3 pF wire estimate each
-load_s, load_r, sub_s, sub_r      inout      AVDD    tied to bus_s and bus_r (the benches put ammeters between)
-avdd, vddl, vss                   supply             3.3 V analog, 1.2 V logic, ground
-================================  =========  ======  =====================================================
+=================================  =========  ======  ==========================================================
+Signal                             Direction  Domain  Description
+=================================  =========  ======  ==========================================================
+col0 to col3                       in         AVDD    column lines from the pixels (2 pF each)
+pix_rst_n, pix_rsel                out        AVDD    row reset (active low, ramped release) and row select
+d_rst_n_pix, d_rsel, d_shs, d_shr  in         VDDL    row controls from the sequencer
+d_sel0 to d_sel3, d_cb0 to d_cb3   in         VDDL    column select and crowbar from the sequencer
+d_park                             in         VDDL    park the buses, high when no column is selected
+ibias                              in         AVDD    10 uA bias current into the reference diode
+vref                               in         AVDD    output reference, 1.5 V
+vrst                               in         AVDD    pixel reset level, 2.5 V
+out                                out        AVDD    out = VREF + (bus_r - bus_s), 5 pF load
+bus_s, bus_r                       inout      AVDD    horizontal buses, 3 pF wire estimate each
+load_s, load_r, sub_s, sub_r       inout      AVDD    tied to bus_s and bus_r (the benches put ammeters between)
+avdd, vddl, vss                    supply             3.3 V analog, 1.2 V logic, ground
+=================================  =========  ======  ==========================================================
 
 ==========  =========  ======  ==========================================================
 Sequencer   Direction  Domain  Description
@@ -90,20 +90,20 @@ SCAN_HOLD (stretches only the column scan, for the settling reference).
 Operating conditions
 --------------------
 
-==========================================  =====  =====  =====  ====
-Parameter                                   Min    Typ    Max    Unit
-==========================================  =====  =====  =====  ====
-AVDD                                        3.0    3.3    3.6    V
-VDDL                                        1.08   1.2    1.32   V
-Temperature                                 -20    27     85     C
-VRST                                               2.5           V
-VREF                                               1.5           V
-IBIAS                                              10            uA
-Clock                                              100           MHz
-Pixel period (one column, two reads)               200           ns
-Output load                                        5             pF
-Saturation charge on the photodiode                14            fC
-==========================================  =====  =====  =====  ====
+====================================  ====  ===  ====  ====
+Parameter                             Min   Typ  Max   Unit
+====================================  ====  ===  ====  ====
+AVDD                                  3.0   3.3  3.6   V
+VDDL                                  1.08  1.2  1.32  V
+Temperature                           -20   27   85    C
+VRST                                        2.5        V
+VREF                                        1.5        V
+IBIAS                                       10         uA
+Clock                                       100        MHz
+Pixel period (one column, two reads)        200        ns
+Output load                                 5          pF
+Saturation charge on the photodiode         14         fC
+====================================  ====  ===  ====  ====
 
 Timing
 ------
@@ -180,3 +180,62 @@ The drawn strip of four column slices at a 62 um pitch: sink and clamp at the
 top, the sample and crowbar switches, CS and CR with vss shields between the
 plates, the follower pair in common centroid and the select switches at the
 bottom (layout/strip.tcl, doc/strip.png.txt names the commit).
+
+Model and sequencer
+-------------------
+
+``model/channel.sv`` is a real-number SystemVerilog model of the whole
+channel with the same controls, for system simulation in Icarus. Its
+parameters are fitted from short block runs at each corner by the model bench,
+which then compares the model with the transistor channel (doc/model.rst).
+Sweeps too long for transistors run on it as make targets (doc/records.rst).
+The sequencer is checked by a self-checking Icarus bench around the model and
+a reset test (doc/sequencer.rst), and ``flow/sequencer.tcl`` takes it through
+the kit's stock OpenROAD flow at 64 columns.
+
+Results
+-------
+
+Every row of the specification at every corner, with the netlist that the
+figure comes from. The transistor rows come from the clean-clone CI run on
+commit 6eb3e5c (``signoff run signoff/watcds.toml``). No circuit has changed
+since. The model and sequencer rows come from the runs named in the notes.
+Mismatch rows give the range over three fixed seeds.
+
+=======================================  ====  ============  ============  ============  ============  ===============  ======
+Parameter                                Unit  Limit         tt            ss_cold       ff_hot        Source           Status
+=======================================  ====  ============  ============  ============  ============  ===============  ======
+Dark column FPN after DDS, 3.0 V         mV    at most 1     0.12 to 0.25  0.12 to 0.24  0.12 to 0.24  extracted strip  met
+FPN reduction against no crowbar, 3.0 V  dB    at least 12   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  met
+Saturation swing within 1%, 3.0 V        mV    at least 350  539           526           478           extracted strip  met
+Readout noise of both reads, 85 C (1)    uV    at most 250   228           236           218           schematic        met
+Read settling error at 90 ns             mV    at most 1     0.054         0.037         0.375         extracted strip  met
+OTA phase margin                         deg   at least 55   71.8          77.7          62.5          schematic        met
+Power, 3.3 V                             mW    at most 4     3.23                                      extracted strip  met
+Saturated minus dark DDS output          mV    at least 350  638           614           609           extracted strip  met
+Model against transistors (2)            mV    at most 3     1.58          1.05          1.88          model            met
+Sequencer bench failures (3)                   at most 0     0                                         logic            met
+Sequencer reset, unknown outputs (3)           at most 0     0                                         logic            met
+Sequencer setup slack, 64 columns (4)    ns    at least 0    5.22                                      routed           met
+Sequencer hold slack, 64 columns (4)     ns    at least 0    0.16                                      routed           met
+Sequencer routing violations (4)               at most 0     0                                         routed           met
+FPN reduction, stretch                   dB    at least 20   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  missed
+Readout noise, stretch                   uV    at most 200   228           236           218           schematic        missed
+=======================================  ====  ============  ============  ============  ============  ===============  ======
+
+Notes:
+
+1. An estimate from .noise of the sampling and read phases plus the sampled
+   kT/C of CS and CR, and the crowbar's noise in read 2. Reset kT/C of the
+   pixel is excluded.
+2. The largest difference in the DDS output between the model, with the
+   parameters that the model bench fitted from block runs at the same corner,
+   and the transistor channel with the extracted strip, at six exposures from
+   dark to 0.9 of the saturation charge. ``signoff sim signoff/watcds.toml
+   model --corner C`` runs while the model was fitted (commits 229ed92 to
+   1dfc217).
+3. Icarus, no analog corner bears on the logic (``make seq-bench``,
+   ``make seq-reset``), 6632 checks.
+4. The stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty
+   corners and a 5% derate (``make flow``). Setup is worst at the slow
+   corner, hold at the fast one.
