@@ -98,8 +98,12 @@ rows give the range over three fixed seeds.
 | 10 times minus 3 times saturation (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | 0.22 | 0.16 | 0.29 | extracted strip | met (4) |
 | Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.000 | 0.002 | 0.001 | extracted strip | met (4) |
 | Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (4, 5) |
-| Model against transistors (model.error_mv) | mV | at most 3 | | | | | open |
-| Sequencer bench, reset test and flow | | | | | | | open |
+| Model against transistors (model.error_mv) | mV | at most 3 | 1.58 | 1.05 | 1.88 | model against extracted strip | met (6) |
+| Sequencer bench failures (seq_bench.failures) | | at most 0 | 0 | | | logic, Icarus | met (7) |
+| Sequencer reset test, unknown outputs (seq_reset.unknown_outputs) | | at most 0 | 0 | | | logic, Icarus | met (7) |
+| Sequencer worst setup slack, 64 columns (seq_flow.setup_slack_ns) | ns | at least 0 | 5.22 | | | routed, slow and fast Liberty | met (8) |
+| Sequencer worst hold slack, 64 columns (seq_flow.hold_slack_ns) | ns | at least 0 | 0.16 | | | routed, slow and fast Liberty | met (8) |
+| Sequencer violations after routing (seq_flow.route_violations) | | at most 0 | 0 | | | routed | met (8) |
 
 Notes:
 
@@ -115,6 +119,16 @@ Notes:
 4. A row of the project's own, not of the specification.
 5. No corner bears on the extraction. DRC has no error in the kit's KLayout
    deck and the LVS matches (`signoff run signoff/strip.toml`, SIGNOFF PASS).
+6. The largest difference in the DDS output between the model and the
+   transistor channel at six exposures from dark to 0.9 of saturation. The
+   model's parameters come from block runs at the same corner (doc/model.rst).
+   These figures come from `signoff sim signoff/watcds.toml model --corner C`
+   runs while the model was fitted (commits 229ed92 to 1dfc217), not from the
+   CI run above.
+7. `make seq-bench` and `make seq-reset` in Icarus (doc/sequencer.rst). The
+   bench makes 6632 checks over two frames around the model.
+8. `make flow`, the kit's stock OpenROAD flow at 64 columns with a 5% derate.
+   Setup is worst at the slow corner and hold at the fast one.
 
 The channel bench also prints each follower's current at read 1: 149 to
 151 uA dark and up to 280 uA on the saturated column at tt, and 120 to 123 uA
@@ -123,6 +137,25 @@ selected the buses park at 2.355 V (tt), 2.408 V (ss_cold) and 2.266 V
 (ff_hot), and the output waits within 16 mV of VREF. The crossings of supply,
 temperature and passives that the corners leave out are recorded in
 doc/crossings.rst, where every block met its rows.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. It
+must turn a met row into a missed one.
+
+| Patch (tests/faults/) | Slip | Caught by |
+|---|---|---|
+| crowbar_phase.patch | crowbar level shifters wired with cb and cb_b swapped | function_typical |
+| subtractor_feedback_wl.patch | the subtractor's feedback resistor with its width and length swapped | function_typical |
+| crowbar_on_strobe.patch | the crowbar closing on read 1's strobe edge in the sequencer | sequencer_bench |
+| one_sided_riser.patch (signoff/strip.toml) | the crowbar complement cb_b routed through one riser on the signal side only | hold_coupling |
+
+The subtractor fault moves the model's figures. On a copy of d2a9507 with the
+patch applied, `signoff sim signoff/watcds.toml model --corner tt` fitted a
+subtractor gain of 0.313 (1.000 without the fault), a common-mode gain of
+0.462 (0.008) and an offset of -689 mV (-3.5 mV). The model still agreed with
+the faulty transistors within 0.52 mV, and the channel bench in the same kind
+of copy gave a span of 215 mV against the 350 mV limit.
 
 ![The drawn strip of four column slices](doc/strip.png)
 
@@ -174,6 +207,21 @@ model bench fitted at tt:
 `signoff sim signoff/watcds.toml model --corner tt` refits the parameters
 from block simulations and compares the model with the transistor channel.
 
+The sequencer's self-checking bench and its reset test run in Icarus around
+the model:
+
+    make seq-bench    # ends with failures = N and checks = M
+    make seq-reset    # ends with unknown_outputs = N
+
+Two records too long for CI run on the model: `make model-transfer` (the
+transfer curve at steps of 0.01 of saturation) and `make model-fpn` (a row of
+256 columns with the fpn bench's spreads). doc/records.rst gives their
+results.
+
+The datasheet is doc/datasheet.rst. Its curves come from `make
+datasheet-runs` (tt runs of five benches, one at a time, over an hour) and `make plots` (gnuplot, Debian package gnuplot-nox, which CI does not
+need).
+
 `make crossings` runs the shortest bench of each block at the supply,
 temperature and passives pairings that the locked corners leave out
 (crossings/crossings.toml, never run in CI). doc/crossings.rst records them.
@@ -202,4 +250,4 @@ is listed, with its reason, in `signoff/pending`, which CI prints.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
 | tests/ | the test runner, its tests, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design notes, crossings record and the strip's picture |
+| doc/ | datasheet and its plot generator, design review table, design notes, model, sequencer and records pages, crossings record |
