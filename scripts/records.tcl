@@ -1,6 +1,7 @@
 # Model records too long for CI, the transfer sweep and a 256-column FPN row
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. model fit.tcl]
 
 namespace eval ::records {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -38,31 +39,16 @@ proc ::records::transfer {exposures outputs fit_high} {
     if {$count < 3} {
         error "transfer: $count points up to $fit_high saturation charges, need 3"
     }
-    set sum_x 0.0
-    set sum_y 0.0
-    foreach point $fitted {
-        lassign $point x y
-        set sum_x [expr {$sum_x + $x}]
-        set sum_y [expr {$sum_y + $y}]
-    }
-    set mean_x [expr {$sum_x / $count}]
-    set mean_y [expr {$sum_y / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $fitted {
-        lassign $point x y
-        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
-        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
-    }
-    if {$sxx <= 0} {
+    set xs [lmap point $fitted {lindex $point 0}]
+    if {[lindex $xs 0] == [lindex $xs end]} {
         error "transfer: the fitted points share one exposure"
     }
-    set slope [expr {$sxy / $sxx}]
+    lassign [fit::line $xs [lmap point $fitted {lindex $point 1}]] offset slope
 
     set worst 0.0
     foreach point $fitted {
         lassign $point x y
-        set worst [expr {max($worst, abs($y - $mean_y - $slope * ($x - $mean_x)))}]
+        set worst [expr {max($worst, abs($y - $offset - $slope * $x))}]
     }
 
     # full swing
