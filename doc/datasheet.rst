@@ -197,31 +197,32 @@ Results
 -------
 
 Every row of the specification at every corner, with the netlist that the
-figure comes from. The transistor rows come from the clean-clone CI run on
-commit 6eb3e5c (``signoff run signoff/watcds.toml``). No circuit has changed
-since. The model and sequencer rows come from the runs named in the notes.
-Mismatch rows give the range over three fixed seeds.
+figure comes from. Every figure comes from the clean-clone CI run on commit
+eec2ec3 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
+give the range over three fixed seeds.
 
-=======================================  ====  ============  ============  ============  ============  ===============  ======
-Parameter                                Unit  Limit         tt            ss_cold       ff_hot        Source           Status
-=======================================  ====  ============  ============  ============  ============  ===============  ======
-Dark column FPN after DDS, 3.0 V         mV    at most 1     0.12 to 0.25  0.12 to 0.24  0.12 to 0.24  extracted strip  met
-FPN reduction against no crowbar, 3.0 V  dB    at least 12   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  met
-Saturation swing within 1%, 3.0 V        mV    at least 350  539           526           478           extracted strip  met
-Readout noise of both reads, 85 C (1)    uV    at most 250   228           236           218           schematic        met
-Read settling error at 90 ns             mV    at most 1     0.054         0.037         0.375         extracted strip  met
-OTA phase margin                         deg   at least 55   71.8          77.7          62.5          schematic        met
-Power, 3.3 V                             mW    at most 4     3.23                                      extracted strip  met
-Saturated minus dark DDS output          mV    at least 350  638           614           609           extracted strip  met
-Model against transistors (2)            mV    at most 3     1.58          1.05          1.88          model            met
-Sequencer bench failures (3)                   at most 0     0                                         logic            met
-Sequencer reset, unknown outputs (3)           at most 0     0                                         logic            met
-Sequencer setup slack, 64 columns (4)    ns    at least 0    5.22                                      routed           met
-Sequencer hold slack, 64 columns (4)     ns    at least 0    0.16                                      routed           met
-Sequencer routing violations (4)               at most 0     0                                         routed           met
-FPN reduction, stretch                   dB    at least 20   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  missed
-Readout noise, stretch                   uV    at most 200   228           236           218           schematic        missed
-=======================================  ====  ============  ============  ============  ============  ===============  ======
+===================================================  ====  ============  ============  ============  ============  ===============  ======
+Parameter                                            Unit  Limit         tt            ss_cold       ff_hot        Source           Status
+===================================================  ====  ============  ============  ============  ============  ===============  ======
+Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.12 to 0.25  0.12 to 0.24  0.12 to 0.24  extracted strip  met
+FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  met
+Saturation swing within 1%, 3.0 V                    mV    at least 350  539           526           478           extracted strip  met
+Readout noise of both reads, 85 C (1)                uV    at most 250   228           236           218           schematic        met
+Read settling error at 90 ns                         mV    at most 1     0.054         0.037         0.375         extracted strip  met
+OTA phase margin                                     deg   at least 55   71.8          77.7          62.5          schematic        met
+Power, 3.3 V                                         mW    at most 4     3.23                                      extracted strip  met
+Saturated minus dark DDS output                      mV    at least 350  638           614           609           extracted strip  met
+Model against transistors (2)                        mV    at most 3     1.58          1.05          1.88          model            met
+Sequencer bench failures (3)                               at most 0     0                                         logic            met
+Sequencer reset, unknown outputs (3)                       at most 0     0                                         logic            met
+Sequencer setup slack, 64 columns (4)                ns    at least 0    5.22                                      routed           met
+Sequencer hold slack, 64 columns (4)                 ns    at least 0    0.16                                      routed           met
+Sequencer routing violations (4)                           at most 0     0                                         routed           met
+10 times minus 3 times saturation (5)                mV    at least -5   0.22          0.16          0.29          extracted strip  met
+Read after a neighbour against after 20 us idle (5)  mV    at most 0.3   0.000         0.002         0.001         extracted strip  met
+FPN reduction, stretch                               dB    at least 20   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  missed
+Readout noise, stretch                               uV    at most 200   228           236           218           schematic        missed
+===================================================  ====  ============  ============  ============  ============  ===============  ======
 
 Notes:
 
@@ -231,11 +232,12 @@ Notes:
 2. The largest difference in the DDS output between the model, with the
    parameters that the model bench fitted from block runs at the same corner,
    and the transistor channel with the extracted strip, at six exposures from
-   dark to 0.9 of the saturation charge. ``signoff sim signoff/watcds.toml
-   model --corner C`` runs while the model was fitted (commits 229ed92 to
-   1dfc217).
-3. Icarus, no analog corner bears on the logic (``make seq-bench``,
-   ``make seq-reset``), 6632 checks.
+   dark to 0.9 of the saturation charge (the model bench).
+3. Icarus, where no analog corner bears on the logic (the seq_bench and
+   seq_reset benches, ``make seq-bench`` and ``make seq-reset``), 6632 checks.
 4. The stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty
-   corners and a 5% derate (``make flow``). Setup is worst at the slow
-   corner, hold at the fast one.
+   corners and a 5% derate (the seq_flow bench, ``make flow``). Setup is
+   worst at the slow corner, hold at the fast one.
+5. Rows of the project's own: the eclipse check of the channel bench, and
+   the select kick's dependence on how long a column waited (the idle
+   bench).

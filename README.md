@@ -75,9 +75,8 @@ columns; `channel16` has sixteen).
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit
-6eb3e5c (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF OPEN). An earlier
-run on ec59791, before the benches' measures were guarded, gave the same
-figures. The strip
+eec2ec3 (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF PASS). The
+transistor rows gave the same figures as the earlier run on 6eb3e5c. The strip
 is simulated from its capacitance-only extraction in every bench that holds it
 (channel, fpn, linearity, settle, power, idle). The pixel, bias, bus loads,
 level shifters and OTA are schematics with junction areas. `signoff sim
@@ -122,9 +121,6 @@ Notes:
 6. The largest difference in the DDS output between the model and the
    transistor channel at six exposures from dark to 0.9 of saturation. The
    model's parameters come from block runs at the same corner (doc/model.rst).
-   These figures come from `signoff sim signoff/watcds.toml model --corner C`
-   runs while the model was fitted (commits 229ed92 to 1dfc217), not from the
-   CI run above.
 7. `make seq-bench` and `make seq-reset` in Icarus (doc/sequencer.rst). The
    bench makes 6632 checks over two frames around the model.
 8. `make flow`, the kit's stock OpenROAD flow at 64 columns with a 5% derate.
@@ -164,12 +160,15 @@ with its sink and clamp at the top, the sample and crowbar switches, CS and CR
 with vss shields between the plates, the follower pair common-centroid and the
 select switches at the bottom (doc/strip.png.txt names the commit).
 
-`bash .ci/run` on a clean clone took 3157 s of wall time on 8 cores (315
-minutes of CPU), nearly all of it in `signoff run signoff/watcds.toml`. That is
-over the 30 minutes aimed at. With eight runs sharing the cores, each fpn
-sample took 16 to 17 minutes (nine runs), each linearity and settle run 16 to
-17, each idle run 13 to 14, each channel run 6 to 7, the planted crowbar fault
-about 6 and power 3. The strip's own configuration takes 11 s.
+`bash .ci/run` on a clean clone of eec2ec3 took 3409 s of wall time on 8
+cores, nearly all of it in `signoff run signoff/watcds.toml` (3072 s for the
+rows, 322 s for the three faults). That is over the 30 minutes aimed at. The
+fpn bench's nine runs (three corners, three seeds) set the length, as in the
+earlier run on 6eb3e5c, where each took 16 to 17 minutes with eight runs
+sharing the cores. Each model run took 8 to 10 minutes of simulation (about
+70 s for the pixel deck, 6 minutes for the read path and 6 to 7 for the
+comparison). The flow took 2 min 36 s in a run of its own. The strip's own
+configuration takes 11 s.
 
 ## Running it
 
