@@ -235,6 +235,13 @@ specification at the typical, slow-cold and fast-hot corners. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed, with its reason, in `signoff/pending`, which CI prints.
 
+`signoff run signoff/watcds.toml --release`, run once outside CI in the clean
+clone of eec2ec3 after its CI run, ended with `SIGNOFF PASS watcds: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every row,
+the three faults and the lock passed, with nothing open. The two stretch rows
+(FPN reduction of 20 dB, noise of 200 uV) are printed as missed and gate
+nothing.
+
 ## Layout of the repository
 
 | Folder | Contents |
