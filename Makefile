@@ -6,26 +6,43 @@ BUILD    := build
 
 SEQUENCER_SRC := rtl/sequencer.sv
 
+# sequencer variants
+# Every build of the sequencer takes its parameters from this list: the decks'
+# d_cosim builds, the settle pair, seq_bench, seq_reset and the flow.
+SEQUENCER_channel   := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_columns16 := N_COLS=16 INT_CYCLES=20 SCAN_HOLD=1
+SEQUENCER_short     := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
+SEQUENCER_hold10    := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=10
+SEQUENCER_flow      := N_COLS=64 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_VARIANTS  := channel columns16 short hold10 flow
+
+sequencer_params = $(or $(SEQUENCER_$(1)),$(error no sequencer variant named $(1)))
+
+# logic benches on every variant, seq_reset in RTL and in gates
+SEQ_BENCH_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_bench_$(variant).vvp)
+SEQ_RESET_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_reset_rtl_$(variant).vvp $(BUILD)/seq_reset_gates_$(variant).vvp)
+
 # sequencer variants for d_cosim
 SEQUENCER_VVP := $(BUILD)/sequencer.vvp $(BUILD)/sequencer16.vvp $(BUILD)/sequencer_short.vvp
 
-$(BUILD)/sequencer.vvp:      PARAMS := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1
-$(BUILD)/sequencer16.vvp:    PARAMS := N_COLS=16 INT_CYCLES=20 SCAN_HOLD=1
-$(BUILD)/sequencer_short.vvp: PARAMS := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
+$(BUILD)/sequencer.vvp:       PARAMS := $(SEQUENCER_channel)
+$(BUILD)/sequencer16.vvp:     PARAMS := $(SEQUENCER_columns16)
+$(BUILD)/sequencer_short.vvp: PARAMS := $(SEQUENCER_short)
 
-# settle bench: the 4-column sequencer beside its SCAN_HOLD=10 reference
+# settle bench: the channel build beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
 .PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
-     $(BUILD)/seq_reset.vvp $(BUILD)/seq_bench.vvp layout
+     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
 
 $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s sequencer_pair -o $@ $(SEQUENCER_SRC) $(PAIR_SRC)
+	$(IVERILOG) $(IVFLAGS) -s sequencer_pair $(addprefix -Psequencer_pair.,$(SEQUENCER_channel)) \
+	  $(addprefix -Psequencer_pair.REF_,$(SEQUENCER_hold10)) -o $@ $(SEQUENCER_SRC) $(PAIR_SRC)
 
 # channel model around the 4-column sequencer
 MODEL_SRC := model/channel.sv
@@ -37,18 +54,41 @@ $(BUILD)/model_run.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) $(MODEL_RUN_SRC) Makefile 
 # sequencer benches in Icarus
 VVP ?= vvp
 MODEL_PARAMS := tests/cases/model_tt.params
+LOGIC_RUNS := tclsh scripts/logic_runs.tcl -vvp $(VVP)
 
-$(BUILD)/seq_reset.vvp: $(SEQUENCER_SRC) benches/verilog/seq_reset.sv Makefile | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s seq_reset -o $@ $(SEQUENCER_SRC) benches/verilog/seq_reset.sv
+$(BUILD)/seq_bench_%.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_bench.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s seq_bench $(addprefix -Pseq_bench.,$(call sequencer_params,$*)) \
+	  -o $@ $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_bench.sv
 
-seq-reset: $(BUILD)/seq_reset.vvp
-	$(VVP) -n $<
+seq-bench: $(SEQ_BENCH_VVP)
+	$(LOGIC_RUNS) -figures "failures checks" -plusargs +params=$(MODEL_PARAMS) \
+	  $(foreach variant,$(SEQUENCER_VARIANTS),$(variant) $(BUILD)/seq_bench_$(variant).vvp)
 
-$(BUILD)/seq_bench.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_bench.sv Makefile | $(BUILD)
-	$(IVERILOG) $(IVFLAGS) -s seq_bench -o $@ $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_bench.sv
+# gate-level netlists on sg13g2_stdcell, with the list of their flops
+YOSYS      ?= yosys
+GATES      := $(BUILD)/gates
+CELL_MODELS = $(addprefix $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
-seq-bench: $(BUILD)/seq_bench.vvp
-	$(VVP) -n $< +params=$(MODEL_PARAMS)
+$(GATES)/%/sequencer.v $(GATES)/%/flops.svh: $(SEQUENCER_SRC) flow/gates.tcl flow/netlist.tcl Makefile
+	YOSYS=$(YOSYS) tclsh flow/gates.tcl $(GATES)/$* $(call sequencer_params,$*)
+
+# kept for reading after a run
+.SECONDARY: $(foreach variant,$(SEQUENCER_VARIANTS),$(GATES)/$(variant)/sequencer.v $(GATES)/$(variant)/flops.svh)
+
+$(BUILD)/seq_reset_rtl_%.vvp: $(SEQUENCER_SRC) benches/verilog/seq_reset.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s seq_reset $(addprefix -Pseq_reset.,$(call sequencer_params,$*)) \
+	  -o $@ $(SEQUENCER_SRC) benches/verilog/seq_reset.sv
+
+# The cell models make Icarus print a page of warnings about their specify
+# blocks, so its output goes to a log that is shown only on failure.
+$(BUILD)/seq_reset_gates_%.vvp: $(GATES)/%/sequencer.v $(GATES)/%/flops.svh benches/verilog/seq_reset.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -DGATES -I$(GATES)/$* -s seq_reset $(addprefix -Pseq_reset.,$(call sequencer_params,$*)) \
+	  -o $@ $(GATES)/$*/sequencer.v $(CELL_MODELS) benches/verilog/seq_reset.sv \
+	  > $(GATES)/$*/iverilog.log 2>&1 || { grep -v 'sorry: ifnone\|Timing checks are not supported' $(GATES)/$*/iverilog.log; rm -f $@; exit 1; }
+
+seq-reset: $(SEQ_RESET_VVP)
+	$(LOGIC_RUNS) -figures "unknown_outputs unknown_state flops" \
+	  $(foreach variant,$(SEQUENCER_VARIANTS),rtl_$(variant) $(BUILD)/seq_reset_rtl_$(variant).vvp gates_$(variant) $(BUILD)/seq_reset_gates_$(variant).vvp)
 
 # records on the model, too long for CI
 # Each runner is rebuilt first, and a failed build leaves no runner, so that
@@ -89,8 +129,10 @@ drives: scripts/drive_inc.tcl
 	tclsh scripts/drive_inc.tcl
 
 # sequencer through the stock OpenROAD flow, into build/flow
+FLOW_SEQUENCER ?= flow
+
 flow:
-	tclsh flow/sequencer.tcl
+	tclsh flow/sequencer.tcl $(call sequencer_params,$(FLOW_SEQUENCER))
 
 # crossings: corners outside the locked set, run by hand and never in CI
 CROSSINGS_CONFIG  := crossings/crossings.toml
@@ -159,3 +201,4 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/*.vvp
+	rm -rf $(GATES)

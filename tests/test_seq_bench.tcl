@@ -5,17 +5,28 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] support.tcl]
 
 proc copy_sources {name} {
-    tests::copy_project seq_bench_$name {Makefile rtl model benches/verilog}
+    tests::copy_project seq_bench_$name {Makefile rtl model benches/verilog scripts}
 }
 
-proc run_bench {folder params} {
-    tests::run_make $folder seq-bench MODEL_PARAMS=$params
+# Runs the channel build alone unless variants are given
+proc run_bench {folder params {variants channel}} {
+    tests::run_make $folder seq-bench MODEL_PARAMS=$params SEQUENCER_VARIANTS=$variants
 }
 
-# The read pairs of the bench's log, as {frame column dds expected} lists
-proc read_pairs {output} {
+# The read pairs of one build's log, as {frame column dds expected} lists
+proc read_pairs {output {variant channel}} {
     regexp -all -inline -line \
-        {^read frame (\d+) column (\d+) exposure \S+ dds_mv (\S+) expected_mv (\S+)$} $output
+        "^$variant: read frame (\\d+) column (\\d+) exposure \\S+ dds_mv (\\S+) expected_mv (\\S+)\$" $output
+}
+
+# The failures and checks of each build, as a dict
+proc run_lines {output} {
+    set runs {}
+    foreach {- run failures checks} [regexp -all -inline -line \
+            {^(\w+): failures (\d+), checks (\d+)$} $output] {
+        dict set runs $run [list $failures $checks]
+    }
+    return $runs
 }
 
 # With the linear chain of seq_bench_linear.params every saturation charge gives
@@ -50,6 +61,37 @@ test seq_bench-gain_doubled {a model that doubles its reads fails every read pai
     set failures [tests::pick $output failures]
     list $code [expr {[string is integer -strict $failures] && $failures >= 6}]
 } -result {0 1}
+
+# Every build with the linear chain: frame 1 gives 2k steps to column k and
+# frame 2 gives 2(N-1-k)-1 steps, none below zero, where a step is 0.45/(N-1)
+# of saturation, or 0.45 x 700 / (N-1) mV.
+test seq_bench-variants {known read pairs of every build} -body {
+    set variants {channel columns16 short hold10 flow}
+    lassign [run_bench [copy_sources variants] [tests::case_path seq_bench_linear.params] $variants] code output
+    set result [list $code {*}[tests::pick $output {runs failures}]]
+    foreach variant $variants columns {4 16 4 4 64} {
+        set pairs [read_pairs $output $variant]
+        set wrong 0
+        foreach {- frame column dds expected} $pairs {
+            set steps [expr {$frame == 1 ? 2 * $column : 2 * ($columns - 1 - $column) - 1}]
+            set known [expr {max($steps, 0) * 0.45 * 700 / ($columns - 1)}]
+            if {abs($expected - $known) > 1e-6 * max($known, 1) || abs($dds - $known) > 0.01} {
+                incr wrong
+            }
+        }
+        lappend result $variant [expr {[llength $pairs] / 5}] $wrong
+    }
+    set result
+} -result {0 5 0 channel 8 0 columns16 32 0 short 8 0 hold10 8 0 flow 128 0}
+
+test seq_bench-read1_unscaled {read 1 left at clock 9 under SCAN_HOLD fails the stretched build alone} -body {
+    set folder [copy_sources read1_unscaled]
+    exec patch -s -p1 -d $folder -i [tests::case_path read1_unscaled.patch]
+    lassign [run_bench $folder [tests::case_path seq_bench_linear.params] {channel hold10}] code output
+    set runs [run_lines $output]
+    list $code [lindex [dict get $runs channel] 0] [expr {[lindex [dict get $runs hold10] 0] >= 8}] \
+        [expr {[tests::pick $output failures] == [lindex [dict get $runs hold10] 0]}]
+} -result {0 0 1 1}
 
 test seq_bench-garbled_params {a garbled parameter file must fail} -body {
     lassign [run_bench [copy_sources garbled] [tests::case_path seq_bench_garbled.params]] code output

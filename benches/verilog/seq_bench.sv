@@ -1,26 +1,28 @@
 `timescale 1ns/1ps
 
 // Self-checking bench of the sequencer around the channel model, two frames
-module seq_bench;
-
-    localparam int N_COLS     = 4;
-    localparam int INT_CYCLES = 300;
+module seq_bench #(
+    parameter int N_COLS     = 4,
+    parameter int INT_CYCLES = 300,
+    parameter int SCAN_HOLD  = 1
+);
 
     // sequence table, in clocks
+    // SCAN_HOLD stretches the column scan and nothing else.
     localparam int FRAME_RESET_CYCLES = 50;
     localparam int SIGNAL_CYCLES      = 100;
     localparam int ROW_RESET_CYCLES   = 30;
-    localparam int COLUMN_CYCLES      = 20;
-    localparam int READ1_CLOCK        = 9;
-    localparam int STROBE_SPACING     = 10;
+    localparam int COLUMN_CYCLES      = 20 * SCAN_HOLD;
+    localparam int READ1_CLOCK        = 9 * SCAN_HOLD;
+    localparam int STROBE_SPACING     = 10 * SCAN_HOLD;
     localparam real CLOCK_NS          = 10.0;
 
     // exposure
     // The benches scale the photocurrent to the window from frame reset release to
-    // shs falling, so the bench checks that window too.
+    // shs falling (4 us in the channel build), so the bench checks that window too.
     localparam real QSAT      = 14e-15;
-    localparam real WINDOW    = 4e-6;
-    localparam real WINDOW_NS = 4000.0;
+    localparam real WINDOW_NS = (INT_CYCLES + SIGNAL_CYCLES) * CLOCK_NS;
+    localparam real WINDOW    = WINDOW_NS * 1e-9;
 
     // The bench photocurrent fades out near 0.3 V, so no photodiode goes lower.
     localparam real PD_LOWEST = 0.3;
@@ -30,22 +32,28 @@ module seq_bench;
 
     // read tolerance
     // Each read is held against the settled output. The model's output pole
-    // leaves exp(-90 ns / out_tau) of the last step at a read, and no step
-    // exceeds the 0.7 V output range, so a read pair may differ by twice that
-    // residue plus 0.01 mV of rounding. A pole slow enough to take this past
-    // 1 mV fails the bench instead of widening it.
+    // leaves exp(-90 ns / out_tau) of the last step at a read (nine clocks of
+    // SCAN_HOLD), and no step exceeds the 0.7 V output range, so a read pair
+    // may differ by twice that residue plus 0.01 mV of rounding. A pole slow
+    // enough to take this past 1 mV fails the bench instead of widening it.
     localparam real LARGEST_STEP     = 0.7;
-    localparam real SETTLE_NS        = 90.0;
+    localparam real SETTLE_NS        = READ1_CLOCK * CLOCK_NS;
     localparam real ROUNDING_MV      = 0.01;
     localparam real TOLERANCE_MAX_MV = 1.0;
     localparam real DARK_WINDOW_MV   = 3.0;
 
     // stimulus times
-    localparam real RESET_RELEASE_NS = 20.0;
-    localparam real FIRST_START_NS   = 40.0;
-    localparam real SECOND_START_NS  = 6000.0;
-    localparam int  FRAMES           = 2;
-    localparam int  RUN_CYCLES       = 1300;
+    // A frame takes at most FRAME_CYCLES, counting the reset level's hold as a
+    // second row reset. The second frame starts on the next whole microsecond
+    // after the first one's end, and the run stops a microsecond or so after
+    // the second (6 us and 1300 clocks in the channel build).
+    localparam int FRAME_CYCLES     = FRAME_RESET_CYCLES + INT_CYCLES + SIGNAL_CYCLES
+                                    + 2 * ROW_RESET_CYCLES + 2 + N_COLS * COLUMN_CYCLES;
+    localparam int RESET_RELEASE_NS = 20;
+    localparam int FIRST_START_NS   = 40;
+    localparam int SECOND_START_NS  = 1000 * ((FIRST_START_NS + FRAME_CYCLES * 10 + 999) / 1000);
+    localparam int FRAMES           = 2;
+    localparam int RUN_CYCLES       = 100 * ((SECOND_START_NS / 10 + FRAME_CYCLES + 199) / 100);
 
     logic              clk = 1'b0;
     logic              rst_n = 1'b0;
@@ -55,7 +63,7 @@ module seq_bench;
 
     real               out;
 
-    sequencer #(.N_COLS(N_COLS), .INT_CYCLES(INT_CYCLES), .SCAN_HOLD(1)) dut (
+    sequencer #(.N_COLS(N_COLS), .INT_CYCLES(INT_CYCLES), .SCAN_HOLD(SCAN_HOLD)) dut (
         .clk(clk), .rst_n(rst_n), .start(start),
         .rst_n_pix(rst_n_pix), .rsel(rsel), .shs(shs), .shr(shr),
         .sel(sel), .cb(cb), .park(park), .strobe(strobe)
@@ -104,7 +112,7 @@ module seq_bench;
     int                column = 0;
     int                column_strobes = 0;
     bit                shr_seen = 0;
-    bit                change_due = 0;
+    int                change_due = 0;
     bit [N_COLS-1:0]   read1_done, read2_done;
     int                frame_reset_cycle, release_cycle, shs_rise_cycle, shs_fall_cycle;
     int                row_reset_cycle, sel_rise_cycle, read1_cycle;
@@ -246,16 +254,23 @@ module seq_bench;
     task automatic check_strobe();
         int k;
 
-        if (change_due) begin
-            check(now.sel != last.sel || now.cb != last.cb, "no switch change one clock after a strobe");
-            check(!now.strobe, "strobe longer than one clock");
-            change_due = 0;
+        // The switches change SCAN_HOLD clocks after each strobe and hold until then.
+        if (change_due > 0) begin
+            if (change_due == SCAN_HOLD)
+                check(!now.strobe, "strobe longer than one clock");
+            change_due--;
+            if (change_due == 0)
+                check(now.sel != last.sel || now.cb != last.cb,
+                      $sformatf("no switch change %0d clocks after a strobe", SCAN_HOLD));
+            else
+                check(now.sel == last.sel && now.cb == last.cb,
+                      $sformatf("switch change fewer than %0d clocks after a strobe", SCAN_HOLD));
         end
 
         if (now.strobe && !last.strobe) begin
             strobes++;
             column_strobes++;
-            change_due = 1;
+            change_due = SCAN_HOLD;
             check(now.sel == last.sel && now.cb == last.cb, "sel or cb changed on the strobe edge");
             k = selected(now.sel);
             check(k >= 0, "strobe with no column selected");
@@ -453,7 +468,16 @@ module seq_bench;
     endfunction
 
     // exposures, as fractions of the saturation charge
-    real exposure [FRAMES][N_COLS] = '{'{0.0, 0.3, 0.6, 0.9}, '{0.75, 0.45, 0.15, 0.0}};
+    // Frame 1 climbs from dark to 0.9 in even steps across the row and frame 2
+    // falls in odd steps to a dark last column, so no two lit columns share an
+    // exposure. Four columns get 0, 0.3, 0.6, 0.9 and 0.75, 0.45, 0.15, 0.
+    real exposure [FRAMES][N_COLS];
+
+    function automatic real exposure_of(input int frame, input int k);
+        int steps;
+        steps = (frame == 0) ? 2 * k : 2 * (N_COLS - 1 - k) - 1;
+        return (steps > 0) ? steps * 0.45 / (N_COLS - 1) : 0.0;
+    endfunction
 
     // reads at the strobes
     real read1_level [N_COLS];
@@ -518,6 +542,12 @@ module seq_bench;
         string path;
 
         $timeformat(-9, 1, " ns", 0);
+        $display("seq_bench: N_COLS %0d, INT_CYCLES %0d, SCAN_HOLD %0d", N_COLS, INT_CYCLES, SCAN_HOLD);
+        if (N_COLS < 2)
+            $fatal(1, "seq_bench: the exposures need at least two columns");
+        for (int f = 0; f < FRAMES; f++)
+            for (int k = 0; k < N_COLS; k++)
+                exposure[f][k] = exposure_of(f, k);
         if (!$value$plusargs("params=%s", path))
             $fatal(1, "seq_bench: no +params=FILE");
         read_parameters(path);
@@ -538,6 +568,7 @@ module seq_bench;
         #20 start = 1'b0;
 
         wait (frames_done == 1);
+        check($realtime < SECOND_START_NS, "the first frame ran past the second start");
         for (int k = 0; k < N_COLS; k++)
             model.set_photocurrent(k, exposure[1][k] * QSAT / WINDOW);
 
