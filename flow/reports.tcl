@@ -159,3 +159,71 @@ proc reports::derates {path} {
     }
     return [list $early $late]
 }
+
+# Total power of report_power at each corner, in watts, as a dict from corner
+# to total. Each corner of corners must have exactly one table, whose total
+# must equal the sum of its internal, switching and leakage parts.
+proc reports::power {path stage corners} {
+    set lines [section [read_file $path] "$stage report_power"]
+    set totals {}
+    set corner {}
+    foreach line $lines {
+        if {[regexp {^Corner:\s*(\S+)\s*$} $line -> name]} {
+            if {$corner ne {}} {
+                error "corner $corner has no total"
+            }
+            if {[dict exists $totals $name]} {
+                error "corner $name reported twice"
+            }
+            set corner $name
+            continue
+        }
+        if {![regexp {^Total\s} $line]} {
+            continue
+        }
+        if {$corner eq {}} {
+            error "total outside a corner"
+        }
+        if {![regexp {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$} $line -> internal switching leakage total]} {
+            error "unreadable total line: [string trim $line]"
+        }
+        foreach value [list $internal $switching $leakage $total] {
+            if {![string is double -strict $value] || $value < 0} {
+                error "unreadable total line: [string trim $line]"
+            }
+        }
+
+        # The parts are printed to three digits, so they may miss the total by 1%.
+        set sum [expr {$internal + $switching + $leakage}]
+        if {abs($sum - $total) > 0.01 * $total} {
+            error "corner $corner: parts add up to $sum W against a total of $total W"
+        }
+        dict set totals $corner $total
+        set corner {}
+    }
+    if {$corner ne {}} {
+        error "corner $corner has no total"
+    }
+    foreach name $corners {
+        if {![dict exists $totals $name]} {
+            error "no power at corner $name"
+        }
+    }
+    dict for {name total} $totals {
+        if {$name ni $corners} {
+            error "power at corner $name, expected one of $corners"
+        }
+    }
+    return $totals
+}
+
+# Highest total power of the corners, as {watts corner}
+proc reports::highest_power {totals} {
+    set highest {}
+    dict for {corner total} $totals {
+        if {$highest eq {} || $total > [lindex $highest 0]} {
+            set highest [list $total $corner]
+        }
+    }
+    return $highest
+}

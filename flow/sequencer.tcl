@@ -9,8 +9,17 @@ proc fail {message} {
     exit 1
 }
 
-# sensor width and frame timing of the synthesized sequencer
-set parameters {N_COLS 64 INT_CYCLES 300 SCAN_HOLD 1}
+# sensor width and frame timing, from the Makefile's list of variants
+set parameters {}
+foreach setting $argv {
+    if {![regexp {^(N_COLS|INT_CYCLES|SCAN_HOLD)=(\d+)$} $setting -> name value]} {
+        fail "expected N_COLS=, INT_CYCLES= and SCAN_HOLD= settings, got \"$setting\""
+    }
+    dict set parameters $name $value
+}
+if {[dict size $parameters] != 3} {
+    fail "usage: tclsh flow/sequencer.tcl N_COLS=N INT_CYCLES=N SCAN_HOLD=N (make flow passes them)"
+}
 set period_ns 10.0
 set port_fraction 0.2
 set derate_early 0.95
@@ -32,17 +41,19 @@ foreach lib {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_stdcell_fast_1p32V_m40C.l
 }
 
 set work [file join $root build flow]
-set variant n64
+set variant [format c%d_i%d_h%d [dict get $parameters N_COLS] \
+    [dict get $parameters INT_CYCLES] [dict get $parameters SCAN_HOLD]]
 
 # The flow's make rules do not depend on config.mk, so a changed setting would
 # leave stale stages behind. Every run starts from an empty variant instead.
 foreach folder {logs objects reports results} {
     file delete -force [file join $work $folder ihp-sg13g2 sequencer $variant]
 }
-file mkdir $work
+set settings [file join $work $variant]
+file mkdir $settings
 
 # constraints
-set sdc_path [file join $work sequencer.sdc]
+set sdc_path [file join $settings sequencer.sdc]
 set port_delay [expr {$period_ns * $port_fraction}]
 set channel [open $sdc_path w]
 puts $channel "# Written by flow/sequencer.tcl
@@ -63,7 +74,7 @@ set_timing_derate -late $derate_late"
 close $channel
 
 # flow settings
-set config_path [file join $work config.mk]
+set config_path [file join $settings config.mk]
 set channel [open $config_path w]
 puts $channel "# Written by flow/sequencer.tcl
 export DESIGN_NAME = sequencer
@@ -92,7 +103,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2"
 close $channel
 
 # flow run
-set log_path [file join $work flow.log]
+set log_path [file join $settings flow.log]
 set started [clock seconds]
 set status [catch {
     exec make -C $flow_home DESIGN_CONFIG=$config_path WORK_HOME=$work \
@@ -123,11 +134,19 @@ if {[catch {
     lassign [reports::worst_slack $finish finish min {slow fast}] hold hold_corner
     set violations [reports::route_violations [file join $logs 5_2_route.log] \
         [file join $reports 5_route_drc.rpt]]
+    set powers [reports::power $finish finish {slow fast}]
+    lassign [reports::highest_power $powers] power power_corner
 } message]} {
     fail $message
 }
 
+puts "sequencer with $parameters at [expr {1e3 / $period_ns}] MHz"
 puts "worst setup path at the $setup_corner corner, worst hold path at the $hold_corner corner"
+dict for {corner watts} $powers {
+    puts [format "logic power at the %s corner: %.3f mW" $corner [expr {$watts * 1e3}]]
+}
+puts "logic power highest at the $power_corner corner"
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "route_violations = $violations"
+puts [format "logic_power_mw = %.3f" [expr {$power * 1e3}]]

@@ -13,9 +13,9 @@ proc tests::case_path {args} {
     return [file join $root tests cases {*}$args]
 }
 
-# Runs a tclsh script in a subprocess with extra environment settings.
-# Returns {exit_code output}, stdout and stderr together.
-proc tests::run_script {script environment} {
+# Runs a tclsh script in a subprocess with extra environment settings and
+# optional arguments. Returns {exit_code output}, stdout and stderr together.
+proc tests::run_script {script environment args} {
     variable root
     set saved {}
     foreach {name value} $environment {
@@ -28,7 +28,7 @@ proc tests::run_script {script environment} {
             set ::env($name) $value
         }
     }
-    set code [catch {exec [info nameofexecutable] [file join $root $script] 2>@1} output options]
+    set code [catch {exec [info nameofexecutable] [file join $root $script] {*}$args 2>@1} output options]
 
     # Restore name by name, because unsetting the whole env array unlinks it
     # from the process environment.

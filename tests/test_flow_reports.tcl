@@ -101,11 +101,64 @@ test flow-derate-cells-only {a derate on cells alone must fail} -body {
     reports::derates [tests::case_path flow_derate_cells_only.sdc]
 } -returnCodes error -match glob -result {derate line not read*}
 
+# power
+
+proc power {case} {
+    reports::power [tests::case_path $case] finish {slow fast}
+}
+
+# Slow is listed first at 1.2 mW with fast at 2.1 mW, and fast first at
+# 2.4 mW with slow at 1.1 mW, so the highest is second in one and first in
+# the other.
+test flow-power-slow-first {totals of both corners, highest listed second} -body {
+    set totals [power flow_power_slow_first.rpt]
+    list $totals [reports::highest_power $totals]
+} -result {{slow 1.20e-03 fast 2.10e-03} {2.10e-03 fast}}
+
+test flow-power-fast-first {totals of both corners, highest listed first} -body {
+    set totals [power flow_power_fast_first.rpt]
+    list $totals [reports::highest_power $totals]
+} -result {{fast 2.40e-03 slow 1.10e-03} {2.40e-03 fast}}
+
+test flow-power-one-corner {a report with one corner must fail} -body {
+    power flow_power_one_corner.rpt
+} -returnCodes error -result {no power at corner fast}
+
+test flow-power-garbled {an unreadable total must fail} -body {
+    power flow_power_garbled.rpt
+} -returnCodes error -match glob -result {unreadable total line: Total *1.2e-O3 100.0%}
+
+test flow-power-parts {a total that is not the sum of its parts must fail} -body {
+    power flow_power_parts.rpt
+} -returnCodes error -match glob -result {corner slow: parts add up to * W against a total of 9.50e-04 W}
+
+test flow-power-truncated {a table cut off before its total must fail} -body {
+    power flow_power_truncated.rpt
+} -returnCodes error -result {corner slow has no total}
+
+test flow-power-no-section {a report without its power section must fail} -body {
+    power flow_finish_slow_first.rpt
+} -returnCodes error -match glob -result {0 sections titled *}
+
+test flow-power-other-corner {a corner outside the list must fail} -body {
+    reports::power [tests::case_path flow_power_slow_first.rpt] finish {slow typ}
+} -returnCodes error -result {no power at corner typ}
+
 # script
 
 test flow-no-flow {a missing flow must fail before anything runs} -body {
-    lassign [tests::run_script flow/sequencer.tcl {FLOW_HOME /nokit/flow}] code output
+    lassign [tests::run_script flow/sequencer.tcl {FLOW_HOME /nokit/flow} N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1] code output
     list $code $output
 } -match glob -result {1 {seq_flow: no OpenROAD flow Makefile under /nokit/flow*}}
+
+test flow-no-parameters {the flow without its parameters must fail} -body {
+    lassign [tests::run_script flow/sequencer.tcl {FLOW_HOME /nokit/flow}] code output
+    list $code $output
+} -match glob -result {1 {seq_flow: usage: *}}
+
+test flow-bad-parameter {a parameter the sequencer does not have must fail} -body {
+    lassign [tests::run_script flow/sequencer.tcl {FLOW_HOME /nokit/flow} N_COLS=4 WIDTH=3 SCAN_HOLD=1] code output
+    list $code $output
+} -match glob -result {1 {seq_flow: expected N_COLS=, INT_CYCLES= and SCAN_HOLD= settings, got "WIDTH=3"*}}
 
 cleanupTests
