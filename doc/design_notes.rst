@@ -467,3 +467,26 @@ in its signal pedestal. The model has no memory of earlier frames, so this
 shift stays in its error. The first column of a row is also kicked about
 0.4 mV more on CR when the park path lets go of the buses, which the model
 spreads over all columns.
+
+Sequencer in gates and its variants
+-----------------------------------
+
+No fault of the sequencer itself turned up when the reset test started
+counting flops and running on gates, or when the bench ran on every variant.
+The benches needed these fixes on the way:
+
+- The bench at SCAN_HOLD 10 first failed every read, because its sequencer
+  instance still passed SCAN_HOLD 1. The bench now hands its own parameters on.
+- The bench expected sel or cb to change one clock after each strobe. Under
+  SCAN_HOLD the crowbar closes 10 x SCAN_HOLD clocks into the column, one
+  SCAN_HOLD after read 1, so the check now waits SCAN_HOLD clocks and holds the
+  switches still until then.
+- The kit's cell models make Icarus print a "sorry" for every ifnone path and
+  a warning for every timing check, and it still builds. The Makefile keeps
+  that output in ``build/gates/<variant>/iverilog.log`` and shows it only on a
+  failed build.
+- Yosys' ``check -assert`` took every cell output as undriven until the
+  Liberty was read with ``read_liberty -lib`` ahead of the design.
+- The kit's scan flops repeat their pins in a ``test_cell`` group, which made
+  the flop finder see two state outputs. It now stops reading a cell at its
+  test_cell group.
