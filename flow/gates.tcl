@@ -21,8 +21,8 @@ foreach setting [lrange $argv 1 end] {
     lappend parameters -G $name=$value
 }
 
-# The typical Liberty at the VDDL nominal maps the cells; the reset test does
-# not time them.
+# The typical Liberty at nominal VDDL maps the cells. The reset test does not
+# time them, so one corner serves.
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
     fail "PDK_ROOT is not set"
 }
