@@ -293,12 +293,13 @@ test post_linearity-no_folder {} -body {
 # crowbar: 5 nV/rtHz from 0 to 16 MHz, unweighted, so sqrt(25e-18 x 16 MHz) = 20 uV
 # total: sqrt(84.529^2 + 70.711^2 + 100^2 + 20^2) = 150.151 uV. Taking the
 #   crowbar twice gives 154.095 and subtracting it gives 147.463.
+# hold_total: 150.151 / 0.85 = 176.648 uV at the hold capacitors (127.6 if multiplied).
 test post_noise-good {} -body {
     lassign [run_post noise noise_good] code output
     list $code [lsort [dict keys [tests::figures $output]]] \
-        {*}[tests::pick $output {ktc_uv sample_uv read_uv crowbar_uv total_uv}]
-} -match near -result {0 {crowbar_uv ktc_uv read_uv sample_uv total_uv}
-    {~ 84.5294 1e-5} {~ 70.7107 1e-5} {~ 100.0 1e-5} {~ 20.0 1e-5} {~ 150.151 1e-5}}
+        {*}[tests::pick $output {ktc_uv sample_uv read_uv crowbar_uv total_uv hold_total_uv}]
+} -match near -result {0 {crowbar_uv hold_total_uv ktc_uv read_uv sample_uv total_uv}
+    {~ 84.5294 1e-5} {~ 70.7107 1e-5} {~ 100.0 1e-5} {~ 20.0 1e-5} {~ 150.151 1e-5} {~ 176.648 1e-5}}
 
 # The cold case is the good one at -20 C: ktc = 0.85 sqrt(2 k 253.15 K / 1 pF)
 # = 71.066 uV, total sqrt(71.066^2 + 70.711^2 + 100^2 + 20^2) = 143.005 uV.

@@ -75,7 +75,10 @@ proc main {} {
 
     set total [expr {sqrt($ktc ** 2 + $sample ** 2 + $read ** 2 + $crowbar ** 2)}]
 
-    foreach name {ktc sample read crowbar total} {
+    # the same total at the hold capacitors, through the read gain
+    set hold_total [expr {$total / $gain}]
+
+    foreach name {ktc sample read crowbar total hold_total} {
         puts [format "%s_uv = %.6g" $name [expr {[set $name] * 1e6}]]
     }
 }
