@@ -1,4 +1,4 @@
-watcds power: one active column plus the shared path, worst of a dark, a saturated and a parked pixel period
+watcds power: one active column plus the shared path, its references and the sequencer logic, worst of a dark, a saturated and a parked pixel period
 * The three idle columns of the strip keep their sinks on, so they are counted too.
 
 .include cells/channel.spice
@@ -43,7 +43,7 @@ COUT out 0 5p
 
 .control
 set num_threads=1
-save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl)
+save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl) i(vref) i(vrst) v(vref_src) v(vrst_src)
 tran 0.2n 5.8u uic
 let vth = v(vddl)[0]/2
 
@@ -60,23 +60,40 @@ if tdark < 0 or tsat < 0 or tsignal < 0
 end
 let tpark = tsignal - 1u
 
+* sequencer logic, a bound from the flow
+* d_cosim draws no supply current, so the sequencer's power is added as a bound: the flow's power
+* report of the 4-column build at 100 MHz gives 0.196 mW at its slow and 0.297 mW at its fast
+* corner (make flow FLOW_SEQUENCER=channel), and 0.30 mW covers both.
+let logic_mw = 0.30
+echo "logic_mw = $&logic_mw"
+
+* The references count at their magnitude, because current pushed into VREF or VRST must be
+* taken by their drivers.
 let worst = 0
 foreach period dark sat park
   let tstart = t{$period}
   let tstop = tstart + 200n
   let iavdd = 1
   let ivddl = 1
+  let ivref = 1
+  let ivrst = 1
   meas tran iavdd avg i(vdd) from=tstart to=tstop
   meas tran ivddl avg i(vddl) from=tstart to=tstop
-  if iavdd > 0.5 or ivddl > 0.5
+  meas tran ivref avg i(vref) from=tstart to=tstop
+  meas tran ivrst avg i(vrst) from=tstart to=tstop
+  if iavdd > 0.5 or ivddl > 0.5 or ivref > 0.5 or ivrst > 0.5
     echo "power: an average supply current over the $period period was not found"
     quit 1
   end
   let avdd_mw = -iavdd*v(avdd)[0]*1e3
   let vddl_mw = -ivddl*v(vddl)[0]*1e3
-  let sum = avdd_mw + vddl_mw
+  let vref_mw = abs(ivref*v(vref_src)[0]*1e3)
+  let vrst_mw = abs(ivrst*v(vrst_src)[0]*1e3)
+  let sum = avdd_mw + vddl_mw + vref_mw + vrst_mw + logic_mw
   echo "{$period}_avdd_mw = $&avdd_mw"
   echo "{$period}_vddl_mw = $&vddl_mw"
+  echo "{$period}_vref_mw = $&vref_mw"
+  echo "{$period}_vrst_mw = $&vrst_mw"
   echo "{$period}_mw = $&sum"
   if sum > worst
     let worst = sum
