@@ -62,15 +62,9 @@ CROUT rout 0 5p
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(rpd0)=2.5 v(rpd1)=2.5 v(rpd2)=2.5 v(rpd3)=2.5
 
-* hold capacitors start where a dark row's crowbar leaves them (1.387 V in the channel bench
-* at tt), because a row is sampled onto the previous row's levels, not onto 0 V
-* The strip runs from its extraction, where these nets are named xcK_hs and xcK_hr.
-.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
-+ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
-+ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387
-.ic v(xref.xstrip0.xc0_hs)=1.387 v(xref.xstrip0.xc0_hr)=1.387 v(xref.xstrip0.xc1_hs)=1.387
-+ v(xref.xstrip0.xc1_hr)=1.387 v(xref.xstrip0.xc2_hs)=1.387 v(xref.xstrip0.xc2_hr)=1.387
-+ v(xref.xstrip0.xc3_hs)=1.387 v(xref.xstrip0.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1
@@ -137,11 +131,8 @@ foreach column 0 1 2 3
       echo "settle: an output was not found at strobe $&strobe"
       quit 1
     end
-    let error = abs(value - reference)*1000
-    echo "error_c{$column}_r{$read}_mv = $&error"
-    if error > worst
-      let worst = error
-    end
+    let out_c{$column}_r{$read} = value
+    let ref_c{$column}_r{$read} = reference
     let step = abs(late - value)
     if step > drift
       let drift = step
@@ -155,6 +146,8 @@ foreach column 0 1 2 3
         echo "settle: a hold node was not found at strobe $&strobe"
         quit 1
       end
+      let dut_{$node}_c{$column}_r{$read} = dut_hold
+      let ref_{$node}_c{$column}_r{$read} = ref_hold
       let step = abs(dut_hold - ref_hold)
       if step > held
         let held = step
@@ -162,9 +155,53 @@ foreach column 0 1 2 3
     end
   end
 end
+
+* common-mode gain of the read path, from read 2 of the saturated column 0 and the dark column 1
+* With the crowbar closed both hold nodes sit at one level, so the two outputs differ by the
+* common-mode gain times the level difference, plus the columns' own offsets, which makes it err high.
+let cm_saturated = (dut_hs_c0_r2 + dut_hr_c0_r2)/2
+let cm_dark = (dut_hs_c1_r2 + dut_hr_c1_r2)/2
+let cm_span = abs(cm_saturated - cm_dark)
+if cm_span < 0.1
+  echo "settle: read 2 of the saturated and the dark column hold the same level, so the common-mode gain cannot be taken"
+  quit 1
+end
+let cm_gain = abs(out_c0_r2 - out_c1_r2)/cm_span
+echo "common_mode_gain = $&cm_gain"
+
+* Each error carries the part of the two copies' hold-node difference that can reach the output.
+* The read gain from a hold node to the output is below 1, so the differential part counts in full,
+* and the common-mode part through the gain above.
+let worst_raw = 0
+let worst_bound = 0
+foreach column 0 1 2 3
+  foreach read 1 2
+    let raw = abs(out_c{$column}_r{$read} - ref_c{$column}_r{$read})*1000
+    let dut_diff = dut_hs_c{$column}_r{$read} - dut_hr_c{$column}_r{$read}
+    let ref_diff = ref_hs_c{$column}_r{$read} - ref_hr_c{$column}_r{$read}
+    let dut_cm = (dut_hs_c{$column}_r{$read} + dut_hr_c{$column}_r{$read})/2
+    let ref_cm = (ref_hs_c{$column}_r{$read} + ref_hr_c{$column}_r{$read})/2
+    let bound = (abs(dut_diff - ref_diff) + cm_gain*abs(dut_cm - ref_cm))*1000
+    let error = raw + bound
+    echo "raw_error_c{$column}_r{$read}_mv = $&raw"
+    echo "hold_bound_c{$column}_r{$read}_mv = $&bound"
+    echo "error_c{$column}_r{$read}_mv = $&error"
+    if raw > worst_raw
+      let worst_raw = raw
+    end
+    if bound > worst_bound
+      let worst_bound = bound
+    end
+    if error > worst
+      let worst = error
+    end
+  end
+end
 let held_mv = held*1000
 let drift_mv = drift*1000
 echo "hold_difference_mv = $&held_mv"
+echo "raw_error_mv = $&worst_raw"
+echo "hold_bound_mv = $&worst_bound"
 echo "error_mv = $&worst"
 echo "hold_drift_5ns_mv = $&drift_mv"
 .endc

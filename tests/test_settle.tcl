@@ -1,0 +1,150 @@
+# The settle deck's measurements on made-up waveforms with known answers
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
+
+# The deck's own .control block, so the test runs exactly what signoff runs
+proc settle_control {} {
+    set channel [open [file join $::tests::root benches settle.sp] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
+        error "benches/settle.sp has no .control block"
+    }
+    return $control
+}
+
+# A level held around each strobe: {time value time value ...} into a PWL with 1 ns steps
+proc held_levels {pairs} {
+    set points [list 0 [lindex $pairs 1]]
+    foreach {time value} $pairs {
+        lappend points [format %.12g [expr {$time - 40e-9}]] $value
+        lappend points [format %.12g [expr {$time + 40e-9}]] $value
+    }
+    return "PWL([join $points { }])"
+}
+
+proc strobes {times} {
+    set points {0 0}
+    foreach time $times {
+        lappend points [format %.12g [expr {$time - 1e-9}]] 0 $time 1.2 \
+            [format %.12g [expr {$time + 10e-9}]] 1.2 [format %.12g [expr {$time + 11e-9}]] 0
+    }
+    return "PWL([join $points { }])"
+}
+
+# Reads run at 2.00, 2.10 ... 2.70 us in the copy under test and 4.0, 4.2 ... 5.4 us in the
+# reference; hold and out give each read's levels as {c0r1 c0r2 c1r1 ...}.
+proc settle_deck {name hold_dut hold_ref out_dut out_ref {ref_strobes 8}} {
+    set dut_times {}
+    set ref_times {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend dut_times [expr {2.0e-6 + $k * 0.1e-6}]
+        if {$k < $ref_strobes} {
+            lappend ref_times [expr {4.0e-6 + $k * 0.2e-6}]
+        }
+    }
+    set lines [list "settle measurement test $name" "VDDL vddl 0 1.2"]
+    lappend lines "VSTROBE d_strobe 0 [strobes $dut_times]"
+    lappend lines "VREFSTROBE d_ref_strobe 0 [strobes $ref_times]"
+    lappend lines "VSEL d_sel0 0 PWL(0 0 1.9u 0 1.901u 1.2)"
+    lappend lines "VREFSEL d_ref_sel0 0 PWL(0 0 3.9u 0 3.901u 1.2)"
+    foreach {node copy values times} [list out dut $out_dut $dut_times rout ref $out_ref $ref_times] {
+        set pairs {}
+        foreach time $times value $values {
+            if {$time ne {}} {
+                lappend pairs $time $value
+            }
+        }
+        lappend lines "V$node $node 0 [held_levels $pairs]"
+    }
+    foreach {prefix copy levels times} [list xch dut $hold_dut $dut_times xref ref $hold_ref $ref_times] {
+        for {set column 0} {$column < 4} {incr column} {
+            foreach node {hs hr} index {0 1} {
+                set pairs {}
+                foreach read {0 1} {
+                    set time [lindex $times [expr {2 * $column + $read}]]
+                    set value [lindex $levels [expr {2 * $column + $read}] $index]
+                    if {$time ne {}} {
+                        lappend pairs $time $value
+                    }
+                }
+                if {[llength $pairs] == 2} {
+                    lappend pairs [expr {[lindex $pairs 0] + 0.5e-6}] [lindex $pairs 1]
+                }
+                set net $prefix.xstrip0.xc${column}_$node
+                lappend lines "V${copy}c${column}$node $net 0 [held_levels $pairs]"
+            }
+        }
+    }
+    set control [string map {{tran 0.2n 13.4u uic} {tran 1n 6u}} [settle_control]]
+    lappend lines $control .end
+    set folder [file join $::tests::root build tests settle $name]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set code [catch {exec ngspice -b $path 2>@1} output options]
+    if {$code != 0} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            error "cannot run ngspice: $output"
+        }
+        set code [lindex $error_code 2]
+    }
+    return [list $code $output]
+}
+
+# saturated columns 0 and 2, dark columns 1 and 3; read 2 with the crowbar closed
+set hold_dut {
+    {0.5806 1.4464} {1.0094 1.0094} {1.4404 1.4473} {1.4423 1.4423}
+    {0.5806 1.4464} {1.0094 1.0094} {1.4404 1.4473} {1.4423 1.4423}
+}
+set out_dut {2.1254 1.5109 1.5194 1.5135 2.1254 1.5110 1.5195 1.5136}
+
+# The common-mode gain is 2.6 mV over 432.9 mV, 0.0060060.
+set figures {error_mv raw_error_mv hold_bound_mv hold_difference_mv common_mode_gain}
+
+test settle-differential_worst {a differential hold difference adds in full, a common one through the gain} -body {
+    # column 0 read 1: raw 0.38 mV, both reference holds 0.6 mV low (common mode)
+    # column 2 read 1: raw 0.20 mV, the reference's hs 0.3 mV high, which is 0.3 mV differential
+    # and 0.15 mV common (0.000901 mV at the output)
+    set hold_ref [lreplace $hold_dut 0 0 {0.5800 1.4458}]
+    set hold_ref [lreplace $hold_ref 4 4 {0.5809 1.4464}]
+    set out_ref [lreplace $out_dut 0 0 2.12578]
+    set out_ref [lreplace $out_ref 4 4 2.12560]
+    lassign [settle_deck differential $hold_dut $hold_ref $out_dut $out_ref] code output
+    list $code {*}[tests::pick $output $figures]
+} -match near -result {0 {~ 0.500901 1e-5} {~ 0.38 1e-5} {~ 0.300901 1e-5} {~ 0.6 1e-5} {~ 0.0060060 1e-4}}
+
+test settle-common_worst {the same cases with the larger error in column 0} -body {
+    # column 0 read 1: raw 0.38 mV and 1 mV of common-mode difference (0.0060 mV at the output)
+    # column 2 read 1: raw 0.05 mV and 0.3 mV differential
+    set hold_ref [lreplace $hold_dut 0 0 {0.5796 1.4454}]
+    set hold_ref [lreplace $hold_ref 4 4 {0.5809 1.4464}]
+    set out_ref [lreplace $out_dut 0 0 2.12578]
+    set out_ref [lreplace $out_ref 4 4 2.12545]
+    lassign [settle_deck common $hold_dut $hold_ref $out_dut $out_ref] code output
+    list $code {*}[tests::pick $output $figures]
+} -match near -result {0 {~ 0.386006 1e-5} {~ 0.38 1e-5} {~ 0.300901 1e-5} {~ 1.0 1e-5} {~ 0.0060060 1e-4}}
+
+test settle-sign {an output below its reference counts as much as one above} -body {
+    set out_ref [lreplace $out_dut 6 6 1.51990]
+    lassign [settle_deck sign $hold_dut $hold_dut $out_dut $out_ref] code output
+    list $code {*}[tests::pick $output {error_mv error_c3_r1_mv}]
+} -match near -result {0 {~ 0.4 1e-5} {~ 0.4 1e-5}}
+
+test settle-missing_strobe {a reference with a read missing must fail} -body {
+    lassign [settle_deck missing $hold_dut $hold_dut $out_dut $out_dut 7] code output
+    list [expr {$code != 0}] [tests::pick $output error_mv]
+} -result {1 missing}
+
+test settle-no_common_span {read 2 of both columns at one level gives no common-mode gain and must fail} -body {
+    set flat [lreplace $hold_dut 1 1 {1.4423 1.4423}]
+    lassign [settle_deck flat $flat $flat $out_dut $out_dut] code output
+    list [expr {$code != 0}] [tests::pick $output error_mv]
+} -result {1 missing}
+
+cleanupTests
