@@ -13,7 +13,8 @@ watcds channel: one strip with its sequencer, delta-difference reads of dark, mi
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
 
-* two frames; column 3 sees 3 times the saturation charge in the first and 10 times in the second
+* two frames; column 3 sees 3 times the saturation charge in the first and 10 times in the second,
+* and column 2 moves from 0.6 to 3 times, so the second frame holds both overexposed pixels
 .param tsecond=6u
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
 + {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0)
@@ -26,7 +27,7 @@ DPD3 0 pd3 pdjunction area=25
 * The photocurrent fades below 0.3 V, where a forward-biased junction would take it over.
 BPH0 pd0 0 I=iph0*(1-exp(-max(v(pd0)-0.2,0)/50m))
 BPH1 pd1 0 I=iph1*(1-exp(-max(v(pd1)-0.2,0)/50m))
-BPH2 pd2 0 I=iph2*(1-exp(-max(v(pd2)-0.2,0)/50m))
+BPH2 pd2 0 I=(time < tsecond-50n ? iph2 : iph3)*(1-exp(-max(v(pd2)-0.2,0)/50m))
 BPH3 pd3 0 I=(time < tsecond-50n ? iph3 : iph3second)*(1-exp(-max(v(pd3)-0.2,0)/50m))
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -52,12 +53,9 @@ COUT out 0 5p
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
 
-* hold capacitors start where a dark row's crowbar leaves them (1.387 V in the channel bench
-* at tt), because a row is sampled onto the previous row's levels, not onto 0 V
-* The strip runs from its extraction, where these nets are named xcK_hs and xcK_hr.
-.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
-+ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
-+ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1
@@ -95,8 +93,15 @@ echo "dds_dark_mv = $&dds0"
 echo "dds_mid1_mv = $&dds1"
 echo "dds_mid2_mv = $&dds2"
 echo "dds_sat3x_mv = $&dds3"
+
+* The first frame starts from the bench's initial state and reads about 1 mV lower than every
+* later one, so the overexposed pixels are compared within the second frame.
+let shift = dds4 - dds0
+echo "dds_dark_second_mv = $&dds4"
+echo "dark_frame_shift_mv = $&shift"
+echo "dds_sat3x_second_mv = $&dds6"
 echo "dds_sat10x_mv = $&dds7"
-let sun = dds7 - dds3
+let sun = dds7 - dds6
 echo "sat10x_minus_sat3x_mv = $&sun"
 echo "span_mv = $&span"
 

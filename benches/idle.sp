@@ -41,12 +41,9 @@ COUT out 0 5p
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
 
-* hold capacitors start where a dark row's crowbar leaves them (1.387 V in the channel bench
-* at tt), because a row is sampled onto the previous row's levels, not onto 0 V
-* The strip runs from its extraction, where these nets are named xcK_hs and xcK_hr.
-.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
-+ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
-+ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1

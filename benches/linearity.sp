@@ -105,20 +105,9 @@ COUT out 0 5p
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
 + v(pd8)=2.5 v(pd9)=2.5 v(pd10)=2.5 v(pd11)=2.5 v(pd12)=2.5 v(pd13)=2.5 v(pd14)=2.5 v(pd15)=2.5
 
-* hold capacitors start where a dark row's crowbar leaves them (1.387 V in the channel bench
-* at tt), because a row is sampled onto the previous row's levels, not onto 0 V
-* The strip runs from its extraction, where these nets are named xcK_hs and xcK_hr.
-.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
-+ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
-+ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387 v(xch.xstrip1.xc0_hs)=1.387
-+ v(xch.xstrip1.xc0_hr)=1.387 v(xch.xstrip1.xc1_hs)=1.387 v(xch.xstrip1.xc1_hr)=1.387
-+ v(xch.xstrip1.xc2_hs)=1.387 v(xch.xstrip1.xc2_hr)=1.387 v(xch.xstrip1.xc3_hs)=1.387
-+ v(xch.xstrip1.xc3_hr)=1.387 v(xch.xstrip2.xc0_hs)=1.387 v(xch.xstrip2.xc0_hr)=1.387
-+ v(xch.xstrip2.xc1_hs)=1.387 v(xch.xstrip2.xc1_hr)=1.387 v(xch.xstrip2.xc2_hs)=1.387
-+ v(xch.xstrip2.xc2_hr)=1.387 v(xch.xstrip2.xc3_hs)=1.387 v(xch.xstrip2.xc3_hr)=1.387
-+ v(xch.xstrip3.xc0_hs)=1.387 v(xch.xstrip3.xc0_hr)=1.387 v(xch.xstrip3.xc1_hs)=1.387
-+ v(xch.xstrip3.xc1_hr)=1.387 v(xch.xstrip3.xc2_hs)=1.387 v(xch.xstrip3.xc2_hr)=1.387
-+ v(xch.xstrip3.xc3_hs)=1.387 v(xch.xstrip3.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1

@@ -490,3 +490,58 @@ The benches needed these fixes on the way:
 - The kit's scan flops repeat their pins in a ``test_cell`` group, which made
   the flop finder see two state outputs. It now stops reading a cell at its
   test_cell group.
+
+Settle: what the hold-node difference between the two copies is
+----------------------------------------------------------------
+
+The settle bench printed a hold-node difference of up to 0.59 mV between the copy
+under test and its SCAN_HOLD reference at the read instants, larger than its own
+error at ff_hot (0.375 mV). We traced it in a run of the settle deck at ff_hot on
+8e523d8 that also wrote every hold node of both copies. The difference is almost
+all common mode. At read 1 of column 0, the first column after the park path lets
+go of the buses, hs and hr of the copy under test sit 0.583 and 0.587 mV above the
+reference's, which reads 810 ns later in its column, while hs minus hr differs by
+only 0.003 mV. Both hold nodes follow the follower sources through their gate
+capacitance as the buses settle from the parked level, and the common-mode part
+reaches the output only through the difference of the two sides' read gains. The
+largest differential part was 0.014 mV, at read 1 of column 2.
+
+The bench now takes each read's hold-node difference apart into a differential and
+a common-mode part and adds both to that read's error. The differential part
+counts in full, because the read gain from a hold node to the output is below 1
+(0.62 to 0.83, see the noise bench's read_gain). The common-mode part counts
+through the read path's common-mode gain, which the bench takes from the same run
+as the difference of read 2 of a saturated and a dark column over the difference
+of their hold levels, column offsets included, so it errs high. The bench prints
+the raw error, the hold bound and their sum, and the row takes the sum, so its
+figure is never smaller than the part of its own reference that it cannot trust.
+tests/test_settle.tcl runs the deck's measurements on made-up waveforms.
+
+Channel: the first frame reads lower than every later one
+---------------------------------------------------------
+
+The channel bench read the dark pixel 0.94 mV lower in its first frame than in
+its second (5.74 against 6.68 mV at tt), and the shift fell with the signal
+(0.22 mV at 3 times saturation). A three-frame run of the deck at tt on
+8e523d8 gave the same reads in the second and third frames to 0.001 mV, so the
+first frame is the odd one. A second run that wrote the hold nodes, column line,
+photodiode and biases showed why. The signal sample was the same in both frames
+to 0.001 mV, but in the first frame both hold nodes sat at about 0.08 V before
+the row, not at the 1.387 V that the decks' ``.ic`` lines asked for. The reset
+sample then stepped CR by 1.28 V, which pulled the floating CS up by 0.78 mV
+through the coupling between the two hold nodes (about 0.6 fF), and CR itself
+settled 0.48 mV short because charging it from 0 V disturbed the column line. In
+the second frame both hold nodes start from the previous row's level, so neither
+happens.
+
+The ``.ic`` lines never took. The kit's cap_cmim puts its capacitance on an
+inner node behind a 55 mohm resistor, which starts at 0 V under uic and pulls
+the hold node down in the first time step. A one-line deck with a lone cap_cmim
+showed it (0 V after the first step, where a plain capacitor kept its 1.387 V).
+Reaching the inner node would tie every deck to the instance numbers of the
+extraction, so the decks now say plainly that the first row of a run is sampled
+onto empty hold capacitors, as after power-up, and the lines are gone. That is
+the harder case for the reset sample. The channel bench compares the 10 times
+and the 3 times pixel within its second frame (columns 3 and 2), which holds
+the operating state, and prints the first frame's shift as
+``dark_frame_shift_mv``.
