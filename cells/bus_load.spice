@@ -12,6 +12,12 @@ XMLR bus_r vbp avdd avdd sg13_hv_pmos w=115u l=1u ng=5 as=11.7p ad=15.6p ps=70.2
 XMPFS vss vpark ps ps sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
 XMPFR vss vpark pr pr sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
 
+* park follower source hold, the column's 1.5 uA copy
+* With park off, a source with no current would drift with its leakage, so the park kick
+* would depend on how long the row ran, and the operating point has no solution to find.
+XMHPS ps vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
+XMHPR pr vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
+
 * park switches, copies of a column's select switches
 XMPSSP ps park_b bus_s avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=5.1p ad=6.84p ps=30.7u pd=41.04u
 XMPSSN ps park bus_s vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
