@@ -33,6 +33,17 @@ XCB o1 g7 cap_cmim w=26u l=26u
 
 * compensation
 * rppd for the nulling resistor because its tempco is small, so the zero holds from -20 to 85 C.
+* About 1.6 kohm puts the zero near 30 MHz, so its lead meets the bus pole of the real read
+* path near the crossing (phase margin and its attempts in doc/design_notes.rst).
 XCC cz out cap_cmim w=55u l=55u
-XRZ o1 cz vss rppd w=1u l=4u b=0
+XRZ o1 cz vss rppd w=1u l=6u b=0
+
+* wire estimates
+* inp and inn run about 150 um from the resistor array to the pair's gates, o1 reaches the
+* output device's 20 fingers, the nulling resistor and XCB, and cz is a short hop to the
+* capacitor's top plate. About 0.2 fF/um of minimum-width Metal2 with its neighbours.
+CWINP inp vss 30f
+CWINN inn vss 30f
+CWO1 o1 vss 30f
+CWCZ cz vss 10f
 .ends ota
