@@ -1,29 +1,39 @@
-watcds ota_ac: loop gain of the subtractor with its 5 pF load at a dark, a bright and a parked read
+watcds ota_ac: loop gain of the subtractor on the real read path at a dark, a bright and a parked read
 
 * Middlebrook's method: a voltage run through the 0 V probe between the OTA output and out
 * and a current run into out give T = (Tv Ti - 1) / (Tv + Ti + 2) without opening the loop.
 
-* bus levels
-* The bright point's sources sit 0.8 V apart. After the drops across the 700 ohm the bus
-* nodes are about 0.7 V apart and out sits near 2.2 V.
-* vbus_park is the parked bus that the channel bench prints at tt (park_bus_s_v, 2.355 V).
-* An operating point of bias, bus_load and the subtractor puts it at 2.26 V at ff_hot and
-* 2.41 V at ss_cold.
-.param vbus_dark=2.3 vbus_bright_s=1.5 vbus_park=2.35
-
-* one loop for each read point, each with its own bias so the three do not couple
-.subckt loop out vref avdd vss bus_r_level=2.3 bus_s_level=2.3
+* one loop for each read point, each with its own bias, bus loads and strip so the three do not couple
+* sel, park and their complements are the static levels that the level shifters hold in a read.
+* hs_level is the level that the selected column's signal hold node samples.
+.subckt loop out vref avdd vss sel sel_b park park_b hs_level vpark floor
 IBIAS avdd ibias 10u
 XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
 VRST vrst vss 2.5
 
-* buses: follower output resistance and wire load
-VINR inr_src vss {bus_r_level}
-RINR inr_src in_r 700
-CINR in_r vss 3p
-VINS ins_src vss {bus_s_level}
-RINS ins_src in_s 700
-CINS in_s vss 3p
+* strip with column 0 selected, sample and crowbar switches open, no pixels on the column lines
+XSTRIP floor col1 col2 col3 vss avdd vss avdd sel vss vss vss sel_b avdd avdd avdd
++ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp in_s in_r avdd vss strip
+
+* hold nodes
+* 1 Gohm puts each hold node's pole near 160 Hz, far below the OTA's first pole (about
+* 40 kHz), so in AC the hold capacitors float as in a read. At 100 Gohm the operating point
+* falls back to a transient one that leaves the hold nodes near 0 V, and at 10 Gohm the
+* junction leakage at 85 C lifts them by up to 40 mV. The names reach into the strip's
+* extraction, and the checks below confirm that the resistors set the hold nodes.
+RHS0 xstrip.xc0_hs hs_level 1G
+RHR0 xstrip.xc0_hr vpark 1G
+RHS1 xstrip.xc1_hs vpark 1G
+RHR1 xstrip.xc1_hr vpark 1G
+RHS2 xstrip.xc2_hs vpark 1G
+RHR2 xstrip.xc2_hr vpark 1G
+RHS3 xstrip.xc3_hs vpark 1G
+RHR3 xstrip.xc3_hr vpark 1G
+
+* bus loads, park path and wire; the buses take the subtractor's names in_s and in_r
+XLOAD in_s in_r vbp vpark park park_b avdd vss bus_load
+CBUSS in_s vss 3p
+CBUSR in_r vss 3p
 
 * subtractor with the probe at the OTA output
 * The four resistors copy XR1 to XR4 of cells/subtractor.spice exactly.
@@ -41,16 +51,54 @@ IINJ vss out dc 0
 VDD avdd 0 {vdd}
 VREF vref 0 1.5
 
-XDARK out_dark vref avdd 0 loop bus_r_level={vbus_dark} bus_s_level={vbus_dark}
-XBRIGHT out_bright vref avdd 0 loop bus_r_level={vbus_dark} bus_s_level={vbus_bright_s}
-XPARK out_park vref avdd 0 loop bus_r_level={vbus_park} bus_s_level={vbus_park}
+* read points
+* Dark: both hold nodes at the bias block's replica of the dark column level.
+* Bright: the signal hold node at column 0's own line, which with no pixel on it sits on the
+* clamp floor, as a saturated pixel's line does.
+XDARK out_dark vref avdd 0 avdd 0 0 avdd vpark_dark vpark_dark floor_dark loop
+XBRIGHT out_bright vref avdd 0 avdd 0 0 avdd floor_bright vpark_bright floor_bright loop
+XPARK out_park vref avdd 0 0 avdd avdd 0 vpark_park vpark_park floor_park loop
 
 .control
 set num_threads=1
 op
+
+* operating point of each loop
 foreach point dark bright park
+  set bus_s_node = x{$point}.in_s
+  set bus_r_node = x{$point}.in_r
+  set hold_s_node = x{$point}.xstrip.xc0_hs
+  set hold_r_node = x{$point}.xstrip.xc0_hr
   let out = v(out_$point)
+  let bus_s = v($bus_s_node)
+  let bus_r = v($bus_r_node)
+  let hold_s = v($hold_s_node)
+  let hold_r = v($hold_r_node)
   echo "out_{$point}_v = $&out"
+  echo "bus_s_{$point}_v = $&bus_s"
+  echo "bus_r_{$point}_v = $&bus_r"
+  echo "hold_s_{$point}_v = $&hold_s"
+  echo "hold_r_{$point}_v = $&hold_r"
+end
+
+* hold levels
+* The hold nodes must sit on their levels, which a transient fallback of the operating point
+* would not give. Leakage at 85 C moves them by up to 4 mV, so each point may sum to 20 mV.
+* The bright point's bus_s must sit well below its bus_r, which it does only if the resistor
+* reaches the extracted hold node and not a node of its own.
+let dark_error = abs(v(xdark.xstrip.xc0_hs) - v(vpark_dark)) + abs(v(xdark.xstrip.xc0_hr) - v(vpark_dark))
+let bright_error = abs(v(xbright.xstrip.xc0_hs) - v(floor_bright)) + abs(v(xbright.xstrip.xc0_hr) - v(vpark_bright))
+let park_error = abs(v(xpark.xstrip.xc0_hs) - v(vpark_park)) + abs(v(xpark.xstrip.xc0_hr) - v(vpark_park))
+if dark_error < 20m and bright_error < 20m and park_error < 20m
+else
+  echo "ota_ac: the hold nodes are not at their levels"
+  quit 1
+end
+let bright_step = v(xbright.in_r) - v(xbright.in_s)
+if bright_step > 0.4
+else
+  echo "ota_ac: bus_s of the bright point is not below bus_r, so its hold node was not reached"
+  quit 1
 end
 
 * voltage run, all three loops at once
