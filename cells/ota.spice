@@ -33,10 +33,10 @@ XCB o1 g7 cap_cmim w=26u l=26u
 
 * compensation
 * rppd for the nulling resistor because its tempco is small, so the zero holds from -20 to 85 C.
-* About 1.6 kohm puts the zero near 30 MHz, so its lead meets the bus pole of the real read
-* path near the crossing (phase margin and its attempts in doc/design_notes.rst).
-XCC cz out cap_cmim w=55u l=55u
-XRZ o1 cz vss rppd w=1u l=6u b=0
+* Sized on the real read path, whose bus pole sits near the crossing at ff_hot. A longer
+* nulling resistor alone bought the margin with noise (doc/design_notes.rst).
+XCC cz out cap_cmim w=60u l=60u
+XRZ o1 cz vss rppd w=1u l=4.5u b=0
 
 * wire estimates
 * inp and inn run about 150 um from the resistor array to the pair's gates, o1 reaches the
