@@ -325,6 +325,78 @@ read. ``phase_margin`` holds the worst of the three.
      - 1.5124
      - printed
 
+The table above is the stand-in deck with the OTA of ec59791. The bench now
+drives the loop through the extracted strip, the bus loads, the park path and
+the bias (doc/design_notes.rst), and the OTA was retuned on it. At commit
+e02163f the fast, hot, 3.0 V crossing was run again with
+
+::
+
+   signoff sim crossings/crossings.toml ota_ac --corner ff_hot_3v0 -j 1 --out build/sim/cross_ota_ff_hot_3v0
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_hot_3v0, real path, e02163f
+     - Status
+   * - phase_margin_deg
+     - at least 55
+     - 65.945
+     - met
+   * - phase_margin_dark_deg
+     -
+     - 65.945
+     - printed
+   * - phase_margin_bright_deg
+     -
+     - 84.486
+     - printed
+   * - phase_margin_park_deg
+     -
+     - 66.263
+     - printed
+   * - ugf_dark_mhz
+     -
+     - 18.666
+     - printed
+   * - ugf_bright_mhz
+     -
+     - 21.781
+     - printed
+   * - ugf_park_mhz
+     -
+     - 18.641
+     - printed
+   * - dc_gain_dark_db
+     -
+     - 47.869
+     - printed
+   * - dc_gain_bright_db
+     -
+     - 55.164
+     - printed
+   * - dc_gain_park_db
+     -
+     - 47.879
+     - printed
+   * - bus_s_dark_v, bus_r_dark_v
+     -
+     - 2.2412, 2.2388
+     - printed
+   * - bus_s_bright_v
+     -
+     - 1.6358
+     - printed
+   * - out_dark_v, out_bright_v, out_park_v
+     -
+     - 1.5125, 2.114, 1.5125
+     - printed
+
+It also meets the 60 degree design target, against 65.548 at ff_hot in the
+same commit. The other three crossings were not run on the real path.
+
 Noise
 -----
 
@@ -411,6 +483,11 @@ Every crossing meets the row at 85 C. The highest total is 242.56 uV at
 ff_wcs_hot_3v6, where the high-side rhigh gives the largest read gain and the
 high-side MIM the largest hold capacitance. The post script now reports the
 cold runs as well, and their totals are recorded as printed.
+
+The OTA's compensation changed at e02163f. At that commit
+``signoff sim crossings/crossings.toml noise --corner ff_wcs_hot_3v6`` gives
+236.17 uV (read_uv 205.97, crowbar_uv 26.055). The other noise crossings were
+not run again.
 
 **Operating point at ss_bcs_cold_3v0, -20 C.** In this run the deck's first
 operating point and the ones under the sampling and the closed-read ``.noise``

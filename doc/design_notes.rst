@@ -467,3 +467,235 @@ in its signal pedestal. The model has no memory of earlier frames, so this
 shift stays in its error. The first column of a row is also kicked about
 0.4 mV more on CR when the park path lets go of the buses, which the model
 spreads over all columns.
+
+Phase margin on the real read path
+----------------------------------
+
+The ``ota_ac`` bench used to judge the subtractor's loop with each bus an ideal
+source behind 700 ohm. It now drives the subtractor through the read path
+itself, one copy for each read point: the strip (simulated from its
+extraction) with column 0 selected through its own select switches, the bus
+loads with the park path, the bias block and the two 3 pF buses. The controls
+sit at the static levels that the level shifters hold during a read, with the
+sample and crowbar switches open. Column 0's hold nodes are set through
+1 Gohm, so in AC they are plain capacitors from about 160 Hz up, far below the
+OTA's first pole near 40 kHz. The reset hold node, and the signal hold node at
+the dark and parked points, take the bias block's ``vpark``, which is a replica
+of the dark column level. At the bright point the signal hold node takes
+column 0's own line. With no pixel on it, that line sits on the clamp floor,
+exactly where a saturated pixel leaves it, so no offset is typed into the deck.
+At tt the bright point puts the output at 2.168 V, close to the 2.155 V of the
+saturated column's read 1 in the channel bench. Every corner finds its own
+operating point, and the deck prints the bus and hold levels beside the loop
+figures.
+
+The hold resistors sit on nodes inside the extracted strip (``xstrip.xc0_hs``
+and so on), which works because ngspice flattens the subcircuit names. The
+deck stops if a point's hold nodes are off their levels by more than 20 mV in
+total, or if the bright point's bus_s is less than 0.4 V below its bus_r. A
+resistor that missed the extracted node would land on a node of its own and
+leave the bright bus where the dark one is.
+
+Wire estimates now sit in ``cells/ota.spice`` on the OTA's inner nodes, so
+every bench sees them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Estimate
+     - Wire
+   * - inp, inn
+     - 30 fF each
+     - about 150 um from the resistor array to the input pair's gates
+   * - o1
+     - 30 fF
+     - first stage to the output device's 20 fingers, the nulling resistor
+       and the class AB capacitor
+   * - cz (Miller node)
+     - 10 fF
+     - the short run from the nulling resistor to the capacitor's top plate
+
+They take about 0.2 fF/um of minimum-width Metal2 with its neighbours. They
+cost 0.6 to 1 degree of margin.
+
+Park followers with no current
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The first runs of the new deck failed their operating point at ss_cold and
+ff_hot and fell back to a transient one, which left the hold nodes near 0 V
+(the hold check caught it). Each loop converged on its own, but any two loops
+with the park path off did not. With park off, the sources of the park
+followers (``ps`` and ``pr`` in ``bus_load``) carry no current and settle on
+leakage alone, at 1.24 V at ss_cold, which is below their gate. In the channel
+the same nodes drift while a row is read, so the kick when park closes would
+depend on the row's length. The park followers now carry the column's 1.5 uA
+hold current (XMHPS and XMHPR), and the operating point converges at every
+corner. The hold resistors are 1 Gohm because at 100 Gohm the operating point
+still fails at tt, and at 10 Gohm the junction leakage at 85 C lifts the bright
+point's signal hold node 40 mV above the clamp floor. At tt the margin is the
+same with 1 and 10 Gohm (77.09 degrees).
+
+Retuning the compensation
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+On the real path the dark and parked points fell short of the 60 degree design
+target at ff_hot, where the bus pole (about 1.7 kOhm into 3 pF) sits near the
+crossing. Each attempt below is the worst of the three points, from
+``signoff sim signoff/watcds.toml ota_ac`` with the bench of d3b7756: attempt 0
+in a copy of 487332a (the OTA of main with the park hold current), attempt 1 on
+the working tree between 487332a and 737b39c, attempt 2 at 737b39c and
+attempt 5 at e02163f. Attempts 3 and 4 edit the OTA in the netlist of the
+attempt 1 run folders and rerun ngspice there. The noise column is the noise
+bench at ss_cold and 85 C, where the row (at most 250 uV) had the least room.
+It is a ``signoff sim`` run for attempts 2 and 5, and an edit of the OTA in
+attempt 2's noise netlist for the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Miller capacitor
+     - Nulling resistor
+     - tt (deg)
+     - ss_cold (deg)
+     - ff_hot (deg)
+     - UGF at ff_hot, dark
+     - Noise, ss_cold
+   * - 0, OTA of main, no wire estimates
+     - 55 um square
+     - 4 um
+     - 68.3
+     - 75.2
+     - 57.5
+     - 21.3 MHz
+     - 236.0 uV
+   * - 1, wire estimates added
+     - 55 um square
+     - 4 um
+     - 67.5
+     - 74.2
+     - 56.9
+     - 21.3 MHz
+     - 236.5 uV
+   * - 2
+     - 55 um square
+     - 6 um
+     - 78.5
+     - 82.2
+     - 67.9
+     - 22.9 MHz
+     - 255.3 uV, missed
+   * - 3
+     - 55 um square
+     - 5 um
+     - 73.8
+     - 80.0
+     - 62.7
+     - 21.9 MHz
+     - 243.6 uV
+   * - 4
+     - 62 um square
+     - 4 um
+     -
+     -
+     - 64.4
+     - 17.7 MHz
+     - 219.6 uV
+   * - 5, kept
+     - 60 um square
+     - 4.5 um
+     - 77.1
+     - 84.2
+     - 65.5
+     - 18.9 MHz
+     - 227.6 uV
+
+A longer nulling resistor moves the zero down onto the crossing and buys
+margin fast, but its noise reaches the output over the whole loop bandwidth.
+Attempt 2 met every margin but took the noise row over its limit at ss_cold
+(255.3 uV, and 239.2 uV at tt). A grid of capacitors from 55 to 62 um square
+and resistors from 4 to 5 um (margin at ff_hot, noise at ss_cold) showed each
+extra um of resistor worth about 6 degrees and 7 to 9 uV of noise, and 5 um
+more of capacitor side worth about 6 degrees and 13 uV less noise, for 2.6 MHz
+of UGF. Attempt 5 takes a little of each. The read path's output resistance
+was left alone. The select switch is only about 250 ohm of the 1.7 kOhm, and
+a lower follower 1/gm needs more follower current, so more bus-load current
+and power.
+
+After attempt 5 the other rows stay met (commit e02163f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, before
+     - tt, e02163f
+     - ff_hot, before
+     - ff_hot, e02163f
+   * - settle.error_mv
+     - at most 1
+     - 0.054
+     - 0.137
+     - 0.375
+     - 0.441
+   * - noise.total_uv (85 C)
+     - at most 250
+     - 228
+     - 217.2
+     - 218
+     - 204.3
+   * - channel.span_mv
+     - at least 350
+     - 638
+     - 638.35
+     -
+     -
+   * - power.total_mw
+     - at most 4
+     - 3.23
+     - 3.24
+     -
+     -
+
+"Before" is the README's run on eec2ec3. The noise at ss_cold and 85 C went
+from 236 to 227.6 uV, and the channel bench's beyond-saturation figure at tt is
+0.224 mV. The runs took 790 to 810 s of CPU for each settle run, 356 s for
+the channel, 188 s for power and 2 to 5 s for each noise run. Settling is slower, because the UGF fell, and the first
+column of a row after park is still the worst read.
+
+Stand-in against real path
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The old deck, taken from 8e523d8, was run in a copy of e02163f beside the new
+one, so both see the same OTA. The first pair of columns is the OTA of main:
+the stand-in from the README's run on eec2ec3 and the real path from attempt 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stand-in, OTA of main
+     - Real path, OTA of main
+     - Stand-in, e02163f
+     - Real path, e02163f
+   * - tt
+     - 71.8
+     - 68.3
+     - 80.5
+     - 77.1
+   * - ss_cold
+     - 77.7
+     - 75.2
+     - 86.6
+     - 84.2
+   * - ff_hot
+     - 62.5
+     - 57.5
+     - 70.3
+     - 65.5
+
+The stand-in reads 2.4 to 5 degrees high, most at ff_hot. On the real path the
+loop crosses once at every point, and its gain margin is 17.7 to 23.1 dB at the
+dark and parked points (from the bench's loop data at e02163f).
