@@ -366,4 +366,44 @@ test ota_ac-resistors_match_subtractor {} -body {
     list [llength $cell] [expr {[resistor_lines benches/ota_ac.sp] eq $cell}]
 } -result {4 1}
 
+# The loop is judged on the read path, so the buses must come from the strip
+# and the bus loads and never from a bench source or resistor.
+proc deck_elements {path} {
+    set channel [open [file join $::tests::root $path] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    set element 0
+    foreach line $lines {
+        if {[string match +* $line]} {
+            if {$element} {
+                set words [regexp -all -inline {\S+} [string range $line 1 end]]
+                lset result end [concat [lindex $result end] $words]
+            }
+        } elseif {[regexp {^[A-Za-z]} $line]} {
+            lappend result [regexp -all -inline {\S+} $line]
+            set element 1
+        } elseif {[string trim $line] ne "" && ![string match {\**} $line]} {
+            set element 0
+        }
+    }
+    return $result
+}
+
+test ota_ac-real_read_path {strip, bus loads and bias drive the buses} -body {
+    set blocks {}
+    set on_bus {}
+    foreach element [deck_elements benches/ota_ac.sp] {
+        set name [string toupper [lindex $element 0]]
+        if {[string index $name 0] eq "X"} {
+            lappend blocks [lindex $element end]
+        }
+        if {[string index $name 0] in {V I R E G B} &&
+            ([lindex $element 1] in {in_s in_r} || [lindex $element 2] in {in_s in_r})} {
+            lappend on_bus $name
+        }
+    }
+    list [expr {"strip" in $blocks}] [expr {"bus_load" in $blocks}] [expr {"bias" in $blocks}] $on_bus
+} -result {1 1 1 {}}
+
 cleanupTests
