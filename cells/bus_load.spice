@@ -13,8 +13,8 @@ XMPFS vss vpark ps ps sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u 
 XMPFR vss vpark pr pr sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
 
 * park follower source hold, the column's 1.5 uA copy
-* With park off, a source with no current would drift with its leakage, so the park kick
-* would depend on how long the row ran, and the operating point has no solution to find.
+* With park off, a source with no current drifts on leakage alone, so the park kick would
+* depend on how long the row ran, and ota_ac's operating point did not converge.
 XMHPS ps vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
 XMHPR pr vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.18u
 
