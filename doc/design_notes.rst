@@ -658,11 +658,24 @@ After attempt 5 the other rows stay met (commit e02163f):
      - 3.24
      -
      -
+   * - idle.wait_difference_mv
+     - at most 0.3
+     - 0.000
+     - 0.001
+     -
+     -
+   * - model.error_mv
+     - at most 3
+     - 1.58
+     - 1.59
+     -
+     -
 
 "Before" is the README's run on eec2ec3. The noise at ss_cold and 85 C went
 from 236 to 227.6 uV, and the channel bench's beyond-saturation figure at tt is
 0.224 mV. The runs took 790 to 810 s of CPU for each settle run, 356 s for
-the channel, 188 s for power and 2 to 5 s for each noise run. Settling is slower, because the UGF fell, and the first
+the channel, 188 s for power, 784 s for idle, 698 s for the model and 2 to 5 s
+for each noise run. Settling is slower, because the UGF fell, and the first
 column of a row after park is still the worst read.
 
 Stand-in against real path
