@@ -33,6 +33,17 @@ XCB o1 g7 cap_cmim w=26u l=26u
 
 * compensation
 * rppd for the nulling resistor because its tempco is small, so the zero holds from -20 to 85 C.
-XCC cz out cap_cmim w=55u l=55u
-XRZ o1 cz vss rppd w=1u l=4u b=0
+* Sized on the real read path, whose bus pole sits near the crossing at ff_hot. A longer
+* nulling resistor alone bought the margin with noise (doc/design_notes.rst).
+XCC cz out cap_cmim w=60u l=60u
+XRZ o1 cz vss rppd w=1u l=4.5u b=0
+
+* wire estimates
+* inp and inn run about 150 um from the resistor array to the pair's gates, o1 reaches the
+* output device's 20 fingers, the nulling resistor and XCB, and cz is a short hop to the
+* capacitor's top plate. About 0.2 fF/um of minimum-width Metal2 with its neighbours.
+CWINP inp vss 30f
+CWINN inn vss 30f
+CWO1 o1 vss 30f
+CWCZ cz vss 10f
 .ends ota
