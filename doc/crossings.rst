@@ -484,10 +484,58 @@ ff_wcs_hot_3v6, where the high-side rhigh gives the largest read gain and the
 high-side MIM the largest hold capacitance. The post script now reports the
 cold runs as well, and their totals are recorded as printed.
 
-The OTA's compensation changed at e02163f. At that commit
-``signoff sim crossings/crossings.toml noise --corner ff_wcs_hot_3v6`` gives
-236.17 uV (read_uv 205.97, crowbar_uv 26.055). The other noise crossings were
-not run again.
+The OTA's compensation changed at e02163f, so every noise crossing was run again
+on 6511d2a (``signoff sim crossings/crossings.toml noise --corner CROSSING``,
+with ``--at temp=85`` for the cold ones). The read gain is unchanged, because
+the compensation does not act at the 1 kHz of the gain's ``.ac`` point, and
+the totals fell by 2 to 14 uV. ``hold_total_uv`` is the total referred to the
+hold capacitors through the read gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6 -20 C
+     - ss_cold_3v6 85 C
+     - ff_hot_3v0 85 C
+     - ss_bcs_cold_3v0 -20 C
+     - ss_bcs_cold_3v0 85 C
+     - ff_wcs_hot_3v6 85 C
+   * - read_gain
+     - 0.83091
+     - 0.76561
+     - 0.65131
+     - 0.72094
+     - 0.61759
+     - 0.78601
+   * - read_uv
+     - 215.33
+     - 199.91
+     - 175.01
+     - 176.55
+     - 174.67
+     - 205.97
+   * - crowbar_uv
+     - 22.798
+     - 27.202
+     - 28.23
+     - 26.376
+     - 30.936
+     - 26.055
+   * - total_uv (at most 250 at 85 C)
+     - 239.36
+     - 230.46 met
+     - 202.65 met
+     - 201.23
+     - 200.91 met
+     - 236.17 met
+   * - hold_total_uv
+     - 288.06
+     - 301.01
+     - 311.14
+     - 279.12
+     - 325.31
+     - 300.47
 
 **Operating point at ss_bcs_cold_3v0, -20 C.** In this run the deck's first
 operating point and the ones under the sampling and the closed-read ``.noise``

@@ -257,3 +257,121 @@ divider's tap (6 to 9 mV above VREF/3), the sink cascode's headroom at ss_cold
 (0.14 V above the sink's saturation voltage), and the reset sample's settling
 (0.46 to 3.2 mV short of its final value at ss_cold after 280 ns, linear in the
 level, so it acts as a 0.36% gain in read 1 that the model must carry).
+
+Review of the signed-off channel
+--------------------------------
+
+After every row was met, the signed-off channel was read once more as at a
+design review, with its cells, benches, drawn strip, extraction, model, logic
+benches and flow. The findings and their repairs follow. SR3 to SR6 concern
+the drawn strip and stay open until the column is redrawn at a sensor's pitch.
+
+.. list-table:: Review of the signed-off channel
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The phase margin was judged on a stand-in, each bus an ideal source
+       behind 700 ohm. Driven from a real column, the bus loads and the park
+       path, the loop gave 57.5 degrees at ff_hot against 62.5 on the stand-in.
+     - serious
+     - ``ota_ac`` drives the subtractor through the extracted strip with one
+       column selected, its hold nodes held through 1 Gohm, the bus loads,
+       park path and bias, at each corner's own operating point, with wire
+       estimates on the OTA's inner nodes. The Miller capacitor grew from 55
+       to 60 um square and the nulling resistor from 4 to 4.5 um, and the park
+       followers got the column's 1.5 uA hold current. The design notes record
+       each attempt and the stand-in beside the real path.
+     - ``ota_ac`` at the dark, bright and parked points, every corner, and at
+       the ff_hot_3v0 crossing (doc/crossings.rst).
+   * - SR2
+     - With ``phase <= IDLE`` deleted from the reset branch, the reset test
+       still counted no unknown output, because ``phase == IDLE`` is false for
+       X and the case default picks IDLE.
+     - serious
+     - ``seq_reset`` counts every flop as well as every output, in RTL and on
+       the netlist that Yosys maps to sg13g2_stdcell, for each sequencer
+       variant. A new project row holds the unknown state at 0.
+     - ``sequencer_reset`` and ``sequencer_reset_state`` rows; the fault
+       ``phase_reset_dropped.patch``; tcltest cases that leave count or column
+       unreset.
+   * - SR3
+     - The coupling row leaves out the follower sources and the buses, whose
+       difference to the two hold nodes is 0.124 fF in the extraction.
+     - serious
+     - Open. The check gains every net that crosses the slice's axis when the
+       column is redrawn at a sensor's pitch.
+     - Not covered yet.
+   * - SR4
+     - The column pitch is 62 um and the strips do not tile at it.
+     - serious
+     - Open, for the same redrawing.
+     - Not covered yet.
+   * - SR5
+     - The strip holds no fill, so the chip's fill can land unevenly beside
+       the sample risers.
+     - serious
+     - Open, for the same redrawing.
+     - Not covered yet.
+   * - SR6
+     - The buses are minimum-width Metal2 and the benches model each as a
+       lumped 3 pF with no resistance.
+     - serious
+     - Open, for the same redrawing and a distributed bus in the benches.
+     - Not covered yet.
+   * - SR7
+     - The settle figure was smaller than the difference between the two
+       copies' hold nodes at the read instants.
+     - moderate
+     - Traced: the difference is common mode (0.58 mV on both hold nodes of
+       the first column, 0.003 mV between them). Each read's error now carries
+       the differential part in full and the common-mode part through the
+       measured common-mode gain.
+     - ``settle`` prints raw_error_mv, hold_bound_mv and error_mv;
+       tests/test_settle.tcl; the ff_hot_3v0 crossing in doc/crossings.rst.
+   * - SR10
+     - The logic bench ran only the 4-column build, so a slip that left
+       READ1_CYCLE unscaled under SCAN_HOLD would have passed.
+     - moderate
+     - ``seq_bench`` runs on every variant that the decks and the flow build
+       (channel, 16 columns, short integration, SCAN_HOLD 10, 64 columns),
+       whose parameters the Makefile lists once.
+     - ``sequencer_bench`` row; the tcltest case with
+       tests/cases/read1_unscaled.patch.
+   * - SR11
+     - Magic gives each hold node a dummy terminal that carries the node's
+       Metal1 area as junction area, a few fF of false junction on every hold
+       node.
+     - minor
+     - A pending row whose reason starts with 'tool:', and one run with the
+       areas corrected that sizes the effect (design notes).
+     - signoff/pending, ``strip:pex``.
+   * - SR12
+     - The read gain from hold node to output is 0.62 to 0.83, so the noise
+       at the output understates the noise at the hold capacitors.
+     - minor
+     - The datasheet gives the read gain at every corner and crossing beside
+       the noise row, and the noise bench prints the total referred to the
+       hold capacitors.
+     - ``noise`` prints read_gain and hold_total_uv.
+   * - SR13
+     - The beyond-saturation row subtracted a first-frame read from a
+       second-frame one, and the dark output moved by 0.8 mV between frames.
+     - minor
+     - Traced: the decks' hold capacitors start empty, because ``.ic`` cannot
+       reach the kit MIM's inner node, so the first frame is sampled onto 0 V.
+       The row now compares the 10 times and 3 times pixels within the second
+       frame.
+     - ``channel`` prints sat10x_minus_sat3x_mv and dark_frame_shift_mv.
+   * - SR14
+     - Power left out the current that the clamp divider and the subtractor
+       draw from VREF, and the sequencer's logic.
+     - minor
+     - VREF and VRST count at their magnitude, and the flow's power report of
+       the 4-column sequencer bounds the logic at 0.30 mW.
+     - ``power`` prints each term of each period.
