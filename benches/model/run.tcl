@@ -46,16 +46,36 @@ proc bench::write_deck {template deck {extra {}}} {
 }
 
 # The drives name the sequencer as $ROOT/build/..., which signoff fills in
-# only in its own decks, so the copies here are filled in by hand.
-proc bench::copy_drive {name} {
+# only in its own decks. ngspice lowercases a .model line, sim_args included,
+# so an absolute path fails under a folder with capitals. The copies here name
+# a lowercase link in the run folder instead, and ngspice runs in that folder.
+proc bench::write_drive {name} {
     variable root
     variable dir
     set channel [open [file join $root benches include $name] r]
     set text [read $channel]
     close $channel
+
+    set pattern {sim_args=\["\$ROOT/([^"]+)"\]}
+    if {![regexp $pattern $text -> target]} {
+        error "model: $name names no sequencer under \$ROOT"
+    }
+    set target [file join $root $target]
+    if {![file exists $target]} {
+        error "model: $target is missing; run make all"
+    }
+    set link cosim_[string tolower [file tail $target]]
+    file delete [file join $dir $link]
+    file link -symbolic [file join $dir $link] $target
+    regsub $pattern $text "sim_args=\[\"./$link\"\]" text
+    if {[string first {$ROOT} $text] >= 0} {
+        error "model: $name names \$ROOT more than once"
+    }
+
     set channel [open [file join $dir $name] w]
-    puts -nonewline $channel [string map [list {$ROOT} $root] $text]
+    puts -nonewline $channel $text
     close $channel
+    return [file join $dir $name]
 }
 
 # Runs one deck in batch and returns its log. ngspice goes on after some
@@ -64,7 +84,13 @@ proc bench::run_deck {deck} {
     variable dir
     set log [file rootname $deck].log
     set started [clock milliseconds]
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    set here [pwd]
+    cd $dir
+    try {
+        set failed [catch {exec ngspice -b $deck >& $log} message]
+    } finally {
+        cd $here
+    }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set channel [open $log r]
     set text [read $channel]
@@ -668,12 +694,12 @@ proc bench::exposure_parameters {} {
 
 proc bench::main {} {
     variable dir
-    set dir [setting SIGNOFF_DIR]
+    set dir [file normalize [setting SIGNOFF_DIR]]
     foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
         setting $name
     }
-    copy_drive drive4.inc
-    copy_drive drive4_short.inc
+    write_drive drive4.inc
+    write_drive drive4_short.inc
 
     # block runs
     set vref [vref_source]
