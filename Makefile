@@ -19,7 +19,7 @@ PAIR_SRC := benches/verilog/sequencer_pair.sv
 .PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
-     $(BUILD)/seq_reset.vvp $(BUILD)/seq_bench.vvp layout
+     $(BUILD)/seq_reset.vvp $(BUILD)/seq_bench.vvp $(BUILD)/model_fpn.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)

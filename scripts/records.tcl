@@ -103,6 +103,52 @@ proc ::records::fpn {columns read1 dds count} {
         reduction_db [measure::ratio_db $read1_sigma $dds_sigma]]
 }
 
+# Gain from a pedestal on CS to the delta-difference output, from a calibration
+# row in which some columns carry a pedestal and the others none. Each slice of
+# the strip keeps its own dark output, so the fit holds one level a slice and
+# one gain for all.
+proc ::records::dds_gain {columns dds pedestals {slices 4}} {
+    set columns [measure::numbers dds_gain $columns]
+    set dds [measure::numbers dds_gain $dds]
+    set pedestals [measure::numbers dds_gain $pedestals]
+    if {[llength $dds] != [llength $columns] || [llength $pedestals] != [llength $columns]} {
+        error "dds_gain: [llength $columns] columns, [llength $dds] outputs and\
+            [llength $pedestals] pedestals"
+    }
+    set rows {}
+    set with {}
+    set without {}
+    foreach column $columns pedestal $pedestals {
+        if {$column != round($column) || $column < 0} {
+            error "dds_gain: column $column is not a whole number"
+        }
+        set slice [expr {round($column) % $slices}]
+        if {$pedestal == 0.0} {
+            dict set without $slice 1
+        } else {
+            dict set with $slice 1
+        }
+        set row [lrepeat $slices 0.0]
+        lset row $slice 1.0
+        lappend rows [concat $row [list $pedestal]]
+    }
+    for {set slice 0} {$slice < $slices} {incr slice} {
+        if {![dict exists $with $slice] || ![dict exists $without $slice]} {
+            error "dds_gain: slice $slice is not read both with and without a pedestal"
+        }
+    }
+    return [lindex [fit::least_squares $rows $dds] end]
+}
+
+# Sample sigmas of what the record drew, at the output: the read-1 offsets as
+# drawn, and the pedestals through the delta-difference gain
+proc ::records::drawn {offsets pedestals gain} {
+    set gain [measure::number drawn $gain]
+    return [dict create \
+        read1_drawn_sigma_mv [measure::sigma $offsets] \
+        dds_drawn_sigma_mv [expr {abs($gain) * [measure::sigma $pedestals]}]]
+}
+
 # The record's first line: what ran, from which commit
 proc ::records::heading {name files} {
     variable root
@@ -172,9 +218,23 @@ proc ::records::main {arguments} {
             lassign [measure::read_table $table 2] exposures outputs
             set figures [transfer $exposures $outputs 0.9]
         } else {
-            run $runner [list +params=$params +spreads=$spreads +table=$table]
-            lassign [measure::read_table $table 3] columns read1 dds
-            set figures [fpn $columns $read1 $dds 256]
+            set calibration [file join $records model_fpn_gain.dat]
+            file delete -force $calibration
+            run $runner [list +params=$params +spreads=$spreads +table=$calibration \
+                             +unit_pedestal=1e-3]
+            lassign [measure::read_table $calibration 5] columns - dds - pedestals
+            set gain [dds_gain $columns $dds $pedestals]
+
+            run $runner [list +params=$params +spreads=$spreads +table=$table +dds_gain=$gain]
+            lassign [measure::read_table $table 5] columns read1 dds offsets pedestals
+            set row [fpn $columns $read1 $dds 256]
+            set draws [drawn $offsets $pedestals $gain]
+            set figures [dict create columns [dict get $row columns] dds_gain $gain]
+            foreach figure {read1 dds} {
+                dict set figures ${figure}_sigma_mv [dict get $row ${figure}_sigma_mv]
+                dict set figures ${figure}_drawn_sigma_mv [dict get $draws ${figure}_drawn_sigma_mv]
+            }
+            dict set figures reduction_db [dict get $row reduction_db]
         }
     } message]} {
         set text "[heading $name $files]\nfailed: $message"

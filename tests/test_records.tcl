@@ -72,6 +72,78 @@ test fpn-fractional {a column that is not a whole number must fail} -body {
     fpn_case fpn_fractional.dat 4
 } -returnCodes error -match glob -result "*2.5 is not a whole number*"
 
+# delta-difference gain
+# Each slice reads 6.0 to 6.3 mV without a pedestal, and a pedestal of 1 mV
+# (0.5 mV) moves its output by -0.75 mV (-0.375 mV).
+proc gain_case {name} {
+    lassign [measure::read_table [tests::case_path records $name] 5] columns - dds - pedestals
+    records::dds_gain $columns $dds $pedestals
+}
+
+test dds_gain-known {gain -0.75 with a level for each slice} -body {
+    gain_case fpn_gain.dat
+} -match near -result {{~ -0.75 1e-9}}
+
+test dds_gain-reversed {row order does not matter} -body {
+    gain_case fpn_gain_reversed.dat
+} -match near -result {{~ -0.75 1e-9}}
+
+test dds_gain-none {a row without a pedestal must fail} -body {
+    gain_case fpn_gain_none.dat
+} -returnCodes error -match glob -result "*slice 0 is not read both with and without a pedestal*"
+
+test dds_gain-one_slice {a slice read only with its pedestal must fail} -body {
+    records::dds_gain {0 1 2 3 5 6 7} {6 6 6 6 5 5 5} {0 0 0 0 1 1 1}
+} -returnCodes error -match glob -result "*slice 0 is not read both*"
+
+test dds_gain-garbled {a garbled output must fail} -body {
+    gain_case fpn_gain_garbled.dat
+} -returnCodes error -match glob -result "*fpn_gain_garbled.dat:7:*5.3x5*"
+
+test dds_gain-missing {a missing calibration table must fail} -body {
+    gain_case absent.dat
+} -returnCodes error -match glob -result "*absent.dat*"
+
+test dds_gain-lengths {} -body {
+    records::dds_gain {0 1 2} {6 6} {0 0 1}
+} -returnCodes error -match glob -result "*3 columns, 2 outputs and 3 pedestals*"
+
+# Offsets of 1 to 4 mV have sigma 1.290994 mV, and pedestals of +-0.1 mV have
+# 0.115470 mV, which the gain of -0.75 brings to 0.086603 mV at the output.
+test drawn-known {sample sigmas of the draws at the output} -body {
+    set figures [records::drawn {3 1 4 2} {0.1 -0.1 0.1 -0.1} -0.75]
+    list [dict get $figures read1_drawn_sigma_mv] [dict get $figures dds_drawn_sigma_mv]
+} -match near -result {{~ 1.290994 1e-6} {~ 0.0866025 1e-5}}
+
+test drawn-garbled {} -body {
+    records::drawn {3 1 4 2} {0.1 -0.1 0.1x -0.1} -0.75
+} -returnCodes error -match glob -result "*0.1x*"
+
+# the FPN runner's own checks
+proc fpn_runner {args} {
+    set vvp [file join $::tests::root build model_fpn.vvp]
+    if {![file exists $vvp]} {
+        error "$vvp is missing; run make all"
+    }
+    set table [file join $::tests::root build tests fpn_runner.dat]
+    file mkdir [file dirname $table]
+    set code [catch {exec vvp -n $vvp +params=[tests::case_path model_tt.params] \
+                         +spreads=[tests::case_path model_fpn.params] +table=$table {*}$args 2>@1} output]
+    list $code $output
+}
+
+test fpn_runner-no_mode {neither a unit pedestal nor a gain must fail} -body {
+    fpn_runner
+} -match glob -result {1 *either +unit_pedestal=V or +dds_gain=G*}
+
+test fpn_runner-both {} -body {
+    fpn_runner +unit_pedestal=1e-3 +dds_gain=0.77
+} -match glob -result {1 *either +unit_pedestal=V or +dds_gain=G*}
+
+test fpn_runner-zero_gain {} -body {
+    fpn_runner +dds_gain=0
+} -match glob -result {1 *gain of 0 cannot scale the residue*}
+
 # record of a failed run
 test records-failed_run {a missing runner is recorded as a failure} -body {
     set records [file join $::tests::root build tests records_failed]

@@ -86,7 +86,7 @@ module model_fpn;
 
     // The residue stands for charge injection mismatch of the sample switches.
     // It is added to each signal hold node just after the model has taken its
-    // sample, referred through the read gain to give residual_sigma at the output.
+    // sample.
     always @(negedge shs) begin : add_pedestals
         #0.001;
         for (int k = 0; k < N_COLS; k++)
@@ -114,7 +114,9 @@ module model_fpn;
             read1[k] = out;
             read1_taken[k] = 1;
         end else if (read1_taken[k]) begin
-            $fwrite(record_file, "%0d %.6f %.6f\n", k, read1[k] * 1e3, (read1[k] - out) * 1e3);
+            $fwrite(record_file, "%0d %.6f %.6f %.6f %.6f\n", k, read1[k] * 1e3,
+                    (read1[k] - out) * 1e3,
+                    channel.sub_gain * (offset_r[k] - offset_s[k]) * 1e3, pedestal[k] * 1e3);
             pairs++;
             if (k + STRIP_COLS < N_COLS)
                 load_offsets(k + STRIP_COLS);
@@ -125,7 +127,8 @@ module model_fpn;
 
     initial begin : run
         string params_path, spreads_path, table_path;
-        real   read_gain;
+        real   dds_gain, unit_pedestal, residue_scale;
+        bit    calibrate;
 
         if (!$value$plusargs("params=%s", params_path))
             $fatal(1, "model_fpn: no +params=FILE");
@@ -133,11 +136,19 @@ module model_fpn;
             $fatal(1, "model_fpn: no +spreads=FILE");
         if (!$value$plusargs("table=%s", table_path))
             $fatal(1, "model_fpn: no +table=FILE");
+        calibrate = $value$plusargs("unit_pedestal=%g", unit_pedestal);
+        if (calibrate == $value$plusargs("dds_gain=%g", dds_gain))
+            $fatal(1, "model_fpn: give either +unit_pedestal=V or +dds_gain=G");
+        if (calibrate && !(unit_pedestal > 0.0))
+            $fatal(1, "model_fpn: the unit pedestal must be positive");
+        if (!calibrate && !(dds_gain > 0.01 || dds_gain < -0.01))
+            $fatal(1, "model_fpn: a delta-difference gain of %g cannot scale the residue", dds_gain);
         read_spreads(spreads_path);
         record_file = $fopen(table_path, "w");
         if (record_file == 0)
             $fatal(1, "model_fpn: cannot write %s", table_path);
-        $fwrite(record_file, "# column, read 1 (mV) and delta-difference output (mV) of the channel model, dark\n");
+        $fwrite(record_file, "# column, read 1 and delta-difference output of the channel model, dark,%s\n",
+                " then the drawn read-1 offset at the output and the pedestal on CS (all mV)");
 
         // Load after time zero, so that the model's initial block cannot
         // overwrite the loaded state.
@@ -148,15 +159,21 @@ module model_fpn;
             nominal_r[j] = channel.follower_r_offset[j];
         end
 
-        // The two offsets of a pair are drawn apart, so each carries 1/sqrt(2)
-        // of the read-1 spread. The pedestal reaches the output through the
-        // crowbar's weighted follower gain, curvature aside.
-        read_gain = channel.sub_gain * (channel.crowbar_weight * channel.follower_r_gain
-                  + (1.0 - channel.crowbar_weight) * channel.follower_s_gain);
+        // The calibration row keeps the nominal offsets and puts the unit
+        // pedestal on every other strip, so each slice is read with and
+        // without it. The record's two offsets of a pair are drawn apart, so
+        // each carries 1/sqrt(2) of the read-1 spread, and the residue is
+        // scaled by the delta-difference gain that the calibration measured.
+        residue_scale = calibrate ? 0.0 : residual_sigma / ((dds_gain > 0.0) ? dds_gain : -dds_gain);
         for (int k = 0; k < N_COLS; k++) begin
             offset_s[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
             offset_r[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
-            pedestal[k] = normal() * residual_sigma / read_gain;
+            pedestal[k] = normal() * residue_scale;
+            if (calibrate) begin
+                offset_s[k] = 0.0;
+                offset_r[k] = 0.0;
+                pedestal[k] = ((k / STRIP_COLS) % 2 == 1) ? unit_pedestal : 0.0;
+            end
         end
         for (int k = 0; k < STRIP_COLS; k++)
             load_offsets(k);
