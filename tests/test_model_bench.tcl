@@ -87,4 +87,56 @@ test write_drive-no_root {a drive that names no sequencer under $ROOT must fail}
     bench::write_drive drive4_short.inc
 } -returnCodes error -match glob -result {*names no sequencer*}
 
+# Agreement figures
+# Against the transistors the model's first eight reads differ by at most
+# 5.0 mV in the output (read 3), 3.0 mV in read 1 (read 3) and 3.5 mV in
+# read 2 (read 5). The knee read differs by 10 mV in the output and in read 1,
+# and must count in none of those three.
+proc compare_case {model_log transistor_log} {
+    set model [bench::model_log_reads [tests::case_path model_compare $model_log] 12]
+    set transistor [bench::transistor_reads [tests::case_path model_compare $transistor_log] 9]
+    list $model $transistor
+}
+
+proc agreement_figures {figures} {
+    lmap name {error_mv error_read read1_error_mv read1_error_read read2_error_mv read2_error_read
+               knee_error_mv} {dict get $figures $name}
+}
+
+test agreement-known {known worst differences and the knee} -body {
+    lassign [compare_case model_run.log compare.log] model transistor
+    agreement_figures [bench::agreement $model $transistor 8 8]
+} -match near -result {{~ 5.0 1e-6} 3 {~ 3.0 1e-6} 3 {~ 3.5 1e-6} 5 {~ 10.0 1e-6}}
+
+test agreement-swapped {the model and the transistors in the other order} -body {
+    lassign [compare_case model_run.log compare.log] model transistor
+    agreement_figures [bench::agreement $transistor $model 8 8]
+} -match near -result {{~ 5.0 1e-6} 3 {~ 3.0 1e-6} 3 {~ 3.5 1e-6} 5 {~ 10.0 1e-6}}
+
+test agreement-reads {reads in mV, the output as read 1 minus read 2} -body {
+    lassign [compare_case model_run.log compare.log] model transistor
+    concat [lindex $transistor 8] [lindex $model 5]
+} -match near -result {{~ 2100 1e-9} {~ 1506 1e-9} {~ 594 1e-9} {~ 2000 1e-9} {~ 1508.5 1e-9} {~ 491.5 1e-9}}
+
+test agreement-no_knee {reads that stop before the knee must fail} -body {
+    lassign [compare_case model_run.log compare.log] model transistor
+    bench::agreement $model [lrange $transistor 0 7] 8 8
+} -returnCodes error -match glob -result {*hold no knee read 8*}
+
+test agreement-short {eight transistor reads where nine are expected must fail} -body {
+    compare_case model_run.log compare_short.log
+} -returnCodes error -match glob -result {*8 transistor_read lines, expected 9*}
+
+test agreement-garbled {a garbled model read must fail} -body {
+    compare_case model_run_garbled.log compare.log
+} -returnCodes error -match glob -result {*1.50x1000*}
+
+test agreement-missing {a missing model log must fail} -body {
+    compare_case absent.log compare.log
+} -returnCodes error -match glob -result {*absent.log: cannot open*}
+
+test exposure_parameters-frames {three frames, the knee first in the third} -body {
+    bench::exposure_parameters
+} -result {.param xa0=0 xa1=0.18 xa2=0.36 xa3=0.54 xb0=0.72 xb1=0.90 xb2=0 xb3=0.36 xc0=1.1 xc1=0 xc2=0 xc3=0}
+
 cleanupTests

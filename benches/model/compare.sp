@@ -1,4 +1,4 @@
-watcds model comparison: the channel on transistors at six exposures over two frames
+watcds model comparison: the channel on transistors at six exposures over two frames and one on the knee
 
 .include @HEADER@
 .include @NETLIST@
@@ -8,23 +8,24 @@ watcds model comparison: the channel on transistors at six exposures over two fr
 .include @ROOT@/benches/include/supplies.inc
 .include @ROOT@/benches/include/photodiode.inc
 
-* exposures in units of the saturation charge over the 4 us window, frame 1 then frame 2
+* exposures in units of the saturation charge over the 4 us window, frame by frame
 .param qsat=14f twin=4u
-.param tsecond=6u
+.param tsecond=6u tthird=12u
 @EXPOSURES@
 
 VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
-+ {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0)
++ {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0
++ {tthird} 0 {tthird+0.1n} {vdd_logic} {tthird+20n} {vdd_logic} {tthird+20.1n} 0)
 
-* photodiodes; each photocurrent steps to its second-frame value 50 ns before the second start
+* photodiodes; each photocurrent steps to its next frame's value 50 ns before that frame's start
 DPD0 0 pd0 pdjunction area=25
 DPD1 0 pd1 pdjunction area=25
 DPD2 0 pd2 pdjunction area=25
 DPD3 0 pd3 pdjunction area=25
-BPH0 pd0 0 I=(time < tsecond-50n ? xa0 : xb0)*qsat/twin*(1-exp(-max(v(pd0)-0.2,0)/50m))
-BPH1 pd1 0 I=(time < tsecond-50n ? xa1 : xb1)*qsat/twin*(1-exp(-max(v(pd1)-0.2,0)/50m))
-BPH2 pd2 0 I=(time < tsecond-50n ? xa2 : xb2)*qsat/twin*(1-exp(-max(v(pd2)-0.2,0)/50m))
-BPH3 pd3 0 I=(time < tsecond-50n ? xa3 : xb3)*qsat/twin*(1-exp(-max(v(pd3)-0.2,0)/50m))
+BPH0 pd0 0 I=(time < tsecond-50n ? xa0 : (time < tthird-50n ? xb0 : xc0))*qsat/twin*(1-exp(-max(v(pd0)-0.2,0)/50m))
+BPH1 pd1 0 I=(time < tsecond-50n ? xa1 : (time < tthird-50n ? xb1 : xc1))*qsat/twin*(1-exp(-max(v(pd1)-0.2,0)/50m))
+BPH2 pd2 0 I=(time < tsecond-50n ? xa2 : (time < tthird-50n ? xb2 : xc2))*qsat/twin*(1-exp(-max(v(pd2)-0.2,0)/50m))
+BPH3 pd3 0 I=(time < tsecond-50n ? xa3 : (time < tthird-50n ? xb3 : xc3))*qsat/twin*(1-exp(-max(v(pd3)-0.2,0)/50m))
 XPIX0 pd0 col0 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX1 pd1 col1 pix_rst_n pix_rsel vrst avdd 0 pixel
 XPIX2 pd2 col2 pix_rst_n pix_rsel vrst avdd 0 pixel
@@ -47,12 +48,13 @@ COUT out 0 5p
 .control
 set num_threads=1
 save v(out) v(d_strobe) v(vddl) @SAVE@
-tran 0.2n 12u uic
+* The run ends once the third frame's first column has been read twice.
+tran 0.2n 17.3u uic
 let vth = v(vddl)[0]/2
 
 * read 1 and read 2 of every column, frame by frame
 let k = 0
-while k < 8
+while k < 9
   let first = 2*k + 1
   let second = 2*k + 2
   let t1 = -1

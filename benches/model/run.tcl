@@ -1,5 +1,5 @@
 # Model bench: block runs set the channel model's parameters, then the model and
-# the transistor channel read the same six exposures
+# the transistor channel read the same exposures
 
 package require Tcl 8.6
 
@@ -620,11 +620,17 @@ proc bench::vref_source {} {
 
 # Comparison
 
+# Two frames of four columns from dark to 0.9 of saturation, then a third frame
+# whose first column sits on the knee. The transistor deck stops after that
+# column, so only the model reads the rest of the third frame.
 namespace eval bench {
-    variable compare_exposures {{0 0.18 0.36 0.54} {0.72 0.90 0 0.36}}
-    variable compare_starts_ns {40 6000}
+    variable compare_exposures {{0 0.18 0.36 0.54} {0.72 0.90 0 0.36} {1.1 0 0 0}}
+    variable compare_starts_ns {40 6000 12000}
+    variable compared_reads 8
+    variable knee_read 8
 }
 
+# Returns {read1 read2 dds} in mV for every read of the model run
 proc bench::model_reads {parameters_path} {
     variable root
     variable dir
@@ -644,43 +650,79 @@ proc bench::model_reads {parameters_path} {
                     +starts_ns=[join $compare_starts_ns ,] >& $log} message]} {
         error "model: the model run failed: $message (see $log)"
     }
+    return [model_log_reads $log [expr {4 * [llength $compare_exposures]}]]
+}
+
+proc bench::model_log_reads {log expected} {
+    if {[catch {open $log r} channel]} {
+        error "model: $log: cannot open: $channel"
+    }
+    set text [read $channel]
+    close $channel
     set reads {}
-    set channel [open $log r]
-    foreach line [split [read $channel] \n] {
+    foreach line [split $text \n] {
         if {[string match "read *" $line]} {
             if {![regexp {^read frame=(\d+) column=(\d+) read1=(\S+) read2=(\S+) dds_mv=(\S+)$} \
                       $line -> frame column read1 read2 dds]} {
-                close $channel
                 error "model: $log: unreadable line \"$line\""
             }
-            lappend reads [::measure::number $log $dds]
+            lassign [::measure::numbers $log [list $read1 $read2 $dds]] read1 read2 dds
+            lappend reads [list [expr {$read1 * 1000.0}] [expr {$read2 * 1000.0}] $dds]
         }
     }
-    close $channel
-    if {[llength $reads] != 8} {
-        error "model: $log holds [llength $reads] reads, expected 8"
+    if {[llength $reads] != $expected} {
+        error "model: $log holds [llength $reads] reads, expected $expected"
     }
     return $reads
 }
 
-proc bench::transistor_reads {log} {
+# Returns {read1 read2 dds} in mV for every read of the transistor deck
+proc bench::transistor_reads {log expected} {
     set reads {}
     set index 0
-    foreach read [fit::tagged_lines $log transistor_read 3 8] {
+    foreach read [fit::tagged_lines $log transistor_read 3 $expected] {
         lassign $read number read1 read2
         if {$number != $index} {
             error "model: $log: read $number where $index was expected"
         }
-        lappend reads [expr {($read1 - $read2) * 1000.0}]
+        lappend reads [list [expr {$read1 * 1000.0}] [expr {$read2 * 1000.0}] \
+                           [expr {($read1 - $read2) * 1000.0}]]
         incr index
     }
     return $reads
 }
 
+# Largest model-minus-transistor differences of the delta-difference output,
+# read 1 and read 2 over the first reads, and the difference at the knee read
+proc bench::agreement {model transistor compared knee} {
+    if {[llength $transistor] <= $knee || [llength $model] <= $knee} {
+        error "model: [llength $transistor] transistor and [llength $model] model reads\
+            hold no knee read $knee"
+    }
+    if {$compared < 1 || $compared > $knee} {
+        error "model: $compared compared reads against a knee read $knee"
+    }
+    set result {}
+    foreach name {read1 read2 error} field {0 1 2} {
+        set first [lmap read [lrange $model 0 [expr {$compared - 1}]] {lindex $read $field}]
+        set second [lmap read [lrange $transistor 0 [expr {$compared - 1}]] {lindex $read $field}]
+        lassign [fit::worst_difference $first $second] worst index
+        dict set result [expr {$name eq "error" ? "error_mv" : "${name}_error_mv"}] $worst
+        dict set result [expr {$name eq "error" ? "error_read" : "${name}_error_read"}] $index
+    }
+    lassign [::measure::numbers knee [list [lindex $model $knee 2] [lindex $transistor $knee 2]]] \
+        model_knee transistor_knee
+    dict set result knee_error_mv [expr {abs($model_knee - $transistor_knee)}]
+    return $result
+}
+
 proc bench::exposure_parameters {} {
     variable compare_exposures
+    if {[llength $compare_exposures] != 3} {
+        error "model: the deck takes three frames of exposures"
+    }
     set names {}
-    foreach prefix {xa xb} exposures $compare_exposures {
+    foreach prefix {xa xb xc} exposures $compare_exposures {
         set column 0
         foreach x $exposures {
             lappend names "$prefix$column=$x"
@@ -720,20 +762,32 @@ proc bench::main {} {
     }
 
     # model and transistors
+    variable compared_reads
+    variable knee_read
     set model [model_reads $parameters_path]
     set log [run_deck [write_deck compare.sp compare.sp [list @EXPOSURES@ [exposure_parameters] \
                                                                @SAVE@ {} @WRITE@ {}]]]
-    set transistor [transistor_reads $log]
+    set transistor [transistor_reads $log [expr {$knee_read + 1}]]
 
     set index 0
     foreach a $transistor b $model {
-        puts [format "read %d (frame %d, column %d): %s %.3f mV, %s %.3f mV, %s %.3f mV" \
-                  $index [expr {$index / 4 + 1}] [expr {$index % 4}] transistor $a model $b \
-                  difference [expr {$b - $a}]]
+        if {$index > $knee_read} {
+            break
+        }
+        lassign $a read1 read2 dds
+        lassign $b model1 model2 model_dds
+        puts [format "read %d (frame %d, column %d): transistor %.3f mV (%.3f, %.3f V), model %.3f mV\
+                      (%.3f, %.3f V), differences %.3f mV (%.3f, %.3f mV)" \
+                  $index [expr {$index / 4 + 1}] [expr {$index % 4}] \
+                  $dds [expr {$read1 / 1000.0}] [expr {$read2 / 1000.0}] \
+                  $model_dds [expr {$model1 / 1000.0}] [expr {$model2 / 1000.0}] \
+                  [expr {$model_dds - $dds}] [expr {$model1 - $read1}] [expr {$model2 - $read2}]]
         incr index
     }
-    lassign [fit::worst_difference $model $transistor] error worst
-    puts [format "error_mv = %.4f" $error]
+    set figures [agreement $model $transistor $compared_reads $knee_read]
+    foreach name {error_mv read1_error_mv read2_error_mv knee_error_mv} {
+        puts [format "%s = %.4f" $name [dict get $figures $name]]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
