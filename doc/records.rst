@@ -8,9 +8,10 @@ short record into ``build/records/`` and prints the record. A run that fails is
 recorded too, with its reason, and the target then exits non-zero.
 
 Every figure below comes from the model, not from the schematic or the
-extracted strip. The runs used commit 23b6b07, with the parameters that the
-model bench fitted at tt (``tests/cases/model_tt.params``, whose first line
-names the run that wrote it).
+extracted strip. Both records were run on commit 70568e9, with the parameters
+that the model bench fitted at tt (``tests/cases/model_tt.params``, whose first
+line names the run that wrote it). The transfer record gave the same figures as
+its earlier run on 23b6b07.
 
 Transfer
 --------
@@ -50,27 +51,47 @@ of its three seeds (``tests/cases/model_fpn.params``). The model holds one
 offset pair per slice of the strip, so the runner writes each column's pair
 into its slice's place before the column is selected.
 
+The residue is drawn on CS, but its spread is given at the output, so the
+target first measures the gain from CS to the delta-difference output. It
+reads the row once with the nominal offsets and a 1 mV pedestal on CS in every
+other strip of four, and fits one dark level for each slice and one gain. The
+second run draws the row and divides the residue by that gain. At tt the gain
+is -0.7745 (a pedestal on CS lowers read 1). The record of 23b6b07 divided by
+the linear read gain of 0.889 instead, which leaves out the followers'
+curvature and the s follower's coupling to bus_r, so its residue was 13% small
+and its delta-difference sigma (0.207 mV) and reduction (17.29 dB) were off.
+
+The record also gives the sample sigma of what was drawn, referred to the
+output: the read-1 offsets, and the pedestals times the gain.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Intended
      - Drawn
      - Over the row
+   * - DDS gain of a pedestal on CS
+     -
+     -
+     - -0.7745
    * - read 1 sigma
      - 1.56 mV
-     - 1.512 mV
+     - 1.506 mV
+     - 1.514 mV
    * - delta-difference sigma
      - 0.25 mV
-     - 0.207 mV
+     - 0.237 mV
+     - 0.237 mV
    * - reduction
-     -
-     - 17.29 dB
+     - 15.90 dB
+     - 16.06 dB
+     - 16.10 dB
 
-A sigma taken over 256 columns has a sampling spread of about 4.4%. Read 1
-lies within it of what was drawn. The delta-difference sigma comes out 17%
-low, more than the sampling spread explains. The runner refers the residue
-to the output through the crowbar's weighted follower gain and leaves out the
-followers' curvature and the s follower's coupling to bus_r, which the fitted
-tt parameters now hold. That is the likely cause, but it was not traced
-further. The
-model removes the follower offsets entirely, and only that residue is left.
+A sigma taken over 256 columns has a sampling spread of about 4.4%. The draws
+came out 3.5% (offsets) and 5.2% (residue) under the intended spreads, and the
+row reproduces its draws: the delta-difference sigma matches the drawn one to
+0.1%, and read 1 lies 0.5% above its drawn offsets because the residue adds to
+it. The model removes the follower offsets entirely, so only the residue is left
+after the crowbar. The reduction of 16.1 dB lies in the range that the fpn bench
+printed at tt on the extracted strip (16.0 to 19.1 dB over three seeds).
