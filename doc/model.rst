@@ -129,7 +129,127 @@ the comparison run.
        bus_r - bus_s lies between -0.05 and 0.75 V
      - subtractor gain, curve, common-mode gain and offset
    * - ``compare.sp``
-     - the channel as in the channel bench, two frames at x = 0, 0.18, 0.36,
-       0.54 and x = 0.72, 0.90, 0, 0.36
-     - none; the model reads the same exposures and ``error_mv`` is the largest
-       difference of the eight delta-difference outputs
+     - the channel as in the channel bench, three frames at x = 0, 0.18, 0.36,
+       0.54, then x = 0.72, 0.90, 0, 0.36, then x = 1.1 on column 0, after
+       whose second read the run ends
+     - none; the model reads the same exposures
+
+Agreement
+---------
+
+The model and the transistors are compared read by read. Every figure is the
+largest absolute difference, model minus transistors, over the eight reads of
+the first two frames (six exposures from dark to 0.9 of saturation), except
+the knee, which is the one read at 1.1 of saturation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Compares
+     - Row (signoff/watcds.toml)
+   * - ``model.error_mv``
+     - delta-difference output, read 1 minus read 2
+     - model_agreement, at most 3 mV
+   * - ``model.read1_error_mv``
+     - read 1, the output before the crowbar
+     - model_read1, at most 3 mV
+   * - ``model.read2_error_mv``
+     - read 2, the output after the crowbar
+     - model_read2, at most 1.5 mV
+   * - ``model.knee_error_mv``
+     - delta-difference output at 1.1 of saturation
+     - model_knee, at most 3 mV
+
+The output alone hides part of the model. Read 2 sits near VREF for every
+exposure, and what it holds is the crowbar's law and the followers' curvature.
+For example, with the fitted crowbar weight (0.50) set to 0, the model's output
+moves by at most 2.7 mV at tt and 1.1 mV at ss_cold, and its error at ss_cold
+stays at 1.7 mV, inside the 3 mV of model_agreement, while its read-2 error goes
+from 0.80 to 2.21 mV at tt and from 1.08 to 2.19 mV at ss_cold. An offset that
+both reads share never reaches the output at all. Leaving out the subtractor's
+common-mode gain (0.008) moves both reads by about 18 mV at tt and the output
+error by less than 0.1 mV. These slipped cases ran the bench's own parameters,
+with the one value changed, through ``build/model_run.vvp`` against the same
+transistor reads. Read 2 is held to half of the output's 3 mV, so that the
+errors of both reads together stay within it. The knee row was added because
+it is met with more than 1.2 mV to spare at every corner.
+
+The figures of the three corners are given below. The tt run is the one from a
+path with capitals described in the next section, and ss_cold and ff_hot ran
+in the project's worktree on 5823771, whose bench is that of 1c52eb3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``error_mv``
+     - 3
+     - 1.583
+     - 1.047
+     - 1.881
+   * - ``read1_error_mv``
+     - 3
+     - 1.941
+     - 1.232
+     - 3.131
+   * - ``read2_error_mv``
+     - 1.5
+     - 0.799
+     - 1.080
+     - 2.475
+   * - ``knee_error_mv``
+     - 3
+     - 0.323
+     - 1.226
+     - 1.741
+
+The output error and its reads are the same as before the knee frame was added
+(1.58, 1.05 and 1.88 mV in the README's results), because the third frame starts
+after the second has been read. Read 1 and read 2 miss their rows at ff_hot. Both
+worst reads are on column 2. There the model puts both reads about 1.6 mV above
+column 0, following the s follower offsets that the readout deck fits, while
+the transistors give column 2 a read 1 only 0.9 mV above column 0 and the same
+read 2. The cause has not been traced yet.
+
+Running from any path
+---------------------
+
+ngspice lowercases the text of a ``.model`` line, the path in d_cosim's
+``sim_args`` included. The bench therefore writes its drive includes with the
+sequencer named as ``./cosim_sequencer.vvp`` and ``./cosim_sequencer_short.vvp``,
+links those names in its run folder to the builds in ``build/``, and runs
+ngspice in the run folder. signoff does the same for plain decks.
+
+A clone of commit 1c52eb3 under ``/work/tmp-model/CapsDir/watcds`` ran the whole
+bench after ``make all`` with::
+
+    signoff sim signoff/watcds.toml model --corner tt -j 1 --out build/sim/model_caps
+
+and printed the tt figures in the table above, with the same fitted parameters
+as a run from the worktree. ``tests/test_model_bench.tcl`` writes the drive for
+a project copy under ``build/tests/copies/CapsDir/Watcds`` and has ngspice run
+the sequencer through it in a short deck.
+
+Cost
+----
+
+With the machine shared by other runs (a load of about 9 on 8 cores), one
+corner took 14.4 to 14.8 minutes of wall time and 825 to 867 s of CPU time
+in one process, of which the subtractor deck took under a second, the pixel
+deck 50 to 60 s, the readout deck 292 to 328 s and the comparison 491 to 498 s.
+Without the knee frame the same tt run took 12.1 minutes and 692 s of CPU time
+(comparison 364 s). The transistor deck of the third frame stops after the knee
+column's second read, which saves the other three columns.
+
+Every transient deck runs with a maximum step of 0.2 ns (1 ns in the pixel
+deck), which ngspice takes from the print step, and the 4 us integration of
+each frame costs as much per microsecond as the reads. No cheaper form was
+found that keeps the same exposures, read instants and steps. KLU in place of
+ngspice's own sparse solver gave the same number of time points on the pixel
+deck and saved 8% of its time.
