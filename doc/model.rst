@@ -122,7 +122,7 @@ the comparison run.
    * - ``readout.sp``
      - the channel with its sequencer (INT_CYCLES 20), the column lines driven
        through 5 kOhm at twelve known signal and three reset levels over three
-       frames
+       frames, each column high in one frame and low in another
      - pedestals, crowbar, followers, park levels, output time constant
    * - ``subtractor.sp``
      - the subtractor with the bias, DC sweeps of both inputs, fitted where

@@ -337,9 +337,12 @@ proc bench::transfer_error {samples vrst floor slope overdrive lag} {
 
 # Read path
 
-# Column lines of the readout deck: signal levels by frame, then reset levels
+# Column lines of the readout deck: signal levels by frame, then reset levels.
+# Each column gets a high, a middle and a low level over the three frames.
+# With each column kept to one band, its fitted follower offset took up the
+# followers' curvature beyond the square term (1.6 mV on column 2 at ff_hot).
 namespace eval bench {
-    variable readout_signal {{1.40 1.15 0.90 0.70} {1.30 1.05 0.80 0.65} {1.35 1.10 0.85 0.75}}
+    variable readout_signal {{1.40 1.15 0.90 0.70} {0.65 1.30 1.05 0.80} {0.85 0.75 1.35 1.10}}
     variable readout_reset {1.42 1.38 1.45}
     variable readout_starts {40e-9 3100e-9 6200e-9}
 }
