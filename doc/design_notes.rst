@@ -467,3 +467,32 @@ in its signal pedestal. The model has no memory of earlier frames, so this
 shift stays in its error. The first column of a row is also kicked about
 0.4 mV more on CR when the park path lets go of the buses, which the model
 spreads over all columns.
+
+Model bench: runs from any path, read errors and the FPN record's gain
+----------------------------------------------------------------------
+
+A clone under a folder named with capitals failed the model bench at its read
+path deck ('Unable to open input file' from Icarus). ngspice lowercases the
+``.model`` line of d_cosim, so the absolute path of the sequencer that the
+bench wrote into its drives no longer existed. The drives now name a
+lowercase link in the run folder (``./cosim_sequencer_short.vvp``), and ngspice
+runs in that folder.
+
+The first runs of the new read rows met them at tt and ss_cold but missed both
+at ff_hot (read 1 by 3.13 mV, read 2 by 2.48 mV against 3 and 1.5 mV). Both
+worst reads were on column 2, which the model put 1.6 mV above column 0 in both
+reads, while the transistors' hold nodes and buses in the comparison gave
+columns 0 and 2 the same follower offset within 0.03 mV. The read path deck had
+kept each column to one band of levels (column 0 high, column 3 low) in all
+three frames, so each column's fitted offset also took up the followers'
+curvature beyond the square term over its own band. The deck now gives every
+column a high, a middle and a low level over the three frames. Refitted
+against the same transistor reads, read 2 came to within 0.33 to 0.38 mV at
+all three corners and read 1 to within 1.0 to 2.4 mV, while the output's own
+error moved from 1.58, 1.05 and 1.88 mV to 1.76, 1.02 and 2.21 mV.
+
+The FPN record divided the residue that it draws on CS by the linear read gain
+(0.889 at tt). The gain that a pedestal on CS really has at the output is
+-0.7745, because the followers' curvature and the s follower's coupling to
+bus_r take part, so the record drew its residue 13% small. It now measures
+that gain on a calibration row first.
