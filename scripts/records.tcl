@@ -103,50 +103,78 @@ proc ::records::fpn {columns read1 dds count} {
         reduction_db [measure::ratio_db $read1_sigma $dds_sigma]]
 }
 
-# Gain from a pedestal on CS to the delta-difference output, from a calibration
-# row in which some columns carry a pedestal and the others none. Each slice of
-# the strip keeps its own dark output, so the fit holds one level a slice and
-# one gain for all.
-proc ::records::dds_gain {columns dds pedestals {slices 4}} {
-    set columns [measure::numbers dds_gain $columns]
-    set dds [measure::numbers dds_gain $dds]
-    set pedestals [measure::numbers dds_gain $pedestals]
-    if {[llength $dds] != [llength $columns] || [llength $pedestals] != [llength $columns]} {
-        error "dds_gain: [llength $columns] columns, [llength $dds] outputs and\
-            [llength $pedestals] pedestals"
+# Gains of a figure (read 1 or the delta-difference output) to unit steps,
+# from a calibration row in which some columns carry one step and the others
+# none. Each slice of the strip keeps its own level, so the fit holds one level
+# a slice and one gain a step. Returns the gains in the order of the steps.
+proc ::records::gains {columns values steps {slices 4}} {
+    set columns [measure::numbers gains $columns]
+    set values [measure::numbers gains $values]
+    set steps [lmap step $steps {measure::numbers gains $step}]
+    foreach step $steps {
+        if {[llength $step] != [llength $columns]} {
+            error "gains: [llength $columns] columns but a step list of [llength $step]"
+        }
     }
+    if {[llength $values] != [llength $columns]} {
+        error "gains: [llength $columns] columns but [llength $values] values"
+    }
+
     set rows {}
-    set with {}
-    set without {}
-    foreach column $columns pedestal $pedestals {
+    set seen {}
+    set index 0
+    foreach column $columns {
         if {$column != round($column) || $column < 0} {
-            error "dds_gain: column $column is not a whole number"
+            error "gains: column $column is not a whole number"
         }
         set slice [expr {round($column) % $slices}]
-        if {$pedestal == 0.0} {
-            dict set without $slice 1
-        } else {
-            dict set with $slice 1
-        }
         set row [lrepeat $slices 0.0]
         lset row $slice 1.0
-        lappend rows [concat $row [list $pedestal]]
+        set stepped {}
+        set number 0
+        foreach step $steps {
+            set value [lindex $step $index]
+            lappend row $value
+            if {$value != 0.0} {
+                lappend stepped $number
+            }
+            incr number
+        }
+        if {[llength $stepped] == 0} {
+            dict set seen $slice none 1
+        } elseif {[llength $stepped] == 1} {
+            dict set seen $slice [lindex $stepped 0] 1
+        }
+        lappend rows $row
+        incr index
     }
     for {set slice 0} {$slice < $slices} {incr slice} {
-        if {![dict exists $with $slice] || ![dict exists $without $slice]} {
-            error "dds_gain: slice $slice is not read both with and without a pedestal"
+        if {![dict exists $seen $slice none]} {
+            error "gains: slice $slice is never read without a step"
+        }
+        for {set number 0} {$number < [llength $steps]} {incr number} {
+            if {![dict exists $seen $slice $number]} {
+                error "gains: slice $slice is never read with step [expr {$number + 1}] alone"
+            }
         }
     }
-    return [lindex [fit::least_squares $rows $dds] end]
+    return [lrange [fit::least_squares $rows $values] $slices end]
 }
 
-# Sample sigmas of what the record drew, at the output: the read-1 offsets as
-# drawn, and the pedestals through the delta-difference gain
-proc ::records::drawn {offsets pedestals gain} {
-    set gain [measure::number drawn $gain]
+# Sample sigmas of what the record drew, at the output: the follower offsets
+# through their read-1 gains, and the pedestals through the delta-difference gain
+proc ::records::drawn {offsets_s offsets_r pedestals offset_s_gain offset_r_gain dds_gain} {
+    lassign [measure::numbers drawn [list $offset_s_gain $offset_r_gain $dds_gain]] \
+        offset_s_gain offset_r_gain dds_gain
+    set offsets_s [measure::numbers drawn $offsets_s]
+    set offsets_r [measure::numbers drawn $offsets_r]
+    if {[llength $offsets_s] != [llength $offsets_r]} {
+        error "drawn: [llength $offsets_s] s offsets but [llength $offsets_r] r offsets"
+    }
+    set read1 [lmap s $offsets_s r $offsets_r {expr {$offset_s_gain * $s + $offset_r_gain * $r}}]
     return [dict create \
-        read1_drawn_sigma_mv [measure::sigma $offsets] \
-        dds_drawn_sigma_mv [expr {abs($gain) * [measure::sigma $pedestals]}]]
+        read1_drawn_sigma_mv [measure::sigma $read1] \
+        dds_drawn_sigma_mv [expr {abs($dds_gain) * [measure::sigma $pedestals]}]]
 }
 
 # The record's first line: what ran, from which commit
@@ -220,16 +248,19 @@ proc ::records::main {arguments} {
         } else {
             set calibration [file join $records model_fpn_gain.dat]
             file delete -force $calibration
-            run $runner [list +params=$params +spreads=$spreads +table=$calibration \
-                             +unit_pedestal=1e-3]
-            lassign [measure::read_table $calibration 5] columns - dds - pedestals
-            set gain [dds_gain $columns $dds $pedestals]
+            run $runner [list +params=$params +spreads=$spreads +table=$calibration +unit=1e-3]
+            lassign [measure::read_table $calibration 6] columns read1 dds offsets_s offsets_r pedestals
+            set dds_gain [lindex [gains $columns $dds [list $pedestals $offsets_s $offsets_r]] 0]
+            lassign [gains $columns $read1 [list $offsets_s $offsets_r $pedestals]] \
+                offset_s_gain offset_r_gain
 
-            run $runner [list +params=$params +spreads=$spreads +table=$table +dds_gain=$gain]
-            lassign [measure::read_table $table 5] columns read1 dds offsets pedestals
+            run $runner [list +params=$params +spreads=$spreads +table=$table +dds_gain=$dds_gain \
+                             +offset_s_gain=$offset_s_gain +offset_r_gain=$offset_r_gain]
+            lassign [measure::read_table $table 6] columns read1 dds offsets_s offsets_r pedestals
             set row [fpn $columns $read1 $dds 256]
-            set draws [drawn $offsets $pedestals $gain]
-            set figures [dict create columns [dict get $row columns] dds_gain $gain]
+            set draws [drawn $offsets_s $offsets_r $pedestals $offset_s_gain $offset_r_gain $dds_gain]
+            set figures [dict create columns [dict get $row columns] dds_gain $dds_gain \
+                             offset_s_gain $offset_s_gain offset_r_gain $offset_r_gain]
             foreach figure {read1 dds} {
                 dict set figures ${figure}_sigma_mv [dict get $row ${figure}_sigma_mv]
                 dict set figures ${figure}_drawn_sigma_mv [dict get $draws ${figure}_drawn_sigma_mv]

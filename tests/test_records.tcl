@@ -72,51 +72,56 @@ test fpn-fractional {a column that is not a whole number must fail} -body {
     fpn_case fpn_fractional.dat 4
 } -returnCodes error -match glob -result "*2.5 is not a whole number*"
 
-# delta-difference gain
-# Each slice reads 6.0 to 6.3 mV without a pedestal, and a pedestal of 1 mV
-# (0.5 mV) moves its output by -0.75 mV (-0.375 mV).
+# calibration gains
+# Each slice reads its own level without a step. A unit pedestal moves the
+# output by -0.75 and read 1 by -0.8, the s offset moves read 1 by -1.0 and the
+# output by 0.01, and the r offset read 1 by 0.9 and the output by -0.02.
 proc gain_case {name} {
-    lassign [measure::read_table [tests::case_path records $name] 5] columns - dds - pedestals
-    records::dds_gain $columns $dds $pedestals
+    lassign [measure::read_table [tests::case_path records $name] 6] columns read1 dds s r p
+    concat [records::gains $columns $dds [list $p $s $r]] [records::gains $columns $read1 [list $s $r $p]]
 }
 
-test dds_gain-known {gain -0.75 with a level for each slice} -body {
+test gains-known {output and read-1 gains with a level for each slice} -body {
     gain_case fpn_gain.dat
-} -match near -result {{~ -0.75 1e-9}}
+} -match near -result {{~ -0.75 1e-9} {~ 0.01 1e-7} {~ -0.02 1e-7} {~ -1.0 1e-9} {~ 0.9 1e-9} {~ -0.8 1e-9}}
 
-test dds_gain-reversed {row order does not matter} -body {
+test gains-reversed {row order does not matter} -body {
     gain_case fpn_gain_reversed.dat
-} -match near -result {{~ -0.75 1e-9}}
+} -match near -result {{~ -0.75 1e-9} {~ 0.01 1e-7} {~ -0.02 1e-7} {~ -1.0 1e-9} {~ 0.9 1e-9} {~ -0.8 1e-9}}
 
-test dds_gain-none {a row without a pedestal must fail} -body {
+test gains-none {a row without steps must fail} -body {
     gain_case fpn_gain_none.dat
-} -returnCodes error -match glob -result "*slice 0 is not read both with and without a pedestal*"
+} -returnCodes error -match glob -result "*slice 0 is never read with step 1 alone*"
 
-test dds_gain-one_slice {a slice read only with its pedestal must fail} -body {
-    records::dds_gain {0 1 2 3 5 6 7} {6 6 6 6 5 5 5} {0 0 0 0 1 1 1}
-} -returnCodes error -match glob -result "*slice 0 is not read both*"
+test gains-no_plain {a slice never read without a step must fail} -body {
+    records::gains {0 1 2 3 4 5 6 7} {6 6 6 6 5 5 5 5} {{0 0 0 1 1 1 1 1}}
+} -returnCodes error -match glob -result "*slice 3 is never read without a step*"
 
-test dds_gain-garbled {a garbled output must fail} -body {
+test gains-garbled {a garbled output must fail} -body {
     gain_case fpn_gain_garbled.dat
-} -returnCodes error -match glob -result "*fpn_gain_garbled.dat:7:*5.3x5*"
+} -returnCodes error -match glob -result "*fpn_gain_garbled.dat:7:*5.3x50000*"
 
-test dds_gain-missing {a missing calibration table must fail} -body {
+test gains-missing {a missing calibration table must fail} -body {
     gain_case absent.dat
 } -returnCodes error -match glob -result "*absent.dat*"
 
-test dds_gain-lengths {} -body {
-    records::dds_gain {0 1 2} {6 6} {0 0 1}
-} -returnCodes error -match glob -result "*3 columns, 2 outputs and 3 pedestals*"
+test gains-lengths {} -body {
+    records::gains {0 1 2} {6 6} {{0 0 1}}
+} -returnCodes error -match glob -result "*3 columns but 2 values*"
 
-# Offsets of 1 to 4 mV have sigma 1.290994 mV, and pedestals of +-0.1 mV have
-# 0.115470 mV, which the gain of -0.75 brings to 0.086603 mV at the output.
+# The s offsets {1 2 3 4} mV through -1.0 and the r offsets {0 0 0 0} give
+# read-1 offsets of sigma 1.290994 mV; the r offsets {4 3 2 1} through 0.5 then
+# add 0.5 (4 - k) - k, sigma 1.5 x 1.290994 = 1.936492 mV. Pedestals of
+# +-0.1 mV have 0.115470 mV, which -0.75 brings to 0.086603 mV.
 test drawn-known {sample sigmas of the draws at the output} -body {
-    set figures [records::drawn {3 1 4 2} {0.1 -0.1 0.1 -0.1} -0.75]
-    list [dict get $figures read1_drawn_sigma_mv] [dict get $figures dds_drawn_sigma_mv]
-} -match near -result {{~ 1.290994 1e-6} {~ 0.0866025 1e-5}}
+    set first [records::drawn {1 2 3 4} {0 0 0 0} {0.1 -0.1 0.1 -0.1} -1.0 0.5 -0.75]
+    set second [records::drawn {1 2 3 4} {4 3 2 1} {0.1 -0.1 0.1 -0.1} -1.0 0.5 -0.75]
+    list [dict get $first read1_drawn_sigma_mv] [dict get $first dds_drawn_sigma_mv] \
+        [dict get $second read1_drawn_sigma_mv]
+} -match near -result {{~ 1.290994 1e-6} {~ 0.0866025 1e-5} {~ 1.936492 1e-6}}
 
 test drawn-garbled {} -body {
-    records::drawn {3 1 4 2} {0.1 -0.1 0.1x -0.1} -0.75
+    records::drawn {3 1 4 2} {0 0 0 0} {0.1 -0.1 0.1x -0.1} -1.0 0.9 -0.75
 } -returnCodes error -match glob -result "*0.1x*"
 
 # the FPN runner's own checks
@@ -134,15 +139,19 @@ proc fpn_runner {args} {
 
 test fpn_runner-no_mode {neither a unit pedestal nor a gain must fail} -body {
     fpn_runner
-} -match glob -result {1 *either +unit_pedestal=V or +dds_gain=G*}
+} -match glob -result {1 *either +unit=V or +dds_gain=G*}
 
 test fpn_runner-both {} -body {
-    fpn_runner +unit_pedestal=1e-3 +dds_gain=0.77
-} -match glob -result {1 *either +unit_pedestal=V or +dds_gain=G*}
+    fpn_runner +unit=1e-3 +dds_gain=0.77 +offset_s_gain=-1 +offset_r_gain=0.9
+} -match glob -result {1 *either +unit=V or +dds_gain=G*}
+
+test fpn_runner-one_gain_short {a record run without the r offset's gain must fail} -body {
+    fpn_runner +dds_gain=0.77 +offset_s_gain=-1
+} -match glob -result {1 *either +unit=V or +dds_gain=G*}
 
 test fpn_runner-zero_gain {} -body {
-    fpn_runner +dds_gain=0
-} -match glob -result {1 *gain of 0 cannot scale the residue*}
+    fpn_runner +dds_gain=0 +offset_s_gain=-1 +offset_r_gain=0.9
+} -match glob -result {1 *gains of 0, -1 and 0.9 cannot scale the draws*}
 
 # record of a failed run
 test records-failed_run {a missing runner is recorded as a failure} -body {

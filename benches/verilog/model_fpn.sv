@@ -114,9 +114,8 @@ module model_fpn;
             read1[k] = out;
             read1_taken[k] = 1;
         end else if (read1_taken[k]) begin
-            $fwrite(record_file, "%0d %.6f %.6f %.6f %.6f\n", k, read1[k] * 1e3,
-                    (read1[k] - out) * 1e3,
-                    channel.sub_gain * (offset_r[k] - offset_s[k]) * 1e3, pedestal[k] * 1e3);
+            $fwrite(record_file, "%0d %.6f %.6f %.6f %.6f %.6f\n", k, read1[k] * 1e3,
+                    (read1[k] - out) * 1e3, offset_s[k] * 1e3, offset_r[k] * 1e3, pedestal[k] * 1e3);
             pairs++;
             if (k + STRIP_COLS < N_COLS)
                 load_offsets(k + STRIP_COLS);
@@ -127,8 +126,9 @@ module model_fpn;
 
     initial begin : run
         string params_path, spreads_path, table_path;
-        real   dds_gain, unit_pedestal, residue_scale;
-        bit    calibrate;
+        real   dds_gain, offset_s_gain, offset_r_gain, unit;
+        real   residue_scale, offset_s_scale, offset_r_scale;
+        bit    calibrate, scaled;
 
         if (!$value$plusargs("params=%s", params_path))
             $fatal(1, "model_fpn: no +params=FILE");
@@ -136,19 +136,24 @@ module model_fpn;
             $fatal(1, "model_fpn: no +spreads=FILE");
         if (!$value$plusargs("table=%s", table_path))
             $fatal(1, "model_fpn: no +table=FILE");
-        calibrate = $value$plusargs("unit_pedestal=%g", unit_pedestal);
-        if (calibrate == $value$plusargs("dds_gain=%g", dds_gain))
-            $fatal(1, "model_fpn: give either +unit_pedestal=V or +dds_gain=G");
-        if (calibrate && !(unit_pedestal > 0.0))
-            $fatal(1, "model_fpn: the unit pedestal must be positive");
-        if (!calibrate && !(dds_gain > 0.01 || dds_gain < -0.01))
-            $fatal(1, "model_fpn: a delta-difference gain of %g cannot scale the residue", dds_gain);
+        calibrate = $value$plusargs("unit=%g", unit);
+        scaled = $value$plusargs("dds_gain=%g", dds_gain);
+        scaled &= $value$plusargs("offset_s_gain=%g", offset_s_gain);
+        scaled &= $value$plusargs("offset_r_gain=%g", offset_r_gain);
+        if (calibrate == scaled)
+            $fatal(1, "model_fpn: give either +unit=V or +dds_gain=G +offset_s_gain=G +offset_r_gain=G");
+        if (calibrate && !(unit > 0.0))
+            $fatal(1, "model_fpn: the unit step must be positive");
+        if (scaled && !(dds_gain * dds_gain > 1e-4 && offset_s_gain * offset_s_gain > 1e-4
+                        && offset_r_gain * offset_r_gain > 1e-4))
+            $fatal(1, "model_fpn: gains of %g, %g and %g cannot scale the draws",
+                   dds_gain, offset_s_gain, offset_r_gain);
         read_spreads(spreads_path);
         record_file = $fopen(table_path, "w");
         if (record_file == 0)
             $fatal(1, "model_fpn: cannot write %s", table_path);
         $fwrite(record_file, "# column, read 1 and delta-difference output of the channel model, dark,%s\n",
-                " then the drawn read-1 offset at the output and the pedestal on CS (all mV)");
+                " then the s and r follower offsets and the pedestal on CS as drawn (all mV)");
 
         // Load after time zero, so that the model's initial block cannot
         // overwrite the loaded state.
@@ -159,20 +164,25 @@ module model_fpn;
             nominal_r[j] = channel.follower_r_offset[j];
         end
 
-        // The calibration row keeps the nominal offsets and puts the unit
-        // pedestal on every other strip, so each slice is read with and
-        // without it. The record's two offsets of a pair are drawn apart, so
-        // each carries 1/sqrt(2) of the read-1 spread, and the residue is
-        // scaled by the delta-difference gain that the calibration measured.
-        residue_scale = calibrate ? 0.0 : residual_sigma / ((dds_gain > 0.0) ? dds_gain : -dds_gain);
+        // The calibration row keeps the nominal offsets and steps, by one unit,
+        // the pedestal on CS in the second strip of every four, the s follower's
+        // offset in the third and the r follower's in the fourth, so each slice
+        // is read with and without each step. The record draws the two offsets
+        // of a pair apart, each for 1/sqrt(2) of the read-1 spread through its
+        // measured gain, and the residue through the delta-difference gain.
+        if (scaled) begin
+            residue_scale = residual_sigma / ((dds_gain > 0.0) ? dds_gain : -dds_gain);
+            offset_s_scale = read1_sigma / ($sqrt(2.0) * ((offset_s_gain > 0.0) ? offset_s_gain : -offset_s_gain));
+            offset_r_scale = read1_sigma / ($sqrt(2.0) * ((offset_r_gain > 0.0) ? offset_r_gain : -offset_r_gain));
+        end
         for (int k = 0; k < N_COLS; k++) begin
-            offset_s[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
-            offset_r[k] = normal() * read1_sigma / (channel.sub_gain * $sqrt(2.0));
+            offset_s[k] = normal() * offset_s_scale;
+            offset_r[k] = normal() * offset_r_scale;
             pedestal[k] = normal() * residue_scale;
             if (calibrate) begin
-                offset_s[k] = 0.0;
-                offset_r[k] = 0.0;
-                pedestal[k] = ((k / STRIP_COLS) % 2 == 1) ? unit_pedestal : 0.0;
+                offset_s[k] = ((k / STRIP_COLS) % 4 == 2) ? unit : 0.0;
+                offset_r[k] = ((k / STRIP_COLS) % 4 == 3) ? unit : 0.0;
+                pedestal[k] = ((k / STRIP_COLS) % 4 == 1) ? unit : 0.0;
             end
         end
         for (int k = 0; k < STRIP_COLS; k++)
