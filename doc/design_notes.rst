@@ -495,4 +495,8 @@ The FPN record divided the residue that it draws on CS by the linear read gain
 (0.889 at tt). The gain that a pedestal on CS really has at the output is
 -0.7745, because the followers' curvature and the s follower's coupling to
 bus_r take part, so the record drew its residue 13% small. It now measures
-that gain on a calibration row first.
+that gain on a calibration row first. With the tt parameters of 46866ca, whose
+columns no longer differ in offset, read 1 over the row came out 5% under its
+draws, because an r offset reaches read 1 with only 0.90 of the s offset's gain
+(the s follower follows 0.10 of bus_r). The calibration row measures the
+read-1 gain of each offset too, and the row now reproduces its draws to 0.2%.

@@ -8,10 +8,9 @@ short record into ``build/records/`` and prints the record. A run that fails is
 recorded too, with its reason, and the target then exits non-zero.
 
 Every figure below comes from the model, not from the schematic or the
-extracted strip. Both records were run on commit 70568e9, with the parameters
-that the model bench fitted at tt (``tests/cases/model_tt.params``, whose first
-line names the run that wrote it). The transfer record gave the same figures as
-its earlier run on 23b6b07.
+extracted strip. Both records were run on commit d1efda0, with the parameters
+that the model bench fitted at tt on 46866ca (``tests/cases/model_tt.params``,
+whose first line names the run that wrote it).
 
 Transfer
 --------
@@ -30,15 +29,20 @@ sweep. The swing within 1% is found as in the linearity bench.
    * - read pairs
      - 301
    * - dark output
-     - 6.05 mV
+     - 6.23 mV
    * - slope of the fitted line
-     - 545.0 mV per saturation charge
+     - 544.8 mV per saturation charge
    * - largest deviation up to 0.9 of saturation
      - 0.29% of the full swing
    * - full swing
-     - 640.7 mV
+     - 640.3 mV
    * - swing within 1% of a best-fit line
-     - 540.4 mV
+     - 540.0 mV
+
+The parameters of 23b6b07 gave 6.05 mV, 545.0 mV, 0.29%, 640.7 mV and
+540.4 mV. The tt fit of 46866ca differs in its read path parameters, after the
+readout deck was changed to give every column levels over the whole range
+(doc/design_notes.rst).
 
 FPN row
 -------
@@ -51,18 +55,21 @@ of its three seeds (``tests/cases/model_fpn.params``). The model holds one
 offset pair per slice of the strip, so the runner writes each column's pair
 into its slice's place before the column is selected.
 
-The residue is drawn on CS, but its spread is given at the output, so the
-target first measures the gain from CS to the delta-difference output. It
-reads the row once with the nominal offsets and a 1 mV pedestal on CS in every
-other strip of four, and fits one dark level for each slice and one gain. The
-second run draws the row and divides the residue by that gain. At tt the gain
-is -0.7745 (a pedestal on CS lowers read 1). The record of 23b6b07 divided by
-the linear read gain of 0.889 instead, which leaves out the followers'
-curvature and the s follower's coupling to bus_r, so its residue was 13% small
-and its delta-difference sigma (0.207 mV) and reduction (17.29 dB) were off.
+The draws are given at the output, so the target first measures how each one
+gets there. It reads the row once with the nominal offsets and a step of 1 mV
+in every fourth strip of four: on CS in the second, on the s follower's offset
+in the third and on the r follower's in the fourth. For read 1 and for the
+delta-difference output it then fits one level for each slice and one gain for
+each step. The second run draws the row and divides each draw by its gain. At
+tt the pedestal on CS reaches the output with -0.7750, and the offsets reach
+read 1 with -0.9960 (s) and 0.9044 (r), because the s follower follows 0.10 of
+bus_r. The record of 23b6b07 divided the residue by the linear read gain of
+0.889 instead, which leaves out the followers' curvature and the s follower's
+coupling to bus_r, so its residue was 13% small and its delta-difference sigma
+(0.207 mV) and reduction (17.29 dB) were off.
 
 The record also gives the sample sigma of what was drawn, referred to the
-output: the read-1 offsets, and the pedestals times the gain.
+output through the measured gains.
 
 .. list-table::
    :header-rows: 1
@@ -71,14 +78,10 @@ output: the read-1 offsets, and the pedestals times the gain.
      - Intended
      - Drawn
      - Over the row
-   * - DDS gain of a pedestal on CS
-     -
-     -
-     - -0.7745
    * - read 1 sigma
      - 1.56 mV
      - 1.506 mV
-     - 1.514 mV
+     - 1.503 mV
    * - delta-difference sigma
      - 0.25 mV
      - 0.237 mV
@@ -86,12 +89,11 @@ output: the read-1 offsets, and the pedestals times the gain.
    * - reduction
      - 15.90 dB
      - 16.06 dB
-     - 16.10 dB
+     - 16.05 dB
 
 A sigma taken over 256 columns has a sampling spread of about 4.4%. The draws
 came out 3.5% (offsets) and 5.2% (residue) under the intended spreads, and the
-row reproduces its draws: the delta-difference sigma matches the drawn one to
-0.1%, and read 1 lies 0.5% above its drawn offsets because the residue adds to
-it. The model removes the follower offsets entirely, so only the residue is left
-after the crowbar. The reduction of 16.1 dB lies in the range that the fpn bench
-printed at tt on the extracted strip (16.0 to 19.1 dB over three seeds).
+row reproduces its draws to 0.2%. The model removes the follower offsets
+entirely, so only the residue is left after the crowbar. The reduction of
+16.05 dB lies in the range that the fpn bench printed at tt on the extracted
+strip (16.0 to 19.1 dB over three seeds).
