@@ -165,20 +165,20 @@ the knee, which is the one read at 1.1 of saturation.
 The output alone hides part of the model. Read 2 sits near VREF for every
 exposure, and what it holds is the crowbar's law and the followers' curvature.
 For example, with the fitted crowbar weight (0.50) set to 0, the model's output
-moves by at most 2.7 mV at tt and 1.1 mV at ss_cold, and its error at ss_cold
-stays at 1.7 mV, inside the 3 mV of model_agreement, while its read-2 error goes
-from 0.80 to 2.21 mV at tt and from 1.08 to 2.19 mV at ss_cold. An offset that
-both reads share never reaches the output at all. Leaving out the subtractor's
-common-mode gain (0.008) moves both reads by about 18 mV at tt and the output
+moves by at most 1.6 mV at tt and its error there rises from 1.76 to 2.30 mV,
+inside the 3 mV of model_agreement, while its read-2 error rises from 0.38 to
+1.70 mV (1.79 mV at ss_cold, 3.40 mV at ff_hot). An offset that both reads
+share never reaches the output at all. Leaving out the subtractor's
+common-mode gain (0.008) moves both reads by about 19 mV at tt and the output
 error by less than 0.1 mV. These slipped cases ran the bench's own parameters,
 with the one value changed, through ``build/model_run.vvp`` against the same
 transistor reads. Read 2 is held to half of the output's 3 mV, so that the
 errors of both reads together stay within it. The knee row was added because
-it is met with more than 1.2 mV to spare at every corner.
+it is met with more than 1 mV to spare at every corner.
 
-The figures of the three corners are given below. The tt run is the one from a
-path with capitals described in the next section, and ss_cold and ff_hot ran
-in the project's worktree on 5823771, whose bench is that of 1c52eb3.
+The tt run is the one from a path with capitals described in the next section,
+on 46866ca. ff_hot ran in the project's worktree on 46866ca and ss_cold on
+20eedc0, whose bench is the same.
 
 .. list-table::
    :header-rows: 1
@@ -190,32 +190,31 @@ in the project's worktree on 5823771, whose bench is that of 1c52eb3.
      - ff_hot
    * - ``error_mv``
      - 3
-     - 1.583
-     - 1.047
-     - 1.881
+     - 1.765
+     - 1.020
+     - 2.214
    * - ``read1_error_mv``
      - 3
-     - 1.941
-     - 1.232
-     - 3.131
+     - 1.543
+     - 1.002
+     - 2.373
    * - ``read2_error_mv``
      - 1.5
-     - 0.799
-     - 1.080
-     - 2.475
+     - 0.376
+     - 0.349
+     - 0.326
    * - ``knee_error_mv``
      - 3
-     - 0.323
-     - 1.226
-     - 1.741
+     - 0.141
+     - 1.587
+     - 1.943
 
-The output error and its reads are the same as before the knee frame was added
-(1.58, 1.05 and 1.88 mV in the README's results), because the third frame starts
-after the second has been read. Read 1 and read 2 miss their rows at ff_hot. Both
-worst reads are on column 2. There the model puts both reads about 1.6 mV above
-column 0, following the s follower offsets that the readout deck fits, while
-the transistors give column 2 a read 1 only 0.9 mV above column 0 and the same
-read 2. The cause has not been traced yet.
+The first runs of these rows, before the readout deck gave every column the
+whole range of levels, printed the same output errors as the README's results
+(1.58, 1.05 and 1.88 mV), with read errors of 1.94, 1.23 and 3.13 mV (read 1)
+and 0.80, 1.08 and 2.48 mV (read 2), so both read rows were missed at ff_hot
+(doc/design_notes.rst). The knee frame does not move the first two frames'
+reads, because it starts after they have been taken.
 
 Running from any path
 ---------------------
@@ -226,13 +225,14 @@ sequencer named as ``./cosim_sequencer.vvp`` and ``./cosim_sequencer_short.vvp``
 links those names in its run folder to the builds in ``build/``, and runs
 ngspice in the run folder. signoff does the same for plain decks.
 
-A clone of commit 1c52eb3 under ``/work/tmp-model/CapsDir/watcds`` ran the whole
+A clone of commit 46866ca under ``/work/tmp-model/CapsDir/watcds`` ran the whole
 bench after ``make all`` with::
 
     signoff sim signoff/watcds.toml model --corner tt -j 1 --out build/sim/model_caps
 
-and printed the tt figures in the table above, with the same fitted parameters
-as a run from the worktree. ``tests/test_model_bench.tcl`` writes the drive for
+and printed the tt figures in the table above. A clone of 1c52eb3 there, before
+the readout deck changed, had fitted exactly the parameters of a run from the
+worktree. ``tests/test_model_bench.tcl`` writes the drive for
 a project copy under ``build/tests/copies/CapsDir/Watcds`` and has ngspice run
 the sequencer through it in a short deck.
 
@@ -240,12 +240,13 @@ Cost
 ----
 
 With the machine shared by other runs (a load of about 9 on 8 cores), one
-corner took 14.4 to 14.8 minutes of wall time and 825 to 867 s of CPU time
-in one process, of which the subtractor deck took under a second, the pixel
-deck 50 to 60 s, the readout deck 292 to 328 s and the comparison 491 to 498 s.
-Without the knee frame the same tt run took 12.1 minutes and 692 s of CPU time
-(comparison 364 s). The transistor deck of the third frame stops after the knee
-column's second read, which saves the other three columns.
+corner took 14.1 to 14.9 minutes of wall time and 829 to 867 s of CPU time
+(user and system) in one process. The subtractor deck took under a second, the
+pixel deck 46 to 52 s, the readout deck 280 to 339 s and the comparison 495 to
+501 s. Without the knee frame the same tt run took 12.1 minutes and 697 s of
+CPU time, with 364 s in the comparison, whose transient then ended at 12 us
+instead of 17.3 us. The third frame stops after the knee column's second read,
+which saves the other three columns.
 
 Every transient deck runs with a maximum step of 0.2 ns (1 ns in the pixel
 deck), which ngspice takes from the print step, and the 4 us integration of
