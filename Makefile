@@ -35,7 +35,7 @@ PAIR_SRC := benches/verilog/sequencer_pair.sv
 .PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
-     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) layout
+     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(BUILD)/model_fpn.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)

@@ -122,14 +122,135 @@ the comparison run.
    * - ``readout.sp``
      - the channel with its sequencer (INT_CYCLES 20), the column lines driven
        through 5 kOhm at twelve known signal and three reset levels over three
-       frames
+       frames, each column high in one frame and low in another
      - pedestals, crowbar, followers, park levels, output time constant
    * - ``subtractor.sp``
      - the subtractor with the bias, DC sweeps of both inputs, fitted where
        bus_r - bus_s lies between -0.05 and 0.75 V
      - subtractor gain, curve, common-mode gain and offset
    * - ``compare.sp``
-     - the channel as in the channel bench, two frames at x = 0, 0.18, 0.36,
-       0.54 and x = 0.72, 0.90, 0, 0.36
-     - none; the model reads the same exposures and ``error_mv`` is the largest
-       difference of the eight delta-difference outputs
+     - the channel as in the channel bench, three frames at x = 0, 0.18, 0.36,
+       0.54, then x = 0.72, 0.90, 0, 0.36, then x = 1.1 on column 0, after
+       whose second read the run ends
+     - none; the model reads the same exposures
+
+Agreement
+---------
+
+The model and the transistors are compared read by read. Every figure is the
+largest absolute difference, model minus transistors, over the eight reads of
+the first two frames (six exposures from dark to 0.9 of saturation), except
+the knee, which is the one read at 1.1 of saturation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Compares
+     - Row (signoff/watcds.toml)
+   * - ``model.error_mv``
+     - delta-difference output, read 1 minus read 2
+     - model_agreement, at most 3 mV
+   * - ``model.read1_error_mv``
+     - read 1, the output before the crowbar
+     - model_read1, at most 3 mV
+   * - ``model.read2_error_mv``
+     - read 2, the output after the crowbar
+     - model_read2, at most 1.5 mV
+   * - ``model.knee_error_mv``
+     - delta-difference output at 1.1 of saturation
+     - model_knee, at most 3 mV
+
+The output alone hides part of the model. Read 2 sits near VREF for every
+exposure, and what it holds is the crowbar's law and the followers' curvature.
+For example, with the fitted crowbar weight (0.50) set to 0, the model's output
+moves by at most 1.6 mV at tt and its error there rises from 1.76 to 2.30 mV,
+inside the 3 mV of model_agreement, while its read-2 error rises from 0.38 to
+1.70 mV (1.79 mV at ss_cold, 3.40 mV at ff_hot). An offset that both reads
+share never reaches the output at all. Leaving out the subtractor's
+common-mode gain (0.008) moves both reads by about 19 mV at tt and the output
+error by less than 0.1 mV. These slipped cases ran the bench's own parameters,
+with the one value changed, through ``build/model_run.vvp`` against the same
+transistor reads. Read 2 is held to half of the output's 3 mV, so that the
+errors of both reads together stay within it. The knee row was added because
+it is met with more than 1 mV to spare at every corner.
+
+The tt run is the one from a path with capitals described in the next section,
+on 46866ca. ff_hot ran in the project's worktree on 46866ca and ss_cold on
+20eedc0, whose bench is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV)
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``error_mv``
+     - 3
+     - 1.765
+     - 1.020
+     - 2.214
+   * - ``read1_error_mv``
+     - 3
+     - 1.543
+     - 1.002
+     - 2.373
+   * - ``read2_error_mv``
+     - 1.5
+     - 0.376
+     - 0.349
+     - 0.326
+   * - ``knee_error_mv``
+     - 3
+     - 0.141
+     - 1.587
+     - 1.943
+
+The first runs of these rows, before the readout deck gave every column the
+whole range of levels, printed the same output errors as the README's results
+(1.58, 1.05 and 1.88 mV), with read errors of 1.94, 1.23 and 3.13 mV (read 1)
+and 0.80, 1.08 and 2.48 mV (read 2), so both read rows were missed at ff_hot
+(doc/design_notes.rst). The knee frame does not move the first two frames'
+reads, because it starts after they have been taken.
+
+Running from any path
+---------------------
+
+ngspice lowercases the text of a ``.model`` line, the path in d_cosim's
+``sim_args`` included. The bench therefore writes its drive includes with the
+sequencer named as ``./cosim_sequencer.vvp`` and ``./cosim_sequencer_short.vvp``,
+links those names in its run folder to the builds in ``build/``, and runs
+ngspice in the run folder. signoff does the same for plain decks.
+
+A clone of commit 46866ca under ``/work/tmp-model/CapsDir/watcds`` ran the whole
+bench after ``make all`` with::
+
+    signoff sim signoff/watcds.toml model --corner tt -j 1 --out build/sim/model_caps
+
+and printed the tt figures in the table above. A clone of 1c52eb3 there, before
+the readout deck changed, had fitted exactly the parameters of a run from the
+worktree. ``tests/test_model_bench.tcl`` writes the drive for
+a project copy under ``build/tests/copies/CapsDir/Watcds`` and has ngspice run
+the sequencer through it in a short deck.
+
+Cost
+----
+
+With the machine shared by other runs (a load of about 9 on 8 cores), one
+corner took 14.1 to 14.9 minutes of wall time and 829 to 867 s of CPU time
+(user and system) in one process. The subtractor deck took under a second, the
+pixel deck 46 to 52 s, the readout deck 280 to 339 s and the comparison 495 to
+501 s. Without the knee frame the same tt run took 12.1 minutes and 697 s of
+CPU time, with 364 s in the comparison, whose transient then ended at 12 us
+instead of 17.3 us. The third frame stops after the knee column's second read,
+which saves the other three columns.
+
+Every transient deck runs with a maximum step of 0.2 ns (1 ns in the pixel
+deck), which ngspice takes from the print step, and the 4 us integration of
+each frame costs as much per microsecond as the reads. No cheaper form was
+found that keeps the same exposures, read instants and steps. KLU in place of
+ngspice's own sparse solver gave the same number of time points on the pixel
+deck and saved 8% of its time.

@@ -8,9 +8,9 @@ short record into ``build/records/`` and prints the record. A run that fails is
 recorded too, with its reason, and the target then exits non-zero.
 
 Every figure below comes from the model, not from the schematic or the
-extracted strip. The runs used commit 23b6b07, with the parameters that the
-model bench fitted at tt (``tests/cases/model_tt.params``, whose first line
-names the run that wrote it).
+extracted strip. Both records were run on commit d1efda0, with the parameters
+that the model bench fitted at tt on 46866ca (``tests/cases/model_tt.params``,
+whose first line names the run that wrote it).
 
 Transfer
 --------
@@ -29,15 +29,20 @@ sweep. The swing within 1% is found as in the linearity bench.
    * - read pairs
      - 301
    * - dark output
-     - 6.05 mV
+     - 6.23 mV
    * - slope of the fitted line
-     - 545.0 mV per saturation charge
+     - 544.8 mV per saturation charge
    * - largest deviation up to 0.9 of saturation
      - 0.29% of the full swing
    * - full swing
-     - 640.7 mV
+     - 640.3 mV
    * - swing within 1% of a best-fit line
-     - 540.4 mV
+     - 540.0 mV
+
+The parameters of 23b6b07 gave 6.05 mV, 545.0 mV, 0.29%, 640.7 mV and
+540.4 mV. The tt fit of 46866ca differs in its read path parameters, after the
+readout deck was changed to give every column levels over the whole range
+(doc/design_notes.rst).
 
 FPN row
 -------
@@ -50,27 +55,45 @@ of its three seeds (``tests/cases/model_fpn.params``). The model holds one
 offset pair per slice of the strip, so the runner writes each column's pair
 into its slice's place before the column is selected.
 
+The draws are given at the output, so the target first measures how each one
+gets there. It reads the row once with the nominal offsets and a step of 1 mV
+in every fourth strip of four: on CS in the second, on the s follower's offset
+in the third and on the r follower's in the fourth. For read 1 and for the
+delta-difference output it then fits one level for each slice and one gain for
+each step. The second run draws the row and divides each draw by its gain. At
+tt the pedestal on CS reaches the output with -0.7750, and the offsets reach
+read 1 with -0.9960 (s) and 0.9044 (r), because the s follower follows 0.10 of
+bus_r. The record of 23b6b07 divided the residue by the linear read gain of
+0.889 instead, which leaves out the followers' curvature and the s follower's
+coupling to bus_r, so its residue was 13% small and its delta-difference sigma
+(0.207 mV) and reduction (17.29 dB) were off.
+
+The record also gives the sample sigma of what was drawn, referred to the
+output through the measured gains.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Intended
      - Drawn
      - Over the row
    * - read 1 sigma
      - 1.56 mV
-     - 1.512 mV
+     - 1.506 mV
+     - 1.503 mV
    * - delta-difference sigma
      - 0.25 mV
-     - 0.207 mV
+     - 0.237 mV
+     - 0.237 mV
    * - reduction
-     -
-     - 17.29 dB
+     - 15.90 dB
+     - 16.06 dB
+     - 16.05 dB
 
-A sigma taken over 256 columns has a sampling spread of about 4.4%. Read 1
-lies within it of what was drawn. The delta-difference sigma comes out 17%
-low, more than the sampling spread explains. The runner refers the residue
-to the output through the crowbar's weighted follower gain and leaves out the
-followers' curvature and the s follower's coupling to bus_r, which the fitted
-tt parameters now hold. That is the likely cause, but it was not traced
-further. The
-model removes the follower offsets entirely, and only that residue is left.
+A sigma taken over 256 columns has a sampling spread of about 4.4%. The draws
+came out 3.5% (offsets) and 5.2% (residue) under the intended spreads, and the
+row reproduces its draws to 0.2%. The model removes the follower offsets
+entirely, so only the residue is left after the crowbar. The reduction of
+16.05 dB lies in the range that the fpn bench printed at tt on the extracted
+strip (16.0 to 19.1 dB over three seeds).
