@@ -81,12 +81,9 @@ VBUSR bus_r 0 2.3
 
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(pd4)=2.5 v(pd5)=2.5 v(pd6)=2.5 v(pd7)=2.5
 
-* hold capacitors start where a dark row's crowbar leaves them, as in the channel bench,
-* because the reset sample charges CR from there
-.ic v(xstrip0.xc0_hs)=1.387 v(xstrip0.xc0_hr)=1.387 v(xstrip0.xc1_hs)=1.387 v(xstrip0.xc1_hr)=1.387
-+ v(xstrip0.xc2_hs)=1.387 v(xstrip0.xc2_hr)=1.387 v(xstrip0.xc3_hs)=1.387 v(xstrip0.xc3_hr)=1.387
-.ic v(xstrip1.xc0_hs)=1.387 v(xstrip1.xc0_hr)=1.387 v(xstrip1.xc1_hs)=1.387 v(xstrip1.xc1_hr)=1.387
-+ v(xstrip1.xc2_hs)=1.387 v(xstrip1.xc2_hr)=1.387 v(xstrip1.xc3_hs)=1.387 v(xstrip1.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1

@@ -38,9 +38,9 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
-.ic v(xch.xstrip0.xc0_hs)=1.387 v(xch.xstrip0.xc0_hr)=1.387 v(xch.xstrip0.xc1_hs)=1.387
-+ v(xch.xstrip0.xc1_hr)=1.387 v(xch.xstrip0.xc2_hs)=1.387 v(xch.xstrip0.xc2_hr)=1.387
-+ v(xch.xstrip0.xc3_hs)=1.387 v(xch.xstrip0.xc3_hr)=1.387
+* The hold capacitors start empty, as after power-up, so the first row is sampled onto 0 V.
+* An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
+* behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
 .control
 set num_threads=1
