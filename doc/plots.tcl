@@ -143,7 +143,7 @@ proc plot_noise {} {
 proc plot_loop_gain {} {
     set path [run_file ota_ac loop_dark.dat]
     gnuplot loop_gain [format {
-    set title "Subtractor loop gain, dark point, tt (schematic)\n%s" noenhanced
+    set title "Subtractor loop gain on the real read path, dark point, tt (extracted strip, schematic OTA)\n%s" noenhanced
     set logscale x
     set xlabel "frequency (Hz)"
     set ylabel "loop gain (dB)"
