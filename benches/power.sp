@@ -38,6 +38,10 @@ COUT out 0 5p
 * An .ic cannot set them, because the kit's cap_cmim holds its charge on an inner node
 * behind 55 mohm, which starts at 0 V under uic and pulls the hold node down at once.
 
+* KLU solves these transient runs 10 to 20% faster than the default solver, with the same reads.
+* The noise deck keeps the default, because KLU breaks .noise.
+.options klu
+
 .control
 set num_threads=1
 save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl) i(vref) i(vrst) v(vref_src) v(vrst_src)
