@@ -823,3 +823,23 @@ columns no longer differ in offset, read 1 over the row came out 5% under its
 draws, because an r offset reaches read 1 with only 0.90 of the s offset's gain
 (the s follower follows 0.10 of bus_r). The calibration row measures the
 read-1 gain of each offset too, and the row now reproduces its draws to 0.2%.
+
+Extraction: false junction area on the hold nodes
+-------------------------------------------------
+
+Magic's extraction of the strip gives one dummy device on each hold node the
+node's whole Metal1 area as source area: as=7.48 um2 and ps=66.1 um on the hs
+dummies, as=6.65 um2 and ps=59.7 um on the hr dummies, where the drawn diffusion
+is 0.17 um2. The dummy is a PMOS in slice 0 and an NMOS in slices 1 to 3, so the
+false junction repeats every four columns. It is Magic's doing, not the
+layout's, so signoff/pending holds it as a 'tool:' row on the strip's
+extraction.
+
+To size it, the extracted netlist was copied with those eight areas set to the
+drawn 0.17 um2 and 1.68 um, and the fpn deck ran nominal (no mismatch) at tt
+and 3.3 V on both netlists at 0a14ab4 (``signoff sim`` with ``--samples 0``,
+the copy through a scratch configuration whose strip has ``netlist =`` the
+corrected file). The dark DDS output of the 16 columns moved by 0 to 0.02 mV,
+the step of the deck's printed reads, and the nominal column-to-column sigma
+went from 0.005 to 0.006 mV. Against the 0.12 to 0.25 mV of the mismatch runs
+and the 1 mV limit, the false junction does not bear on the FPN rows.
