@@ -837,7 +837,7 @@ extraction.
 
 To size it, the extracted netlist was copied with those eight areas set to the
 drawn 0.17 um2 and 1.68 um, and the fpn deck ran nominal (no mismatch) at tt
-and 3.3 V on both netlists at 0a14ab4 (``signoff sim`` with ``--samples 0``,
+and 3.3 V on both netlists at c3c714b (``signoff sim`` with ``--samples 0``,
 the copy through a scratch configuration whose strip has ``netlist =`` the
 corrected file). The dark DDS output of the 16 columns moved by 0 to 0.02 mV,
 the step of the deck's printed reads, and the nominal column-to-column sigma
