@@ -334,6 +334,25 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
        measured common-mode gain.
      - ``settle`` prints raw_error_mv, hold_bound_mv and error_mv;
        tests/test_settle.tcl; the ff_hot_3v0 crossing in doc/crossings.rst.
+   * - SR8
+     - The model's FPN record divided its residue by the linear read gain
+       (0.889), where a pedestal on CS reaches the output with about 0.77,
+       and did not print the draws' own sample sigma.
+     - moderate
+     - ``make model-fpn`` measures the gain of a unit pedestal on CS and of
+       each follower's offset in a calibration row, divides every draw by its
+       measured gain, and prints the draws' sample sigmas beside the result.
+     - ``make model-fpn``; doc/records.rst.
+   * - SR9
+     - The model row compared only the DDS output, which hides much of the
+       model: the crowbar weight set from 0.50 to 0 moved it by only 2.7 mV.
+     - moderate
+     - Read 1 and read 2 are compared on their own and bounded by rows of the
+       project's own (3 and 1.5 mV), and a third frame compares one pixel at
+       1.1 times saturation (3 mV). The readout deck spreads each column over
+       the whole range, because one band of levels let each column's offset
+       absorb the followers' curvature.
+     - ``model_read1``, ``model_read2`` and ``model_knee`` rows.
    * - SR10
      - The logic bench ran only the 4-column build, so a slip that left
        READ1_CYCLE unscaled under SCAN_HOLD would have passed.
@@ -375,3 +394,13 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
      - VREF and VRST count at their magnitude, and the flow's power report of
        the 4-column sequencer bounds the logic at 0.30 mW.
      - ``power`` prints each term of each period.
+   * - SR15
+     - The model bench wrote the absolute path of the sequencer into the
+       d_cosim model line, which ngspice lowercases, so it failed in a clone
+       under a directory with capital letters.
+     - serious
+     - The bench links each sequencer build under a lowercase name in its run
+       folder and names that link in its decks.
+     - tests/test_model_bench.tcl runs the deck writer in a copy under
+       ``CapsDir/Watcds``; one whole model run from such a clone is recorded in
+       doc/model.rst.
