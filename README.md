@@ -33,8 +33,8 @@ reads, drops out.
 
 Between rows a park path holds both buses at the dark bus level, so the output
 waits at VREF and the first column of a row starts from a settled loop. Each
-follower source carries a 1.5 uA hold current, so an idle column's select kick
-does not depend on how long it waited. The reset level is held before the row
+follower source, the park followers' included, carries a 1.5 uA hold current,
+so an idle column's select kick does not depend on how long it waited. The reset level is held before the row
 reset is released, so an overexposed pixel cannot droop into it, and the release
 ramps over about 50 ns to keep its feedthrough small.
 
@@ -144,6 +144,7 @@ must turn a met row into a missed one.
 | crowbar_phase.patch | crowbar level shifters wired with cb and cb_b swapped | function_typical |
 | subtractor_feedback_wl.patch | the subtractor's feedback resistor with its width and length swapped | function_typical |
 | crowbar_on_strobe.patch | the crowbar closing on read 1's strobe edge in the sequencer | sequencer_bench |
+| phase_reset_dropped.patch | the sequencer's phase register left out of its reset | sequencer_reset_state |
 | one_sided_riser.patch (signoff/strip.toml) | the crowbar complement cb_b routed through one riser on the signal side only | hold_coupling |
 
 The subtractor fault moves the model's figures. On a copy of d2a9507 with the
@@ -173,7 +174,7 @@ configuration takes 11 s.
 ## Running it
 
 `make` builds the sequencer variants that the decks run through ngspice's
-d_cosim, and the strip's layout (`layout/strip.tcl` in Magic, into
+d_cosim, the logic benches and their gate netlists, the model's runners, and the strip's layout (`layout/strip.tcl` in Magic, into
 build/layout/strip.gds). The whole channel (one strip, its sequencer, level shifters, bias, bus
 loads and subtractor, all as transistors) runs at the typical corner with
 
@@ -192,9 +193,10 @@ hold-node coupling of the drawn strip).
 
 `make flow` (the bench seq_flow) takes the sequencer at 64 columns through the
 kit's stock OpenROAD flow on sg13g2_stdcell, with the slow and fast Liberty
-corners and a 5% derate, and prints the worst setup and hold slack and the
-violations left after detailed routing. Everything it writes stays under
-build/flow.
+corners and a 5% derate, and prints the worst setup and hold slack, the
+violations left after detailed routing and the logic's power at 100 MHz
+(`logic_power_mw`, the worse corner). `make flow FLOW_SEQUENCER=channel`
+runs the 4-column build instead. Everything it writes stays under build/flow.
 
 The real-number model of the channel (`model/channel.sv`, described in
 doc/model.rst) runs around the sequencer in Icarus with the parameters that the
@@ -209,8 +211,13 @@ from block simulations and compares the model with the transistor channel.
 The sequencer's self-checking bench and its reset test run in Icarus around
 the model:
 
-    make seq-bench    # ends with failures = N and checks = M
-    make seq-reset    # ends with unknown_outputs = N
+    make seq-bench    # ends with failures = N and checks = M, over every variant
+    make seq-reset    # ends with runs, unknown_outputs, unknown_state and flops
+
+The Makefile lists the sequencer's variants once (the channel's, 16 columns,
+the short integration, the SCAN_HOLD 10 reference and the flow's 64 columns).
+The bench runs on each of them, and the reset test runs on each in RTL and on
+its netlist from Yosys mapped to sg13g2_stdcell (`make` builds both).
 
 Two records too long for CI run on the model: `make model-transfer` (the
 transfer curve at steps of 0.01 of saturation) and `make model-fpn` (a row of
