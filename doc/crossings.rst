@@ -68,8 +68,8 @@ Note that ss at 3.0 V and -20 C with wcs passives and 1.08 V logic is exactly
 the locked ss_cold corner, so it is not repeated here. The level shifter holds
 no resistor or capacitor, so its two pairings share the first two corners.
 
-The swing, fpn and settle rows are defined at 3.0 V and are not part of this
-set, and neither are the linearity, power and idle benches.
+The swing, fpn and settle rows are defined at 3.0 V, and only settle is run
+here, at ff_hot_3v0 (below). The linearity, power and idle benches are not.
 
 Running
 -------
@@ -549,6 +549,38 @@ printed but should be read with care. Note that its feedback_resistor_nv of
 7.8046 is below the 10.334 of the same crossing at 85 C, while at ss_cold_3v6
 the cold and hot figures nearly agree (12.592 and 12.645). The 85 C run of the
 same crossing, which the row judges, converged with no transient fallback.
+
+Settle
+------
+
+The settle bench at ff_hot_3v0, the fastest transistors and low-side
+passives at the low supply, where the first column after the park path lets
+go had never been read. ``signoff sim crossings/crossings.toml settle --corner
+ff_hot_3v0`` on 6511d2a, with the compensation of e02163f and each read's
+hold-node bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_3v0
+   * - raw_error_mv
+     - 0.443
+   * - hold_bound_mv
+     - 0.0084
+   * - error_mv (at most 1)
+     - 0.451 met
+   * - hold_difference_mv
+     - 0.567
+   * - common_mode_gain
+     - 0.0099
+   * - hold_drift_5ns_mv
+     - 0.007
+
+The worst read is again read 1 of column 0, the saturated column read first
+after the buses were parked. The two copies' hold nodes differ by up to
+0.567 mV there, nearly all of it common mode, which reaches the output as
+0.008 mV.
 
 Level shifter
 -------------
