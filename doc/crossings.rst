@@ -579,8 +579,8 @@ hold-node bound:
 
 The worst read is again read 1 of column 0, the saturated column read first
 after the buses were parked. The two copies' hold nodes differ by up to
-0.567 mV there, nearly all of it common mode, which reaches the output as
-0.008 mV.
+0.567 mV there, nearly all of it common mode, and the bound that it adds to
+that read is 0.008 mV.
 
 Level shifter
 -------------
