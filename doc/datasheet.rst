@@ -144,8 +144,10 @@ Curves
 ------
 
 Every curve below was drawn by ``make plots`` (doc/plots.tcl, gnuplot) from
-the tt runs that ``make datasheet-runs`` made at commit 4b87119. Each plot's
-title names its bench and run folder.
+the tt runs that ``make datasheet-runs`` made at commit 4b87119, except the
+loop gain, which was drawn from an ``ota_ac`` run at tt on 70612e2 after the
+loop moved onto the real read path. Each plot's title names its bench, run
+folder and commit.
 
 .. image:: transfer.png
 
@@ -172,7 +174,10 @@ white part adds twice.
 
 The subtractor's loop gain at the dark point with the resistor network and
 5 pF as load, found by voltage and current injection without breaking the
-loop. The unity-gain frequency is 22.7 MHz with 72.4 degrees of phase margin.
+loop. The buses are driven by the real read path: the extracted strip with
+column 0 selected and its hold nodes at their sampled levels, the bus loads,
+the park path and the bias. The unity-gain frequency is 20.7 MHz with
+77.1 degrees of phase margin.
 
 .. image:: strip.png
 
@@ -190,8 +195,9 @@ parameters are fitted from short block runs at each corner by the model bench,
 which then compares the model with the transistor channel (doc/model.rst).
 Sweeps too long for transistors run on it as make targets (doc/records.rst).
 The sequencer is checked by a self-checking Icarus bench around the model and
-a reset test (doc/sequencer.rst), and ``flow/sequencer.tcl`` takes it through
-the kit's stock OpenROAD flow at 64 columns.
+a reset test (doc/sequencer.rst) on every build that the benches and the
+flow use, the reset test in RTL and in gates, and ``flow/sequencer.tcl`` takes
+it through the kit's stock OpenROAD flow at 64 columns.
 
 Results
 -------
