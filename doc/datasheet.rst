@@ -204,46 +204,93 @@ Results
 
 Every row of the specification at every corner, with the netlist that the
 figure comes from. Every figure comes from the clean-clone CI run on commit
-eec2ec3 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
+b5195c0 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
 give the range over three fixed seeds.
 
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 Parameter                                            Unit  Limit         tt            ss_cold       ff_hot        Source           Status
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
-Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.12 to 0.25  0.12 to 0.24  0.12 to 0.24  extracted strip  met
-FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  met
+Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.12 to 0.24  0.12 to 0.24  0.12 to 0.24  extracted strip  met
+FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.1 to 19.1  16.4 to 19.6  15.3 to 18.4  extracted strip  met
 Saturation swing within 1%, 3.0 V                    mV    at least 350  539           526           478           extracted strip  met
-Readout noise of both reads, 85 C (1)                uV    at most 250   228           236           218           schematic        met
-Read settling error at 90 ns                         mV    at most 1     0.054         0.037         0.375         extracted strip  met
-OTA phase margin                                     deg   at least 55   71.8          77.7          62.5          schematic        met
-Power, 3.3 V                                         mW    at most 4     3.23                                      extracted strip  met
+Readout noise of both reads, 85 C (1)                uV    at most 250   217           228           204           schematic        met
+Read settling error at 90 ns (2)                     mV    at most 1     0.140         0.156         0.451         extracted strip  met
+OTA phase margin on the real read path (3)           deg   at least 55   77.1          84.2          65.5          extracted strip  met
+Power, 3.3 V (4)                                     mW    at most 4     3.61                                      extracted strip  met
 Saturated minus dark DDS output                      mV    at least 350  638           614           609           extracted strip  met
-Model against transistors (2)                        mV    at most 3     1.58          1.05          1.88          model            met
-Sequencer bench failures (3)                               at most 0     0                                         logic            met
-Sequencer reset, unknown outputs (3)                       at most 0     0                                         logic            met
-Sequencer setup slack, 64 columns (4)                ns    at least 0    5.22                                      routed           met
-Sequencer hold slack, 64 columns (4)                 ns    at least 0    0.16                                      routed           met
-Sequencer routing violations (4)                           at most 0     0                                         routed           met
-10 times minus 3 times saturation (5)                mV    at least -5   0.22          0.16          0.29          extracted strip  met
-Read after a neighbour against after 20 us idle (5)  mV    at most 0.3   0.000         0.002         0.001         extracted strip  met
-FPN reduction, stretch                               dB    at least 20   16.0 to 19.1  16.5 to 19.7  15.3 to 18.5  extracted strip  missed
-Readout noise, stretch                               uV    at most 200   228           236           218           schematic        missed
+Model against transistors (5)                        mV    at most 3     1.79          1.10          2.25          model            met
+Sequencer bench failures (6)                               at most 0     0                                         logic            met
+Sequencer reset, unknown outputs (6)                       at most 0     0                                         logic            met
+Sequencer setup slack, 64 columns (7)                ns    at least 0    5.22                                      routed           met
+Sequencer hold slack, 64 columns (7)                 ns    at least 0    0.16                                      routed           met
+Sequencer routing violations (7)                           at most 0     0                                         routed           met
+10 times minus 3 times saturation (8)                mV    at least -5   -0.33         -0.33         -0.31         extracted strip  met
+Read after a neighbour against after 20 us idle (8)  mV    at most 0.3   0.001         0.001         0.001         extracted strip  met
+Sequencer reset, unknown flops (8)                         at most 0     0                                         logic            met
+Model, read 1 (8)                                    mV    at most 3     1.56          1.06          2.41          model            met
+Model, read 2 (8)                                    mV    at most 1.5   0.39          0.31          0.32          model            met
+Model, 1.1 of saturation (8)                         mV    at most 3     0.20          1.40          1.88          model            met
+FPN reduction, stretch                               dB    at least 20   16.1 to 19.1  16.4 to 19.6  15.3 to 18.4  extracted strip  missed
+Readout noise, stretch                               uV    at most 200   217           228           204           schematic        missed
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 
 Notes:
 
 1. An estimate from .noise of the sampling and read phases plus the sampled
    kT/C of CS and CR, and the crowbar's noise in read 2. Reset kT/C of the
-   pixel is excluded.
-2. The largest difference in the DDS output between the model, with the
+   pixel is excluded. The read gain and the noise at the hold capacitors are
+   in the next table.
+2. The raw difference from a reference copy with a ten times longer scan
+   (0.441 mV at most, at ff_hot) plus a bound for the part of the two copies'
+   hold-node difference that can reach the output (0.015 mV at most).
+3. The worst of a dark, a bright and a parked read, with the extracted strip,
+   bus loads, park path and bias driving the subtractor. The design target of
+   60 degrees holds at every corner.
+4. The worst of a dark, a saturated and a parked period. It includes the
+   current that VREF and VRST must take or give (0.07 to 0.10 mW) and
+   0.30 mW for the 4-column sequencer from the flow's power report at
+   100 MHz. At 64 columns the flow reports 1.94 mW for the sequencer.
+5. The largest difference in the DDS output between the model, with the
    parameters that the model bench fitted from block runs at the same corner,
-   and the transistor channel with the extracted strip, at six exposures from
-   dark to 0.9 of the saturation charge (the model bench).
-3. Icarus, where no analog corner bears on the logic (the seq_bench and
-   seq_reset benches, ``make seq-bench`` and ``make seq-reset``), 6632 checks.
-4. The stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty
+   and the transistor channel with the extracted strip, over eight reads of
+   six exposures from dark to 0.9 of the saturation charge (the model bench).
+6. Icarus, where no analog corner bears on the logic (the seq_bench and
+   seq_reset benches, ``make seq-bench`` and ``make seq-reset``): 63637 checks
+   on five builds, and 597 flop bits and every output watched in RTL and on the
+   sg13g2_stdcell netlist.
+7. The stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty
    corners and a 5% derate (the seq_flow bench, ``make flow``). Setup is
    worst at the slow corner, hold at the fast one.
-5. Rows of the project's own: the eclipse check of the channel bench, and
-   the select kick's dependence on how long a column waited (the idle
-   bench).
+8. Rows of the project's own: the eclipse check of the channel bench within its
+   second frame, the select kick's dependence on how long a column waited (the
+   idle bench), the reset test's flop count, and the model's reads on their own
+   and at the knee.
+
+Read gain and noise at the hold capacitors
+------------------------------------------
+
+The noise row is taken at the output. The read path from a hold capacitor to
+the output has a gain below 1 (the follower pair, the select switch and the
+subtractor's input resistors), so the same noise is larger when referred to
+the hold capacitors, where the signal charge sits. The noise bench measures the
+gain with a 1 kHz ``.ac`` point at the dark level and prints the total both
+ways. Corners are from the CI run on b5195c0, crossings from
+``signoff sim crossings/crossings.toml noise`` on 6511d2a (doc/crossings.rst).
+All at 85 C.
+
+=================  =========  ===============  ====================
+Corner             Read gain  Output (uV rms)  Hold capacitors (uV)
+=================  =========  ===============  ====================
+tt                 0.717      217              303
+ss_cold            0.748      228              304
+ff_hot             0.666      204              307
+ss_cold_3v6        0.766      230              301
+ff_hot_3v0         0.651      203              311
+ss_bcs_cold_3v0    0.618      201              325
+ff_wcs_hot_3v6     0.786      236              300
+=================  =========  ===============  ====================
+
+The gain spreads from 0.62 to 0.79 at 85 C and reaches 0.83 at ss_cold_3v6 and
+-20 C. A converter behind the channel sees the output figures. A sensor-level
+noise budget that starts at the photodiode should use the hold-capacitor
+figures and the pixel's own conversion gain.

@@ -843,3 +843,47 @@ corrected file). The dark DDS output of the 16 columns moved by 0 to 0.02 mV,
 the step of the deck's printed reads, and the nominal column-to-column sigma
 went from 0.005 to 0.006 mV. Against the 0.12 to 0.25 mV of the mismatch runs
 and the 1 mV limit, the false junction does not bear on the FPN rows.
+
+CI time
+-------
+
+The clean-clone CI run on eec2ec3 took 3409 s on 8 cores. Each transient deck
+is held to a 0.2 ns step by its print step, and a 2 us piece of the channel
+deck at tt showed where the time goes: 11,184 time points, 2.2 Newton
+iterations each, and 54 of its 68 s in loading the devices, almost all of them
+PSP transistors. The 16-column decks hold about 1,240 transistors, a quarter
+of them in the level shifters, so their cost is set by the span they simulate
+and the 0.2 ns step. Three attempts were made to cut it without changing what
+the benches simulate.
+
+1. A maximum step of 0.4 ns. The 2 us piece needed 6,260 time points instead
+   of 11,184, and the channel and idle decks at tt on 8e523d8 printed nearly
+   the figures of 0.2 ns (span 638.45 mV in both, wait difference 0.001 mV
+   against 0.000 mV in the eec2ec3 run). But the
+   fpn deck at tt, sample 1, stopped on "time reversal" from d_cosim's Icarus
+   shim at the first clock edge (10 ns), where ngspice rejected an analog step
+   after Icarus had already advanced, and 0.5 ns did the same in the channel
+   deck. signoff voids a run on that message, and the step would be loosened
+   where it bears on the reads, so it was dropped.
+2. The KLU solver in the transient decks. The fpn deck nominal at tt took 806 s
+   with KLU and 998 s with ngspice's default solver, and the channel deck 313
+   and 346 s, with every printed read the same. It is kept in the six transient
+   decks of signoff/watcds.toml. The noise deck keeps the default solver,
+   because KLU breaks .noise. CI on b5195c0 took 2588 s and 274 CPU-minutes.
+3. The short integration (20 clocks, the 16-column decks' build) for the
+   4-column channel deck, with the exposure window cut from 4 to 1.2 us and
+   the second frame moved up to 3.2 us, so the deck ends at 6.4 us instead of
+   12 us. At tt on 9c8ddb2 it took 168 s against 260 s. The photocurrent flows
+   in every phase, so with the shorter window the charge gathered outside it
+   becomes a larger share. The 0.3 saturation pixel then read 161.7 mV
+   against 170.3 mV, and the 10 times pixel fell 0.80 mV below the 3 times one
+   against 0.33 mV. The bench would no longer read the exposures that it
+   reads now, so this was dropped as well. Settle, power and the model's
+   comparison deck would have saved the same share.
+
+With KLU the whole CI run needs about 274 CPU-minutes, so even perfect packing
+on 8 cores takes about 35 minutes, and a 2-core machine would need about
+137 minutes. The next step would be a shorter frame reset in the bench builds
+of the sequencer (50 clocks today, while the photodiode starts at the reset
+level), which the sequencer, its bench and the model would have to carry as a
+parameter.

@@ -75,64 +75,90 @@ columns; `channel16` has sixteen).
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit
-eec2ec3 (8 cores, `signoff run signoff/watcds.toml`, SIGNOFF PASS). The
-transistor rows gave the same figures as the earlier run on 6eb3e5c. The strip
-is simulated from its capacitance-only extraction in every bench that holds it
-(channel, fpn, linearity, settle, power, idle). The pixel, bias, bus loads,
-level shifters and OTA are schematics with junction areas. `signoff sim
-signoff/watcds.toml BENCH --corner CORNER` repeats any one of them. Mismatch
-rows give the range over three fixed seeds.
+b5195c0 (8 cores, `signoff run signoff/watcds.toml` and `signoff run
+signoff/strip.toml`, both SIGNOFF PASS). The strip is simulated from its
+capacitance-only extraction in every bench that holds it (channel, fpn,
+linearity, settle, power, idle, ota_ac, model). The pixel, bias, bus loads,
+level shifters and OTA are schematics with junction areas, and the OTA carries
+wire estimates on its inner nodes. `signoff sim signoff/watcds.toml BENCH
+--corner CORNER` repeats any one of them. Mismatch rows give the range over
+three fixed seeds.
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.12 to 0.25 | 0.12 to 0.24 | 0.12 to 0.24 | extracted strip | met |
-| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.0 to 19.1 | 16.5 to 19.7 | 15.3 to 18.5 | extracted strip | met (1) |
-| Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.11 to 1.56 | 1.12 to 1.61 | 1.00 to 1.39 | extracted strip | |
+| Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.12 to 0.24 | 0.12 to 0.24 | 0.12 to 0.24 | extracted strip | met |
+| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.1 to 19.1 | 16.4 to 19.6 | 15.3 to 18.4 | extracted strip | met (1) |
+| Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.11 to 1.54 | 1.12 to 1.58 | 1.01 to 1.37 | extracted strip | |
 | Saturation swing within 1%, 3.0 V (linearity.swing_mv) | mV | at least 350 | 539 | 526 | 478 | extracted strip | met |
-| Readout noise of both reads at 85 C (noise.total_uv) | uV | at most 250 | 228 | 236 | 218 | schematic, estimate | met (2) |
-| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.054 | 0.037 | 0.375 | extracted strip | met (3) |
-| OTA phase margin, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 71.8 | 77.7 | 62.5 | schematic | met |
-| Power, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.23 | | | extracted strip | met |
+| Readout noise of both reads at 85 C (noise.total_uv) | uV | at most 250 | 217 | 228 | 204 | schematic, estimate | met (2) |
+| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.140 | 0.156 | 0.451 | extracted strip | met (3) |
+| OTA phase margin on the real read path, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 77.1 | 84.2 | 65.5 | extracted strip, schematic OTA | met (4) |
+| Power, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.61 | | | extracted strip | met (5) |
 | Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 638 | 614 | 609 | extracted strip | met |
-| 10 times minus 3 times saturation (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | 0.22 | 0.16 | 0.29 | extracted strip | met (4) |
-| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.000 | 0.002 | 0.001 | extracted strip | met (4) |
-| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (4, 5) |
-| Model against transistors (model.error_mv) | mV | at most 3 | 1.58 | 1.05 | 1.88 | model against extracted strip | met (6) |
-| Sequencer bench failures (seq_bench.failures) | | at most 0 | 0 | | | logic, Icarus | met (7) |
-| Sequencer reset test, unknown outputs (seq_reset.unknown_outputs) | | at most 0 | 0 | | | logic, Icarus | met (7) |
-| Sequencer worst setup slack, 64 columns (seq_flow.setup_slack_ns) | ns | at least 0 | 5.22 | | | routed, slow and fast Liberty | met (8) |
-| Sequencer worst hold slack, 64 columns (seq_flow.hold_slack_ns) | ns | at least 0 | 0.16 | | | routed, slow and fast Liberty | met (8) |
-| Sequencer violations after routing (seq_flow.route_violations) | | at most 0 | 0 | | | routed | met (8) |
+| 10 times minus 3 times saturation, second frame (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | -0.33 | -0.33 | -0.31 | extracted strip | met (6) |
+| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.001 | 0.001 | 0.001 | extracted strip | met (6) |
+| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (6, 7) |
+| Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.79 | 1.10 | 2.25 | model against extracted strip | met (8) |
+| Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.56 | 1.06 | 2.41 | model against extracted strip | met (6, 8) |
+| Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.39 | 0.31 | 0.32 | model against extracted strip | met (6, 8) |
+| Model against transistors at 1.1 of saturation (model.knee_error_mv) | mV | at most 3 | 0.20 | 1.40 | 1.88 | model against extracted strip | met (6, 8) |
+| Sequencer bench failures, every build (seq_bench.failures) | | at most 0 | 0 | | | logic, Icarus | met (9) |
+| Sequencer reset test, unknown outputs (seq_reset.unknown_outputs) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (9) |
+| Sequencer reset test, unknown flops (seq_reset.unknown_state) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (6, 9) |
+| Sequencer worst setup slack, 64 columns (seq_flow.setup_slack_ns) | ns | at least 0 | 5.22 | | | routed, slow and fast Liberty | met (10) |
+| Sequencer worst hold slack, 64 columns (seq_flow.hold_slack_ns) | ns | at least 0 | 0.16 | | | routed, slow and fast Liberty | met (10) |
+| Sequencer violations after routing (seq_flow.route_violations) | | at most 0 | 0 | | | routed | met (10) |
 
 Notes:
 
 1. The stretch target of 20 dB is missed at every corner.
 2. An estimate from .noise of the sampling and read phases plus the sampled
    kT/C of CS and CR at the corner's MIM value, and the crowbar's noise in
-   read 2 (27 to 35 uV). The stretch target of 200 uV is missed.
+   read 2 (24 to 32 uV). The stretch target of 200 uV is missed. The read gain
+   from a hold capacitor to the output is 0.717, 0.748 and 0.666 at 85 C, so
+   the same noise referred to the hold capacitors is 303, 304 and 307 uV
+   (doc/datasheet.rst gives the crossings too).
 3. Each read is compared with the same read of a second channel copy, with its
    own references, whose column scan is ten times longer. The first column of a
-   row, read after the buses were parked, is the worst (0.375 mV at ff_hot).
-   Both copies hold the same samples before their scans; at the read instants
-   their hold nodes differ by 0.29 to 0.59 mV, which was not traced further.
-4. A row of the project's own, not of the specification.
-5. No corner bears on the extraction. DRC has no error in the kit's KLayout
+   row, read after the buses were parked, is the worst (0.441 mV at ff_hot).
+   The two copies' hold nodes differ by up to 0.59 mV at the read instants,
+   nearly all of it common mode, and each read's error carries a bound for that
+   difference (0.015 mV at most), so the figure is the raw error plus the bound.
+4. Three loops, each with its own bias, the extracted strip with column 0
+   selected, the bus loads, the park path and the 3 pF buses, at each corner's
+   own operating point. The design target of 60 degrees holds at every corner.
+   The stand-in of the earlier runs, ideal bus sources behind 700 ohm, read 2.4
+   to 5 degrees high (doc/design_notes.rst).
+5. The worst period is the saturated one. It counts the current that VREF and
+   VRST must take or give (0.07 to 0.10 mW) and 0.30 mW for the sequencer,
+   the flow's power report of the 4-column build at 100 MHz (0.196 mW slow,
+   0.297 mW fast), because its d_cosim model draws nothing.
+6. A row of the project's own, not of the specification.
+7. No corner bears on the extraction. DRC has no error in the kit's KLayout
    deck and the LVS matches (`signoff run signoff/strip.toml`, SIGNOFF PASS).
-6. The largest difference in the DDS output between the model and the
-   transistor channel at six exposures from dark to 0.9 of saturation. The
-   model's parameters come from block runs at the same corner (doc/model.rst).
-7. `make seq-bench` and `make seq-reset` in Icarus (doc/sequencer.rst). The
-   bench makes 6632 checks over two frames around the model.
-8. `make flow`, the kit's stock OpenROAD flow at 64 columns with a 5% derate.
-   Setup is worst at the slow corner and hold at the fast one.
+   signoff/pending holds one 'tool:' row on the extraction's junction areas.
+8. The largest difference between the model and the transistor channel, over
+   eight reads of six exposures from dark to 0.9 of saturation, on the DDS
+   output and on each read, and on the DDS output of a pixel at 1.1 of
+   saturation in a third frame. The model's parameters come from block runs at
+   the same corner (doc/model.rst).
+9. `make seq-bench` and `make seq-reset` in Icarus (doc/sequencer.rst). The
+   bench makes 63637 checks on five builds of the sequencer around the model.
+   The reset test watches 597 flop bits and every output in ten runs, each
+   build in RTL and on its sg13g2_stdcell netlist.
+10. `make flow`, the kit's stock OpenROAD flow at 64 columns with a 5% derate.
+   Setup is worst at the slow corner and hold at the fast one. The same run
+   prints 1.94 mW of logic power at 100 MHz (fast corner).
 
 The channel bench also prints each follower's current at read 1: 149 to
-151 uA dark and up to 280 uA on the saturated column at tt, and 120 to 123 uA
-dark at ff_hot, so every follower keeps at least 100 uA. With no column
-selected the buses park at 2.355 V (tt), 2.408 V (ss_cold) and 2.266 V
-(ff_hot), and the output waits within 16 mV of VREF. The crossings of supply,
-temperature and passives that the corners leave out are recorded in
-doc/crossings.rst, where every block met its rows.
+151 uA dark and 280 uA on the saturated column at tt, and 120 to 123 uA dark
+at ff_hot, so every follower keeps at least 100 uA. With no column selected
+the buses park at 2.357 V (tt), 2.410 V (ss_cold) and 2.269 V (ff_hot), and
+the output waits within 17 mV of VREF. The first frame of the channel bench
+reads the dark pixel 0.87 to 1.09 mV lower than the second, because a run's
+first row is sampled onto empty hold capacitors (doc/design_notes.rst). The
+crossings of supply, temperature and passives that the corners leave out are
+recorded in doc/crossings.rst.
 
 ## Planted faults
 
@@ -161,15 +187,37 @@ with its sink and clamp at the top, the sample and crowbar switches, CS and CR
 with vss shields between the plates, the follower pair common-centroid and the
 select switches at the bottom (doc/strip.png.txt names the commit).
 
-`bash .ci/run` on a clean clone of eec2ec3 took 3409 s of wall time on 8
-cores, nearly all of it in `signoff run signoff/watcds.toml` (3072 s for the
-rows, 322 s for the three faults). That is over the 30 minutes aimed at. The
-fpn bench's nine runs (three corners, three seeds) set the length, as in the
-earlier run on 6eb3e5c, where each took 16 to 17 minutes with eight runs
-sharing the cores. Each model run took 8 to 10 minutes of simulation (about
-70 s for the pixel deck, 6 minutes for the read path and 6 to 7 for the
-comparison). The flow took 2 min 36 s in a run of its own. The strip's own
-configuration takes 11 s.
+## CI time
+
+`bash .ci/run` on a clean clone of b5195c0 took 2588 s of wall time on 8 cores
+and 274 CPU-minutes (user 272.1 min, system 1.6 min, from the script's own
+`times`). The run on eec2ec3 took 3409 s, and one on 6eb3e5c 315 CPU-minutes. That is
+still over the 30 minutes aimed at, and over the 200 CPU-minutes that a
+2-core machine would need to finish within CI's 120 minutes. Each ngspice run
+uses one core, so a run's wall time with eight runs sharing the cores is close
+to its CPU time.
+
+| Bench | Runs | Each (s) | CPU (min) |
+|---|---|---|---|
+| fpn (16 columns, 5.6 us) | 9 | 677 to 750 | 106.8 |
+| model (three block decks and the comparison) | 3 | 730 to 757 | 37.1 |
+| linearity (16 columns, 5.6 us) | 3 | 699 to 713 | 35.2 |
+| settle (two 4-column channels, 13.4 us) | 3 | 693 to 706 | 35.0 |
+| idle (4 columns, 29.6 us) | 3 | 628 to 641 | 31.7 |
+| channel (4 columns, 12 us) | 3 | 266 to 277 | 13.6 |
+| faults (two channel runs at tt, two logic runs) | 4 | 268 in all | about 9 |
+| power, seq_flow, ota_ac, noise, seq_bench, seq_reset | 12 | 0 to 150 | 5.4 |
+| build, tests, strip.toml | | about 90 in all | about 2 |
+
+In that run signoff started the benches in the order of the rows that use
+them, the locked rows first, so the eight fpn runs went first (the first
+12 minutes), then the ninth with
+linearity, settle and power, and model, channel and idle last. The rows took
+2287 s and the faults 268 s after them. With perfect packing the same CPU time
+would still need about 35 minutes on 8 cores, so the aim needs less
+simulation, not a better order. Three attempts are recorded in
+doc/design_notes.rst ("CI time"): a larger maximum time step, KLU and the short
+integration for the 4-column decks. Only KLU is kept.
 
 ## Running it
 
