@@ -884,6 +884,5 @@ the benches simulate.
 With KLU the whole CI run needs about 274 CPU-minutes, so even perfect packing
 on 8 cores takes about 35 minutes, and a 2-core machine would need about
 137 minutes. The next step would be a shorter frame reset in the bench builds
-of the sequencer (50 clocks today, while the photodiode starts at the reset
-level), which the sequencer, its bench and the model would have to carry as a
-parameter.
+of the sequencer (50 clocks today), which the sequencer, its bench and the
+model would have to carry as a parameter.
