@@ -1,0 +1,73 @@
+# The power deck's measurements on made-up supply currents with known answers
+
+package require tcltest 2
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] support.tcl]
+
+proc power_control {} {
+    set channel [open [file join $::tests::root benches power.sp] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
+        error "benches/power.sp has no .control block"
+    }
+    return $control
+}
+
+# AVDD load in mA over the parked (0.5 to 0.7 us), dark (1.0 to 1.2 us) and
+# saturated (1.2 to 1.4 us) periods, and the current pushed into VREF in uA
+proc power_deck {name park dark saturated vref_ua {sel1_edge 1}} {
+    set lines [list "power measurement test $name"]
+    lappend lines "VDD avdd 0 3.3" "VDDL vddl 0 1.2"
+    lappend lines "VREF vref_src 0 1.5" "RVREF vref_src vref 50"
+    lappend lines "VRST vrst_src 0 2.5" "RVRST vrst_src vrst 50"
+    lappend lines [format "IAVDD avdd 0 PWL(0 %gm 0.45u %gm 0.46u %gm 0.95u %gm 0.96u %gm 1.2005u %gm 1.20051u %gm 1.45u %gm 1.46u 0)" \
+        $park $park $park $park $dark $dark $saturated $saturated $saturated]
+    lappend lines "IVDDL vddl 0 10u"
+    lappend lines [format "IVREF 0 vref %gu" $vref_ua]
+    lappend lines "IVRST vrst 0 1u"
+    lappend lines "VSHS d_shs 0 PWL(0 0 1.5u 0 1.501u 1.2)"
+    lappend lines "VSEL0 d_sel0 0 PWL(0 0 1.0u 0 1.001u 1.2 1.2u 1.2 1.201u 0)"
+    if {$sel1_edge} {
+        lappend lines "VSEL1 d_sel1 0 PWL(0 0 1.2u 0 1.201u 1.2 1.4u 1.2 1.401u 0)"
+    } else {
+        lappend lines "VSEL1 d_sel1 0 0"
+    }
+    lappend lines [string map {{tran 0.2n 5.8u uic} {tran 1n 1.6u}} [power_control]] .end
+    set folder [file join $::tests::root build tests power $name]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set code [catch {exec ngspice -b $path 2>@1} output options]
+    if {$code != 0} {
+        set error_code [dict get $options -errorcode]
+        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+            error "cannot run ngspice: $output"
+        }
+        set code [lindex $error_code 2]
+    }
+    return [list $code $output]
+}
+
+# Saturated period: 1.0 mA x 3.3 V = 3.3 mW, VDDL 0.012 mW, VREF 60 uA x 1.5 V = 0.09 mW
+# taken at its magnitude (a sign slip would take it off), VRST 0.0025 mW and the
+# logic's 0.30 mW, so 3.7045 mW. Leaving out VREF gives 3.6145, and doubling it 3.7945.
+test power-saturated_worst {each term and the worst period} -body {
+    lassign [power_deck saturated 0.8 0.9 1.0 60] code output
+    list $code {*}[tests::pick $output {sat_avdd_mw sat_vref_mw sat_vrst_mw park_mw total_mw}]
+} -match near -result {0 {~ 3.3 1e-4} {~ 0.09 1e-3} {~ 0.0025 1e-2} {~ 3.0445 1e-4} {~ 3.7045 1e-4}}
+
+# The parked period draws most: 1.2 mA gives 3.96 + 0.4045 = 4.3645 mW.
+test power-park_worst {the worst is taken whichever period holds it} -body {
+    lassign [power_deck park 1.2 0.9 1.0 60] code output
+    list $code {*}[tests::pick $output {sat_mw total_mw}]
+} -match near -result {0 {~ 3.7045 1e-4} {~ 4.3645 1e-4}}
+
+test power-missing_edge {a period whose select edge is missing must fail} -body {
+    lassign [power_deck missing 0.8 0.9 1.0 60 0] code output
+    list [expr {$code != 0}] [tests::pick $output total_mw]
+} -result {1 missing}
+
+cleanupTests
