@@ -209,6 +209,11 @@ on 46866ca. ff_hot ran in the project's worktree on 46866ca and ss_cold on
      - 1.587
      - 1.943
 
+The clean-clone CI run on b5195c0, after the OTA's compensation changed,
+printed 1.786, 1.102 and 2.247 mV on the output, 1.563, 1.062 and 2.414 mV on
+read 1, 0.385, 0.313 and 0.320 mV on read 2 and 0.205, 1.402 and 1.881 mV at
+the knee (tt, ss_cold and ff_hot).
+
 The first runs of these rows, before the readout deck gave every column the
 whole range of levels, printed the same output errors as the README's results
 (1.58, 1.05 and 1.88 mV), with read errors of 1.94, 1.23 and 3.13 mV (read 1)
