@@ -291,11 +291,13 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that faile
 is listed, with its reason, in `signoff/pending`, which CI prints.
 
 `signoff run signoff/watcds.toml --release`, run once outside CI in the clean
-clone of eec2ec3 after its CI run, ended with `SIGNOFF PASS watcds: 3 passed;
-not applicable: logic, liberty, arcs, reference, rebuilt, goals`. Every row,
-the three faults and the lock passed, with nothing open. The two stretch rows
-(FPN reduction of 20 dB, noise of 200 uV) are printed as missed and gate
-nothing.
+clone of b5195c0 after its CI run, ended with `SIGNOFF PASS watcds: 3 passed;
+not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with every
+row, the four faults and the lock passed and nothing open. `signoff run
+signoff/strip.toml --release` in the same clone ended with `SIGNOFF PASS strip`,
+where signoff notes that nothing fails under the 'tool:' row strip:pex. The two
+stretch rows (FPN reduction of 20 dB, noise of 200 uV) are printed as missed
+and gate nothing.
 
 ## Layout of the repository
 
