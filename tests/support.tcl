@@ -125,3 +125,36 @@ proc tests::run_make {folder args} {
     }
     error "cannot run make in $folder: $output"
 }
+
+# The .control block of a bench deck, so that a test runs the deck's own measurements
+proc tests::deck_control {deck} {
+    variable root
+    set channel [open [file join $root benches $deck] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
+        error "benches/$deck has no .control block"
+    }
+    return $control
+}
+
+# Writes a deck from its lines under build/tests and runs ngspice on it.
+# Returns {exit_code output}, stdout and stderr together.
+proc tests::run_deck {folder lines} {
+    variable root
+    set folder [file join $root build tests $folder]
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    set code [catch {exec ngspice -b $path 2>@1} output options]
+    if {$code == 0} {
+        return [list 0 $output]
+    }
+    set error_code [dict get $options -errorcode]
+    if {[lindex $error_code 0] ne "CHILDSTATUS"} {
+        error "cannot run ngspice: $output"
+    }
+    return [list [lindex $error_code 2] $output]
+}

@@ -4,16 +4,6 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] support.tcl]
 
-proc power_control {} {
-    set channel [open [file join $::tests::root benches power.sp] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
-        error "benches/power.sp has no .control block"
-    }
-    return $control
-}
-
 # AVDD load in mA over the parked (0.5 to 0.7 us), dark (1.0 to 1.2 us) and
 # saturated (1.2 to 1.4 us) periods, and the current pushed into VREF in uA
 proc power_deck {name park dark saturated vref_ua {sel1_edge 1}} {
@@ -33,22 +23,8 @@ proc power_deck {name park dark saturated vref_ua {sel1_edge 1}} {
     } else {
         lappend lines "VSEL1 d_sel1 0 0"
     }
-    lappend lines [string map {{tran 0.2n 5.8u uic} {tran 1n 1.6u}} [power_control]] .end
-    set folder [file join $::tests::root build tests power $name]
-    file mkdir $folder
-    set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    set code [catch {exec ngspice -b $path 2>@1} output options]
-    if {$code != 0} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            error "cannot run ngspice: $output"
-        }
-        set code [lindex $error_code 2]
-    }
-    return [list $code $output]
+    lappend lines [string map {{tran 0.2n 5.8u uic} {tran 1n 1.6u}} [tests::deck_control power.sp]] .end
+    return [tests::run_deck [file join power $name] $lines]
 }
 
 # Saturated period: 1.0 mA x 3.3 V = 3.3 mW, VDDL 0.012 mW, VREF 60 uA x 1.5 V = 0.09 mW

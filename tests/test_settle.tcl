@@ -4,17 +4,6 @@ package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] support.tcl]
 
-# The deck's own .control block, so the test runs exactly what signoff runs
-proc settle_control {} {
-    set channel [open [file join $::tests::root benches settle.sp] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {(?s)\n(\.control\n.*?\n\.endc)\n} $text -> control]} {
-        error "benches/settle.sp has no .control block"
-    }
-    return $control
-}
-
 # A level held around each strobe: {time value time value ...} into a PWL with 1 ns steps
 proc held_levels {pairs} {
     set points [list 0 [lindex $pairs 1]]
@@ -78,23 +67,9 @@ proc settle_deck {name hold_dut hold_ref out_dut out_ref {ref_strobes 8}} {
             }
         }
     }
-    set control [string map {{tran 0.2n 13.4u uic} {tran 1n 6u}} [settle_control]]
+    set control [string map {{tran 0.2n 13.4u uic} {tran 1n 6u}} [tests::deck_control settle.sp]]
     lappend lines $control .end
-    set folder [file join $::tests::root build tests settle $name]
-    file mkdir $folder
-    set path [file join $folder deck.sp]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    set code [catch {exec ngspice -b $path 2>@1} output options]
-    if {$code != 0} {
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] ne "CHILDSTATUS"} {
-            error "cannot run ngspice: $output"
-        }
-        set code [lindex $error_code 2]
-    }
-    return [list $code $output]
+    return [tests::run_deck [file join settle $name] $lines]
 }
 
 # saturated columns 0 and 2, dark columns 1 and 3; read 2 with the crowbar closed
