@@ -217,7 +217,8 @@ linearity, settle and power, and model, channel and idle last. The rows took
 would still need about 35 minutes on 8 cores, so the aim needs less
 simulation, not a better order. Three attempts are recorded in
 doc/design_notes.rst ("CI time"): a larger maximum time step, KLU and the short
-integration for the 4-column decks. Only KLU is kept.
+integration for the 4-column decks. Only KLU is kept, and the aim stays open
+in signoff/pending (ci_time), which CI prints.
 
 ## Running it
 
@@ -297,7 +298,8 @@ row, the four faults and the lock passed and nothing open. `signoff run
 signoff/strip.toml --release` in the same clone ended with `SIGNOFF PASS strip`,
 where signoff notes that nothing fails under the 'tool:' row strip:pex. The two
 stretch rows (FPN reduction of 20 dB, noise of 200 uV) are printed as missed
-and gate nothing.
+and gate nothing. The pending row ci_time, for the CI time aimed at, was added
+after these runs.
 
 ## Layout of the repository
 
