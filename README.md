@@ -191,7 +191,9 @@ select switches at the bottom (doc/strip.png.txt names the commit).
 
 `bash .ci/run` on a clean clone of b5195c0 took 2588 s of wall time on 8 cores
 and 274 CPU-minutes (user 272.1 min, system 1.6 min, from the script's own
-`times`). The run on eec2ec3 took 3409 s, and one on 6eb3e5c 315 CPU-minutes. That is
+`times`). A second clean-clone run on 5feff5f, after README, doc/, tests/ and
+signoff/pending had changed, took 2625 s and 262 CPU-minutes and printed the
+same figures. The run on eec2ec3 took 3409 s, and one on 6eb3e5c 315 CPU-minutes. That is
 still over the 30 minutes aimed at, and over the 200 CPU-minutes that a
 2-core machine would need to finish within CI's 120 minutes. Each ngspice run
 uses one core, so a run's wall time with eight runs sharing the cores is close
