@@ -32,7 +32,7 @@ $(BUILD)/sequencer_short.vvp: PARAMS := $(SEQUENCER_short)
 # settle bench: the channel build beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
+.PHONY: all clean drives drives-recorded layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
      $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(BUILD)/model_fpn.vvp layout
@@ -43,6 +43,49 @@ $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer_pair $(addprefix -Psequencer_pair.,$(SEQUENCER_channel)) \
 	  $(addprefix -Psequencer_pair.REF_,$(SEQUENCER_hold10)) -o $@ $(SEQUENCER_SRC) $(PAIR_SRC)
+
+# recorded drives
+# The sequencer takes no input from the channel after its start, so the long
+# decks run from its outputs recorded in Icarus, which leaves their time step
+# to ngspice. Each drive is written only after its check against d_cosim.
+# Entries: sequencer variant, pair (0 or 1), start pulses in ns, span in ns.
+DRIVES        := $(BUILD)/drives
+RECORD_SRC    := benches/verilog/drive_record.sv
+DRIVE_drive16         := columns16 0 40 5600
+DRIVE_drive4          := channel 0 40 5800
+DRIVE_drive4_pair     := channel 1 40 13400
+DRIVE_drive4_idle     := short 0 40,3200,26400 29600
+DRIVE_drive4_compare  := channel 0 40,6000,12000 17300
+DRIVE_drive4_readout  := short 0 40,3100,6200 9300
+DRIVE_NAMES := drive16 drive4 drive4_pair drive4_idle drive4_compare drive4_readout
+RECORDED    := $(foreach name,$(DRIVE_NAMES),$(DRIVES)/$(name).inc)
+
+all: $(RECORDED)
+
+drive_variant = $(word 1,$(DRIVE_$(1)))
+drive_pair    = $(word 2,$(DRIVE_$(1)))
+drive_cosim   = $(if $(filter 1,$(call drive_pair,$(1))),drive4_pair,$(if $(filter columns16,$(call drive_variant,$(1))),drive16,$(if $(filter short,$(call drive_variant,$(1))),drive4_short,drive4)))
+drive_vvp     = $(BUILD)/$(if $(filter 1,$(call drive_pair,$(1))),sequencer_pair,$(if $(filter columns16,$(call drive_variant,$(1))),sequencer16,$(if $(filter short,$(call drive_variant,$(1))),sequencer_short,sequencer))).vvp
+drive_columns = $(word 2,$(subst =, ,$(word 1,$(call sequencer_params,$(call drive_variant,$(1))))))
+
+$(BUILD)/record_%.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC) Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s drive_record $(addprefix -Pdrive_record.,$(call sequencer_params,$*)) \
+	  -o $@ $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC)
+
+$(BUILD)/record_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC) Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s drive_record $(addprefix -Pdrive_record.,$(SEQUENCER_channel)) -Pdrive_record.PAIR=1 \
+	  $(addprefix -Pdrive_record.REF_,$(SEQUENCER_hold10)) -o $@ $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC)
+
+.SECONDEXPANSION:
+$(DRIVES)/%.inc: $$(BUILD)/record_$$(if $$(filter 1,$$(call drive_pair,$$*)),pair,$$(call drive_variant,$$*)).vvp \
+                 $$(call drive_vvp,$$*) benches/include/$$(call drive_cosim,$$*).inc scripts/drive_record.tcl scripts/measure.tcl | $(DRIVES)
+	tclsh scripts/drive_record.tcl $@ $< $(call drive_columns,$*) $(wordlist 2,4,$(DRIVE_$*)) \
+	  benches/include/$(call drive_cosim,$*).inc $(call drive_vvp,$*)
+
+$(DRIVES):
+	mkdir -p $@
+
+drives-recorded: $(RECORDED)
 
 # channel model around the 4-column sequencer
 MODEL_SRC := model/channel.sv
@@ -201,4 +244,4 @@ $(BUILD):
 
 clean:
 	rm -f $(BUILD)/*.vvp
-	rm -rf $(GATES)
+	rm -rf $(GATES) $(DRIVES)

@@ -65,6 +65,7 @@ COUT out 0 5p
 set num_threads=1
 save v(out) v(d_strobe) v(d_shs) v(vddl) v(bus_s) v(bus_r) i(vloads) i(vloadr) i(vsubs) i(vsubr) v(d_sel2) v(d_cb2)
 tran 0.2n 12u uic
+rusage tranpoints traniter trantime
 wrdata channel_out.dat v(out) v(d_strobe) v(d_sel2) v(d_cb2)
 let vth = v(vddl)[0]/2
 

@@ -2,11 +2,9 @@ watcds fpn: dark column fixed-pattern noise of 16 Monte Carlo columns, read with
 
 .include cells/channel.spice
 .include cells/subtractor.spice
-.include benches/include/drive16.inc
+.include build/drives/drive16.inc
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
-
 * dark pixels, 2 pF column lines
 DPD0 0 pd0 pdjunction area=25
 DPD1 0 pd1 pdjunction area=25
@@ -80,7 +78,10 @@ COUT out 0 5p
 .control
 set num_threads=1
 save v(out) v(d_strobe) v(vddl)
-tran 0.2n 5.6u uic
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 5.6u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 let k = 0
 while k < 16

@@ -2,16 +2,12 @@ watcds idle: each column read right after its neighbour and again after 20 us of
 
 .include cells/channel.spice
 .include cells/subtractor.spice
-.include benches/include/drive4_short.inc
+.include build/drives/drive4_idle.inc
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
 
-* three frames: one to reach the operating state, one straight after it, and one after
-* 20 us with no column selected
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
-+ 3.2u 0 3.2001u {vdd_logic} 3.22u {vdd_logic} 3.2201u 0
-+ 26.4u 0 26.4001u {vdd_logic} 26.42u {vdd_logic} 26.4201u 0)
-
+* The recorded drive starts three frames (40 ns, 3.2 us and 26.4 us): one to reach the
+* operating state, one straight after it, and one after 20 us with no column selected.
 * exposure over the 1.2 us from frame reset release to shs falling, the same in every frame
 .param qsat=14f twin=1.2u
 .param iph1={0.6*qsat/twin} iph2={0.3*qsat/twin}
@@ -52,7 +48,10 @@ COUT out 0 5p
 .control
 set num_threads=1
 save v(out) v(d_strobe) v(vddl)
-tran 0.2n 29.6u uic
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 29.6u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 
 * frame 2 holds strobes 9 to 16, frame 3 strobes 17 to 24

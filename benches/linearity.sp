@@ -2,11 +2,9 @@ watcds linearity: 16 columns from dark to beyond saturation, delta-difference ou
 
 .include cells/channel.spice
 .include cells/subtractor.spice
-.include benches/include/drive16.inc
+.include build/drives/drive16.inc
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
-
 * exposure in multiples of the saturation charge over the 1.2 us from frame reset release to shs falling;
 * the steps are finer near the knee
 .param qsat=14f twin=1.2u
@@ -117,7 +115,10 @@ COUT out 0 5p
 set num_threads=1
 save v(out) v(d_strobe) v(vddl)
 compose exposure values 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.85 0.9 0.95 1.0 1.1 1.25 1.5
-tran 0.2n 5.6u uic
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 5.6u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 let k = 0
 while k < 16

@@ -4,18 +4,14 @@ watcds model comparison: the channel on transistors at six exposures over two fr
 .include @NETLIST@
 .include @ROOT@/cells/channel.spice
 .include @ROOT@/cells/subtractor.spice
-.include @DIR@/drive4.inc
+.include @ROOT@/build/drives/drive4_compare.inc
 .include @ROOT@/benches/include/supplies.inc
 .include @ROOT@/benches/include/photodiode.inc
 
 * exposures in units of the saturation charge over the 4 us window, frame by frame
 .param qsat=14f twin=4u
-.param tsecond=6u tthird=12u
+.param tsecond={drive_start2} tthird={drive_start3}
 @EXPOSURES@
-
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
-+ {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0
-+ {tthird} 0 {tthird+0.1n} {vdd_logic} {tthird+20n} {vdd_logic} {tthird+20.1n} 0)
 
 * photodiodes; each photocurrent steps to its next frame's value 50 ns before that frame's start
 DPD0 0 pd0 pdjunction area=25
@@ -49,7 +45,10 @@ COUT out 0 5p
 set num_threads=1
 save v(out) v(d_strobe) v(vddl) @SAVE@
 * The run ends once the third frame's first column has been read twice.
-tran 0.2n 17.3u uic
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 17.3u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 
 * read 1 and read 2 of every column, frame by frame

@@ -90,6 +90,7 @@ set num_threads=1
 save v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(vrst)
 tran 1n 7.9u uic
+rusage tranpoints traniter trantime
 linearize
 wrdata @DIR@/pixel.dat v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7)
 + v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(vrst)

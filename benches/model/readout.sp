@@ -4,15 +4,11 @@ watcds model bench, read path: one strip, bus loads and subtractor read at known
 .include @NETLIST@
 .include @ROOT@/cells/channel.spice
 .include @ROOT@/cells/subtractor.spice
-.include @DIR@/drive4_short.inc
+.include @ROOT@/build/drives/drive4_readout.inc
 .include @ROOT@/benches/include/supplies.inc
 
 * three frames of the short sequencer
-.param tsecond=3.1u tthird=6.2u
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0
-+ {tsecond} 0 {tsecond+0.1n} {vdd_logic} {tsecond+20n} {vdd_logic} {tsecond+20.1n} 0
-+ {tthird} 0 {tthird+0.1n} {vdd_logic} {tthird+20n} {vdd_logic} {tthird+20.1n} 0)
-
+.param tsecond={drive_start2} tthird={drive_start3}
 * Each column line is driven through 5 kohm, about a pixel follower's output resistance,
 * from its signal level until the row reset starts and from its reset level after that.
 * While the row is not selected the source follows the line, so the clamp holds it
@@ -48,7 +44,10 @@ save v(out) v(bus_s) v(bus_r) v(d_strobe) v(d_shs) v(d_shr) v(d_sel0) v(d_sel1) 
 + v(vddl) v(col0) v(col1) v(col2) v(col3)
 + v(xch.xstrip0.xc0_hs) v(xch.xstrip0.xc0_hr) v(xch.xstrip0.xc1_hs) v(xch.xstrip0.xc1_hr)
 + v(xch.xstrip0.xc2_hs) v(xch.xstrip0.xc2_hr) v(xch.xstrip0.xc3_hs) v(xch.xstrip0.xc3_hr)
-tran 0.2n 9.3u uic
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 9.3u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 
 * column lines as the hold capacitors take them, and the parked levels 200 ns before

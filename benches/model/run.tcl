@@ -45,37 +45,19 @@ proc bench::write_deck {template deck {extra {}}} {
     return $path
 }
 
-# The drives name the sequencer as $ROOT/build/..., which signoff fills in
-# only in its own decks. ngspice lowercases a .model line, sim_args included,
-# so an absolute path fails under a folder with capitals. The copies here name
-# a lowercase link in the run folder instead, and ngspice runs in that folder.
-proc bench::write_drive {name} {
+# Frame starts of a recorded drive in build/drives, from its header line
+proc bench::drive_starts {name} {
     variable root
-    variable dir
-    set channel [open [file join $root benches include $name] r]
-    set text [read $channel]
+    set path [file join $root build drives $name]
+    if {[catch {open $path r} channel]} {
+        error "model: $path is missing; run make all"
+    }
+    set header [split [read $channel] \n]
     close $channel
-
-    set pattern {sim_args=\["\$ROOT/([^"]+)"\]}
-    if {![regexp $pattern $text -> target]} {
-        error "model: $name names no sequencer under \$ROOT"
+    if {![regexp {^\* starts_ns (\S+) stop_ns \S+$} [lindex $header 1] -> text]} {
+        error "model: $path has no line of frame starts"
     }
-    set target [file join $root $target]
-    if {![file exists $target]} {
-        error "model: $target is missing; run make all"
-    }
-    set link cosim_[string tolower [file tail $target]]
-    file delete [file join $dir $link]
-    file link -symbolic [file join $dir $link] $target
-    regsub $pattern $text "sim_args=\[\"./$link\"\]" text
-    if {[string first {$ROOT} $text] >= 0} {
-        error "model: $name names \$ROOT more than once"
-    }
-
-    set channel [open [file join $dir $name] w]
-    puts -nonewline $channel $text
-    close $channel
-    return [file join $dir $name]
+    return [::measure::numbers "frame starts of $name" [split $text ,]]
 }
 
 # Runs one deck in batch and returns its log. ngspice goes on after some
@@ -628,7 +610,6 @@ proc bench::vref_source {} {
 # column, so only the model reads the rest of the third frame.
 namespace eval bench {
     variable compare_exposures {{0 0.18 0.36 0.54} {0.72 0.90 0 0.36} {1.1 0 0 0}}
-    variable compare_starts_ns {40 6000 12000}
     variable compared_reads 8
     variable knee_read 8
 }
@@ -638,7 +619,6 @@ proc bench::model_reads {parameters_path} {
     variable root
     variable dir
     variable compare_exposures
-    variable compare_starts_ns
     variable qsat
     variable window
     set vvp [file join $root build model_run.vvp]
@@ -650,7 +630,7 @@ proc bench::model_reads {parameters_path} {
     }]
     set log [file join $dir model_run.log]
     if {[catch {exec vvp -n $vvp +params=$parameters_path +photocurrents=[join $frames {;}] \
-                    +starts_ns=[join $compare_starts_ns ,] >& $log} message]} {
+                    +starts_ns=[join [drive_starts drive4_compare.inc] ,] >& $log} message]} {
         error "model: the model run failed: $message (see $log)"
     }
     return [model_log_reads $log [expr {4 * [llength $compare_exposures]}]]
@@ -743,8 +723,6 @@ proc bench::main {} {
     foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
         setting $name
     }
-    write_drive drive4.inc
-    write_drive drive4_short.inc
 
     # block runs
     set vref [vref_source]
