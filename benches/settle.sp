@@ -2,11 +2,9 @@ watcds settle: each read at its strobe against the same columns read with a ten 
 
 .include cells/channel.spice
 .include cells/subtractor.spice
-.include benches/include/drive4_pair.inc
+.include build/drives/drive4_pair.inc
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
-
 * saturated and dark columns in turn, the largest steps on the buses
 .param qsat=14f twin=4u
 .param isat={3*qsat/twin}
@@ -59,6 +57,38 @@ XREF rcol0 rcol1 rcol2 rcol3 rpix_rst_n rpix_rsel d_ref_rst_n_pix d_ref_rsel d_r
 + ribias rvref rvrst rout rbus_s rbus_r rbus_s rbus_r rbus_s rbus_r avdd vddl 0 channel
 CROUT rout 0 5p
 
+* static read path for the common-mode gain, with its own references so that it loads
+* neither copy: column 0 selected, sample and crowbar switches open, buses not parked.
+* Column 0's hold nodes sit at a saturated read 1 (signal at its own line, which with no
+* pixel on it rests on the clamp floor, reset at the bias block's dark level) through 100 kohm,
+* and both step up by 10 mV together at 6 us. The resistors settle them in about 0.1 us and
+* move them by under 1 uV with the junction leakage at 85 C.
+.subckt cmpath out avdd vss
+IBIAS avdd ibias 10u
+XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
+VREF vref vss 1.5
+VRST vrst vss 2.5
+XSTRIP floor col1 col2 col3 vss avdd vss avdd avdd vss vss vss vss avdd avdd avdd
++ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
+VSTEPS hs_level floor PWL(0 0 6u 0 6.01u 10m)
+VSTEPR hr_level vpark PWL(0 0 6u 0 6.01u 10m)
+RHS0 xstrip.xc0_hs hs_level 100k
+RHR0 xstrip.xc0_hr hr_level 100k
+RHS1 xstrip.xc1_hs vpark 100k
+RHR1 xstrip.xc1_hr vpark 100k
+RHS2 xstrip.xc2_hs vpark 100k
+RHR2 xstrip.xc2_hr vpark 100k
+RHS3 xstrip.xc3_hs vpark 100k
+RHR3 xstrip.xc3_hr vpark 100k
+XLOAD bus_s bus_r vbp vpark vss avdd avdd vss bus_load
+CBUSS bus_s vss 3p
+CBUSR bus_r vss 3p
+XSUB bus_r bus_s vref out vbo avdd vss subtractor
+CLOAD out vss 5p
+.ends cmpath
+
+XCM cm_out avdd 0 cmpath
+
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5 v(rpd0)=2.5 v(rpd1)=2.5 v(rpd2)=2.5 v(rpd3)=2.5
 
@@ -77,7 +107,11 @@ save v(out) v(rout) v(d_strobe) v(d_ref_strobe) v(vddl) v(d_sel0) v(d_ref_sel0)
 + v(xch.xstrip0.xc2_hs) v(xch.xstrip0.xc2_hr) v(xch.xstrip0.xc3_hs) v(xch.xstrip0.xc3_hr)
 + v(xref.xstrip0.xc0_hs) v(xref.xstrip0.xc0_hr) v(xref.xstrip0.xc1_hs) v(xref.xstrip0.xc1_hr)
 + v(xref.xstrip0.xc2_hs) v(xref.xstrip0.xc2_hr) v(xref.xstrip0.xc3_hs) v(xref.xstrip0.xc3_hr)
-tran 0.2n 13.4u uic
++ v(cm_out) v(xcm.xstrip.xc0_hs) v(xcm.xstrip.xc0_hr) v(xcm.floor) v(xcm.vpark)
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 13.4u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 
 * hold nodes of both copies, before the scan and at every read
@@ -160,22 +194,36 @@ foreach column 0 1 2 3
   end
 end
 
-* common-mode gain of the read path, from read 2 of the saturated column 0 and the dark column 1
-* With the crowbar closed both hold nodes sit at one level, so the two outputs differ by the
-* common-mode gain times the level difference, plus the columns' own offsets, which makes it err high.
-let cm_saturated = (dut_hs_c0_r2 + dut_hr_c0_r2)/2
-let cm_dark = (dut_hs_c1_r2 + dut_hr_c1_r2)/2
-let cm_span = abs(cm_saturated - cm_dark)
-if cm_span < 0.1
-  echo "settle: read 2 of the saturated and the dark column hold the same level, so the common-mode gain cannot be taken"
+* common-mode gain of the read path at read 1 of a saturated column, where the two followers
+* run at their most different currents (about 280 and 150 uA), so their output resistances
+* differ most
+let cm_before = -1
+let cm_after = -1
+let cm_hs = -1
+let cm_hr = -1
+let cm_floor = -1
+let cm_dark = -1
+meas tran cm_before find v(cm_out) at=5.95u
+meas tran cm_after find v(cm_out) at=6.95u
+meas tran cm_hs find v(xcm.xstrip.xc0_hs) at=5.95u
+meas tran cm_hr find v(xcm.xstrip.xc0_hr) at=5.95u
+meas tran cm_floor find v(xcm.floor) at=5.95u
+meas tran cm_dark find v(xcm.vpark) at=5.95u
+if cm_before < 0 or cm_after < 0 or cm_hs < 0 or cm_hr < 0 or cm_floor < 0 or cm_dark < 0
+  echo "settle: the static path's levels were not found"
   quit 1
 end
-let cm_gain = abs(out_c0_r2 - out_c1_r2)/cm_span
+if abs(cm_hs - cm_floor) > 1m or abs(cm_hr - cm_dark) > 1m or cm_dark - cm_floor < 0.3
+  echo "settle: the static path's hold nodes are not at a saturated read's levels"
+  quit 1
+end
+let cm_gain = abs(cm_after - cm_before)/10m
 echo "common_mode_gain = $&cm_gain"
 
-* Each error carries the part of the two copies' hold-node difference that can reach the output.
-* The read gain from a hold node to the output is below 1, so the differential part counts in full,
-* and the common-mode part through the gain above.
+* Each error carries a bound for the two copies' hold-node difference at the read, which is
+* not a settling error. The read gain from a hold node to the output is below 1, so the
+* differential part counts in full, and the common-mode part through the gain above. The bound
+* leaves out the copies' own mismatch, which the schematic and extraction do not draw.
 let worst_raw = 0
 let worst_bound = 0
 foreach column 0 1 2 3
