@@ -1,13 +1,11 @@
-watcds power: one active column plus the shared path, its references and the sequencer logic, worst of a dark, a saturated and a parked pixel period
+watcds power: one active column plus the shared path and its references, worst of a dark, a saturated and a parked pixel period
 * The three idle columns of the strip keep their sinks on, so they are counted too.
 
 .include cells/channel.spice
 .include cells/subtractor.spice
-.include benches/include/drive4.inc
+.include build/drives/drive4.inc
 .include benches/include/supplies.inc
 .include benches/include/photodiode.inc
-VSTART start 0 PWL(0 0 40n 0 40.1n {vdd_logic} 60n {vdd_logic} 60.1n 0)
-
 * column 1 saturated (3 times its charge), the others dark, 2 pF column lines
 .param qsat=14f twin=4u
 .param isat={3*qsat/twin}
@@ -31,6 +29,14 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
+* idle strip for the bank's total: every control at rest, its own bias and supply, the buses
+* held at its park level, and no pixels, so each column line sits on its clamp
+VDDIDLE avdd_idle 0 {vdd}
+IBIASIDLE avdd ibias_idle 10u
+XBIASIDLE ibias_idle vref vrst vbnc_idle vclamp_idle vbp_idle vbo_idle vpark_idle avdd 0 bias
+XSTRIPIDLE idle_col0 idle_col1 idle_col2 idle_col3 0 avdd_idle 0 avdd_idle 0 0 0 0 avdd_idle avdd_idle avdd_idle avdd_idle
++ 0 0 0 0 avdd_idle avdd_idle avdd_idle avdd_idle ibias_idle vbnc_idle vclamp_idle vbp_idle vpark_idle vpark_idle avdd_idle 0 strip
+
 * photodiodes start at the reset level
 .ic v(pd0)=2.5 v(pd1)=2.5 v(pd2)=2.5 v(pd3)=2.5
 
@@ -44,8 +50,11 @@ COUT out 0 5p
 
 .control
 set num_threads=1
-save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl) i(vref) i(vrst) v(vref_src) v(vrst_src)
-tran 0.2n 5.8u uic
+save v(d_sel0) v(d_sel1) v(d_shs) v(vddl) v(avdd) i(vdd) i(vddl) i(vref) i(vrst) v(vref_src) v(vrst_src) i(vddidle)
+* The step follows ngspice's error control up to 1 ns. At 5 ns the pixel's reset
+* feedthrough came out 0.5 mV low, within what reltol allows on a 2.5 V node.
+tran 0.2n 5.8u 0 1n uic
+rusage tranpoints traniter trantime
 let vth = v(vddl)[0]/2
 
 * column 0 dark, column 1 saturated, and the parked buses during integration
@@ -60,13 +69,6 @@ if tdark < 0 or tsat < 0 or tsignal < 0
   quit 1
 end
 let tpark = tsignal - 1u
-
-* sequencer logic, a bound from the flow
-* d_cosim draws no supply current, so the sequencer's power is added as a bound: the flow's power
-* report of the 4-column build at 100 MHz gives 0.196 mW at its slow and 0.297 mW at its fast
-* corner (make flow FLOW_SEQUENCER=channel), and 0.30 mW covers both.
-let logic_mw = 0.30
-echo "logic_mw = $&logic_mw"
 
 * The references count at their magnitude, because current pushed into VREF or VRST must be
 * taken by their drivers.
@@ -90,7 +92,7 @@ foreach period dark sat park
   let vddl_mw = -ivddl*v(vddl)[0]*1e3
   let vref_mw = abs(ivref*v(vref_src)[0]*1e3)
   let vrst_mw = abs(ivrst*v(vrst_src)[0]*1e3)
-  let sum = avdd_mw + vddl_mw + vref_mw + vrst_mw + logic_mw
+  let sum = avdd_mw + vddl_mw + vref_mw + vrst_mw
   echo "{$period}_avdd_mw = $&avdd_mw"
   echo "{$period}_vddl_mw = $&vddl_mw"
   echo "{$period}_vref_mw = $&vref_mw"
@@ -101,6 +103,26 @@ foreach period dark sat park
   end
 end
 echo "total_mw = $&worst"
+
+* bank of 128 columns: the worst period above, 124 more idle columns, and the sequencer
+* d_cosim draws no supply current, so the logic counts at the limit of the logic_power row,
+* which holds the 128-column build's power from the flow with a simulation's switching activity.
+let iidle = 1
+meas tran iidle avg i(vddidle) from=tpark to=tpark+200n
+if iidle > 0.5
+  echo "power: the idle strip's supply current was not found"
+  quit 1
+end
+let idle_column_mw = -iidle*v(avdd)[0]*1e3/4
+if idle_column_mw < 0.001
+  echo "power: the idle strip draws no current"
+  quit 1
+end
+let logic_bound_mw = 0.5
+let bank_total_mw = worst + 124*idle_column_mw + logic_bound_mw
+echo "idle_column_mw = $&idle_column_mw"
+echo "logic_bound_mw = $&logic_bound_mw"
+echo "bank_total_mw = $&bank_total_mw"
 .endc
 
 .end
