@@ -50,7 +50,7 @@ set script [file join $folder synth.ys]
 set channel [open $script w]
 puts $channel "# Written by flow/gates.tcl
 read_liberty -lib $liberty
-read_slang $parameters --top sequencer [file join $root rtl sequencer.sv]
+read_slang -D SYNTHESIS $parameters --top sequencer [file join $root rtl sequencer.sv]
 synth -top sequencer -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
