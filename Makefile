@@ -13,8 +13,9 @@ SEQUENCER_channel   := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1
 SEQUENCER_columns16 := N_COLS=16 INT_CYCLES=20 SCAN_HOLD=1
 SEQUENCER_short     := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 SEQUENCER_hold10    := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=10
-SEQUENCER_flow      := N_COLS=64 INT_CYCLES=300 SCAN_HOLD=1
-SEQUENCER_VARIANTS  := channel columns16 short hold10 flow
+SEQUENCER_columns64 := N_COLS=64 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_bank      := N_COLS=128 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_VARIANTS  := channel columns16 short hold10 columns64 bank
 
 sequencer_params = $(or $(SEQUENCER_$(1)),$(error no sequencer variant named $(1)))
 
@@ -129,7 +130,7 @@ drives: scripts/drive_inc.tcl
 	tclsh scripts/drive_inc.tcl
 
 # sequencer through the stock OpenROAD flow, into build/flow
-FLOW_SEQUENCER ?= flow
+FLOW_SEQUENCER ?= bank
 
 flow:
 	tclsh flow/sequencer.tcl $(call sequencer_params,$(FLOW_SEQUENCER))

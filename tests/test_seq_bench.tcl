@@ -64,25 +64,26 @@ test seq_bench-gain_doubled {a model that doubles its reads fails every read pai
 
 # Every build with the linear chain: frame 1 gives 2k steps to column k and
 # frame 2 gives 2(N-1-k)-1 steps, none below zero, where a step is 0.45/(N-1)
-# of saturation, or 0.45 x 700 / (N-1) mV.
+# of saturation, or 0.45 x 700 / (N-1) mV. The bench prints four decimals, so
+# an expectation may sit half a unit of the last one (5e-5 mV) off.
 test seq_bench-variants {known read pairs of every build} -body {
-    set variants {channel columns16 short hold10 flow}
+    set variants {channel columns16 short hold10 columns64 bank}
     lassign [run_bench [copy_sources variants] [tests::case_path seq_bench_linear.params] $variants] code output
     set result [list $code {*}[tests::pick $output {runs failures}]]
-    foreach variant $variants columns {4 16 4 4 64} {
+    foreach variant $variants columns {4 16 4 4 64 128} {
         set pairs [read_pairs $output $variant]
         set wrong 0
         foreach {- frame column dds expected} $pairs {
             set steps [expr {$frame == 1 ? 2 * $column : 2 * ($columns - 1 - $column) - 1}]
             set known [expr {max($steps, 0) * 0.45 * 700 / ($columns - 1)}]
-            if {abs($expected - $known) > 1e-6 * max($known, 1) || abs($dds - $known) > 0.01} {
+            if {abs($expected - $known) > 1e-6 * max($known, 1) + 5e-5 || abs($dds - $known) > 0.01} {
                 incr wrong
             }
         }
         lappend result $variant [expr {[llength $pairs] / 5}] $wrong
     }
     set result
-} -result {0 5 0 channel 8 0 columns16 32 0 short 8 0 hold10 8 0 flow 128 0}
+} -result {0 6 0 channel 8 0 columns16 32 0 short 8 0 hold10 8 0 columns64 128 0 bank 256 0}
 
 test seq_bench-read1_unscaled {read 1 left at clock 9 under SCAN_HOLD fails the stretched build alone} -body {
     set folder [copy_sources read1_unscaled]

@@ -47,26 +47,27 @@ proc judge {runs expected} {
 }
 
 # RTL flops: phase 3, count 9 (7 for INT_CYCLES 20 and 16 columns), column 2
-# (4 for 16 columns, 6 for 64) and one for each control bit.
+# (4 for 16 columns, 6 for 64, 7 for 128) and one for each control bit.
 test seq_reset-clean {every output and flop known after reset, in RTL and gates} -body {
     lassign [tests::run_make [copy_sources clean] seq-reset] code output
     set runs [run_lines $output]
-    set flops [lmap run {rtl_channel rtl_columns16 rtl_short rtl_hold10 rtl_flow} {
+    set flops [lmap run {rtl_channel rtl_columns16 rtl_short rtl_hold10 rtl_columns64 rtl_bank} {
         lindex [dict get $runs $run] 2
     }]
-    set gates [lmap run {gates_channel gates_columns16 gates_short gates_hold10 gates_flow} {
+    set gates [lmap run {gates_channel gates_columns16 gates_short gates_hold10 gates_columns64 gates_bank} {
         expr {[lindex [dict get $runs $run] 0] == 0 && [lindex [dict get $runs $run] 1] == 0
               && [lindex [dict get $runs $run] 2] > 0}
     }]
     list $code {*}[tests::pick $output {runs unknown_outputs unknown_state}] $flops $gates
-} -result {0 10 0 0 {28 52 26 28 152} {1 1 1 1 1}}
+} -result {0 12 0 0 {28 52 26 28 152 281} {1 1 1 1 1 1}}
 
 test seq_reset-phase {the planted fault: phase left out of the reset} -body {
     set folder [patched phase [file join $::tests::root tests faults phase_reset_dropped.patch]]
     lassign [tests::run_make $folder seq-reset] code output
     list $code [judge [run_lines $output] {
-        rtl_channel {0 3} rtl_columns16 {0 3} rtl_short {0 3} rtl_hold10 {0 3} rtl_flow {0 3}
-        gates_channel {0 3} gates_columns16 {0 3} gates_short {0 3} gates_hold10 {0 3} gates_flow {0 3}
+        rtl_channel {0 3} rtl_columns16 {0 3} rtl_short {0 3} rtl_hold10 {0 3} rtl_columns64 {0 3}
+        rtl_bank {0 3} gates_channel {0 3} gates_columns16 {0 3} gates_short {0 3} gates_hold10 {0 3}
+        gates_columns64 {0 3} gates_bank {0 3}
     }]
 } -result {0 {}}
 
@@ -80,9 +81,9 @@ test seq_reset-count {count left out of the reset} -body {
 
 test seq_reset-column {column left out of the reset} -body {
     set folder [patched column [tests::case_path reset_leaves_column.patch]]
-    lassign [tests::run_make $folder seq-reset {SEQUENCER_VARIANTS=channel flow}] code output
+    lassign [tests::run_make $folder seq-reset {SEQUENCER_VARIANTS=channel columns64}] code output
     list $code [judge [run_lines $output] {
-        rtl_channel {0 2} rtl_flow {0 6} gates_channel {0 1} gates_flow {0 1}
+        rtl_channel {0 2} rtl_columns64 {0 6} gates_channel {0 1} gates_columns64 {0 1}
     }] {*}[tests::pick $output runs]
 } -result {0 {} 4}
 
