@@ -22,6 +22,7 @@ sequencer_params = $(or $(SEQUENCER_$(1)),$(error no sequencer variant named $(1
 # logic benches on every variant, seq_reset in RTL and in gates
 SEQ_BENCH_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_bench_$(variant).vvp)
 SEQ_RESET_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_reset_rtl_$(variant).vvp $(BUILD)/seq_reset_gates_$(variant).vvp)
+SEQ_COMPARE_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_compare_$(variant).vvp)
 
 # sequencer variants for d_cosim
 SEQUENCER_VVP := $(BUILD)/sequencer.vvp $(BUILD)/sequencer16.vvp $(BUILD)/sequencer_short.vvp
@@ -33,10 +34,10 @@ $(BUILD)/sequencer_short.vvp: PARAMS := $(SEQUENCER_short)
 # settle bench: the channel build beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
+.PHONY: all clean drives layout crossings flow datasheet-runs plots seq-reset seq-bench seq-compare model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
-     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(BUILD)/model_fpn.vvp layout
+     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(SEQ_COMPARE_VVP) $(BUILD)/model_fpn.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
@@ -64,6 +65,17 @@ $(BUILD)/seq_bench_%.vvp: $(SEQUENCER_SRC) $(MODEL_SRC) benches/verilog/seq_benc
 seq-bench: $(SEQ_BENCH_VVP)
 	$(LOGIC_RUNS) -figures "failures checks" -plusargs +params=$(MODEL_PARAMS) \
 	  $(foreach variant,$(SEQUENCER_VARIANTS),$(variant) $(BUILD)/seq_bench_$(variant).vvp)
+
+# every variant against the sequencer before its clock gates
+UNGATED_SRC := tests/cases/sequencer_ungated.sv
+
+$(BUILD)/seq_compare_%.vvp: $(SEQUENCER_SRC) $(UNGATED_SRC) benches/verilog/seq_compare.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s seq_compare $(addprefix -Pseq_compare.,$(call sequencer_params,$*)) \
+	  -o $@ $(SEQUENCER_SRC) $(UNGATED_SRC) benches/verilog/seq_compare.sv
+
+seq-compare: $(SEQ_COMPARE_VVP)
+	$(LOGIC_RUNS) -figures "mismatches compared" \
+	  $(foreach variant,$(SEQUENCER_VARIANTS),$(variant) $(BUILD)/seq_compare_$(variant).vvp)
 
 # gate-level netlists on sg13g2_stdcell, with the list of their flops
 YOSYS      ?= yosys
