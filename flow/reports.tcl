@@ -217,6 +217,54 @@ proc reports::power {path stage corners} {
     return $totals
 }
 
+# Pins with activity from the VCD and all pins, as {vcd pins}, from the
+# source counts of report_activity_annotation. The unannotated count must be
+# listed, and every line must be a source and its count.
+proc reports::annotation {path stage} {
+    set counts {}
+    foreach line [section [read_file $path] "$stage report_activity_annotation"] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s+(\d+)\s*$} $line -> source count]} {
+            error "unreadable annotation line: [string trim $line]"
+        }
+        if {[dict exists $counts $source]} {
+            error "source $source counted twice"
+        }
+        dict set counts $source [scan $count %d]
+    }
+    if {![dict exists $counts unannotated]} {
+        error "no count of unannotated pins"
+    }
+    set pins 0
+    foreach count [dict values $counts] {
+        incr pins $count
+    }
+    if {$pins == 0} {
+        error "no pins counted"
+    }
+    set vcd [expr {[dict exists $counts vcd] ? [dict get $counts vcd] : 0}]
+    return [list $vcd $pins]
+}
+
+# Power of an activity run, as a dict of the total at typ, slow and fast in
+# watts, the worse of slow and fast (worst) and the pins counted (pins). Every
+# pin must take its activity from the VCD, because a pin left to the default
+# activity would bring the guess back into the figure.
+proc reports::activity_power {path stage} {
+    lassign [annotation $path $stage] vcd pins
+    if {$vcd != $pins} {
+        error "[expr {$pins - $vcd}] of $pins pins without activity from the VCD"
+    }
+    set totals [power $path $stage {typ slow fast}]
+    set result [dict create pins $pins worst [lindex [highest_power [dict remove $totals typ]] 1]]
+    foreach corner {typ slow fast} {
+        dict set result $corner [dict get $totals $corner]
+    }
+    return $result
+}
+
 # Highest total power of the corners, as {watts corner}
 proc reports::highest_power {totals} {
     set highest {}

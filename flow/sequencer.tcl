@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow reports.tcl]
+source [file join $root scripts logic_runs.tcl]
 
 proc fail {message} {
     puts stderr "seq_flow: $message"
@@ -37,6 +38,32 @@ set platform_dir [file join $flow_home platforms ihp-sg13g2]
 foreach lib {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_stdcell_fast_1p32V_m40C.lib} {
     if {![file readable [file join $platform_dir lib $lib]]} {
         fail "missing Liberty $lib in $platform_dir"
+    }
+}
+
+# power corners, from the kit itself
+# The kit's Liberty is newer than the platform's copy, and OpenSTA wants the
+# corners of one session from one release, so all three come from the kit.
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+set kit_cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
+set power_corners {}
+foreach {corner lib} {
+    typ  sg13g2_stdcell_typ_1p20V_25C.lib
+    slow sg13g2_stdcell_slow_1p08V_125C.lib
+    fast sg13g2_stdcell_fast_1p32V_m40C.lib
+} {
+    set path [file join $kit_cells lib $lib]
+    if {![file readable $path]} {
+        fail "missing Liberty $path"
+    }
+    dict set power_corners $corner $path
+}
+set cell_models [lmap file {sg13g2_stdcell.v sg13g2_udp.v} {file join $kit_cells verilog $file}]
+foreach tool {openroad iverilog vvp} {
+    if {[auto_execok $tool] eq ""} {
+        fail "no $tool on the path"
     }
 }
 
@@ -98,6 +125,7 @@ export FASTROUTE_TCL = [file join $root flow fastroute.tcl]
 
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2"
 close $channel
@@ -134,19 +162,83 @@ if {[catch {
     lassign [reports::worst_slack $finish finish min {slow fast}] hold hold_corner
     set violations [reports::route_violations [file join $logs 5_2_route.log] \
         [file join $reports 5_route_drc.rpt]]
-    set powers [reports::power $finish finish {slow fast}]
-    lassign [reports::highest_power $powers] power power_corner
 } message]} {
     fail $message
 }
 
+# activity run
+# The routed netlist runs in Icarus with its typical SDF beside the ungated
+# reference RTL, and the VCD of whole frames back to back gives the activity.
+set power_folder [file join $settings power]
+file delete -force $power_folder
+file mkdir $power_folder
+set ::env(POWER_RESULTS) $results
+set ::env(POWER_FOLDER) $power_folder
+set ::env(POWER_CORNERS) $power_corners
+set vcd_path [file join $power_folder activity.vcd]
+set power_started [clock seconds]
+
+proc power_step {step log} {
+    set ::env(POWER_STEP) $step
+    if {[catch {exec openroad -no_init -exit [file join $::root flow power.tcl] >& $log} message]} {
+        fail "power step $step failed ($message), see $log"
+    }
+}
+
+power_step netlist [file join $power_folder netlist.log]
+set simulation [file join $power_folder activity.vvp]
+set parameter_flags [lmap {name value} $parameters {string cat -Pseq_compare. $name = $value}]
+set compile_log [file join $power_folder iverilog.log]
+if {[catch {
+    exec iverilog -g2012 -gspecify -ginterconnect -DGATES -DSDF -s seq_compare {*}$parameter_flags \
+        -o $simulation [file join $power_folder sequencer.v] {*}$cell_models \
+        [file join $root tests cases sequencer_ungated.sv] \
+        [file join $root benches verilog seq_compare.sv] >& $compile_log
+} message]} {
+    fail "the activity run did not compile ($message), see $compile_log"
+}
+set simulation_log [file join $power_folder activity.log]
+if {[catch {
+    exec vvp -n $simulation +sdf=[file join $power_folder sequencer.sdf] +vcd=$vcd_path >& $simulation_log
+} message]} {
+    fail "the activity run failed ($message), see $simulation_log"
+}
+if {[catch {
+    set text [reports::read_file $simulation_log]
+    if {[regexp -line {^.*SDF ERROR.*$} $text line]} {
+        error "the SDF was not applied: $line"
+    }
+    set outcome [logic_runs::figures $text {mismatches compared}]
+    if {[dict get $outcome mismatches] != 0 || [dict get $outcome compared] == 0} {
+        error "the routed netlist left its reference in [dict get $outcome mismatches] of\
+            [dict get $outcome compared] comparisons"
+    }
+    if {![file isfile $vcd_path]} {
+        error "no VCD from the activity run"
+    }
+} message]} {
+    fail "$simulation_log: $message"
+}
+
+set ::env(POWER_VCD) $vcd_path
+set ::env(POWER_SCOPE) seq_compare/dut
+power_step report [file join $power_folder report.log]
+set power_report [file join $power_folder power.rpt]
+if {[catch {reports::activity_power $power_report power} powers]} {
+    fail "$power_report: $powers"
+}
+set power_elapsed [expr {[clock seconds] - $power_started}]
+
 puts "sequencer with $parameters at [expr {1e3 / $period_ns}] MHz"
 puts "worst setup path at the $setup_corner corner, worst hold path at the $hold_corner corner"
-dict for {corner watts} $powers {
-    puts [format "logic power at the %s corner: %.3f mW" $corner [expr {$watts * 1e3}]]
+puts "activity run of the routed netlist took $power_elapsed s:\
+    [dict get $outcome compared] comparisons with the reference, no mismatch"
+puts "activity from the VCD on every one of the [dict get $powers pins] pins"
+foreach corner {typ slow fast} {
+    puts [format "logic power at the %s corner: %.3f mW" $corner [expr {[dict get $powers $corner] * 1e3}]]
 }
-puts "logic power highest at the $power_corner corner"
+puts "logic power of slow and fast highest at the [dict get $powers worst] corner"
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "route_violations = $violations"
-puts [format "logic_power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "logic_power_mw = %.3f" [expr {[dict get $powers typ] * 1e3}]]

@@ -144,6 +144,53 @@ test flow-power-other-corner {a corner outside the list must fail} -body {
     reports::power [tests::case_path flow_power_slow_first.rpt] finish {slow typ}
 } -returnCodes error -result {no power at corner typ}
 
+# power of the activity run
+
+proc activity {case} {
+    reports::activity_power [tests::case_path $case] power
+}
+
+# Excerpts of the report from the activity run of the 128-column build, at
+# 0.263 mW typical, 0.212 mW slow and 0.324 mW fast. The second lists fast
+# ahead of slow, so the worse corner is second in one and first in the other.
+test flow-activity-slow-first {typical power, worse of slow and fast listed second} -body {
+    set result [activity flow_activity_slow_first.rpt]
+    lmap name {pins typ slow fast worst} {dict get $result $name}
+} -result {7931 2.63e-04 2.12e-04 3.24e-04 fast}
+
+test flow-activity-fast-first {typical power, worse of slow and fast listed first} -body {
+    set result [activity flow_activity_fast_first.rpt]
+    lmap name {pins typ slow fast worst} {dict get $result $name}
+} -result {7931 2.63e-04 2.12e-04 3.24e-04 fast}
+
+test flow-activity-annotation {pins from the VCD and all pins} -body {
+    reports::annotation [tests::case_path flow_activity_partial.rpt] power
+} -result {7811 7931}
+
+test flow-activity-partial {pins left to default activity must fail} -body {
+    activity flow_activity_partial.rpt
+} -returnCodes error -result {120 of 7931 pins without activity from the VCD}
+
+test flow-activity-garbled {an unreadable annotation count must fail} -body {
+    activity flow_activity_garbled.rpt
+} -returnCodes error -result {unreadable annotation line: unannotated     O}
+
+test flow-activity-no-typ {a report without the typical corner must fail} -body {
+    activity flow_activity_no_typ.rpt
+} -returnCodes error -result {no power at corner typ}
+
+test flow-activity-no-annotation {a report without its annotation section must fail} -body {
+    activity flow_power_slow_first.rpt
+} -returnCodes error -match glob -result {0 sections titled *}
+
+test flow-activity-no-unannotated {an annotation without its unannotated count must fail} -body {
+    activity flow_activity_no_unannotated.rpt
+} -returnCodes error -result {no count of unannotated pins}
+
+test flow-activity-missing {a missing report must fail} -body {
+    activity flow_activity_absent.rpt
+} -returnCodes error -match glob -result {missing report *}
+
 # script
 
 test flow-no-flow {a missing flow must fail before anything runs} -body {
@@ -160,5 +207,10 @@ test flow-bad-parameter {a parameter the sequencer does not have must fail} -bod
     lassign [tests::run_script flow/sequencer.tcl {FLOW_HOME /nokit/flow} N_COLS=4 WIDTH=3 SCAN_HOLD=1] code output
     list $code $output
 } -match glob -result {1 {seq_flow: expected N_COLS=, INT_CYCLES= and SCAN_HOLD= settings, got "WIDTH=3"*}}
+
+test flow-no-kit {a missing kit must fail before anything runs} -body {
+    lassign [tests::run_script flow/sequencer.tcl {PDK_ROOT /nokit} N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1] code output
+    list $code $output
+} -match glob -result {1 {seq_flow: missing Liberty /nokit/*}}
 
 cleanupTests
