@@ -886,3 +886,72 @@ on 8 cores takes about 35 minutes, and a 2-core machine would need about
 137 minutes. The next step would be a shorter frame reset in the bench builds
 of the sequencer (50 clocks today), which the sequencer, its bench and the
 model would have to carry as a parameter.
+
+Clock power of the first clock gates
+------------------------------------
+
+The first gated build put only the select and crowbar flops behind gates. The
+flow's activity run of the 128-column bank then gave 0.469 mW at the typical
+corner and 0.577 mW at the fast one (from an SDF still without typical values, below), against a 0.5 mW aim. The gated columns
+drew about 5 uW in all. Nearly everything else was the free-running clock,
+because the tree synthesis had picked sg13g2_buf_8 and sg13g2_buf_16 for a
+tree of 30 flops and 8 gates and added seven delay buffers to balance the two
+(about 0.22 mW), and the 30 flops on every edge drew another 0.15 mW from
+their clock pins. We now gate the phase, the column and the six controls as
+well, so that only the 9 counter bits take every edge, and the flow gives the
+tree synthesis sg13g2_buf_2 and sg13g2_buf_4 alone (``CTS_BUF_LIST``). The
+same run then gave 0.263 mW typical and 0.324 mW fast, with the setup slack
+at 2.32 ns and the hold slack at 0.15 ns.
+
+SDF annotation in Icarus
+------------------------
+
+Flattening leaves dots in the names of the clock gates and of the tree buffers
+behind them (``block[0].gate.kit_gate``). Icarus splits an SDF instance path
+at every dot, escaped or not, so it reported "Submodule gate in port path not
+found" and left those cells without delays. The flow's power script renames
+every instance and net whose name holds a dot, with underscores, before it
+writes the netlist and the SDF and before it reads the VCD, so all three carry
+the same names. Two more messages came from the SDF itself. The interconnect
+delays need ``-ginterconnect`` on iverilog, and write_sdf leaves the typical
+value out of its triples unless given ``-include_typ``, while Icarus takes the
+typical one ("Chosen value not defined"). The header's voltage and
+temperature get theirs from the script, because ``-include_typ`` leaves them
+out. The flow fails on any "SDF ERROR" in the run's log.
+
+Activity from the VCD
+---------------------
+
+With the dump limited to the netlist's own nets (``$dumpvars(1, dut)``),
+read_vcd annotated 265 pins of 7627, the ports, and the report put the
+combinational power at zero. OpenSTA maps VCD signals onto pins by
+hierarchical name, and a net of a flat netlist is no pin. The bench now dumps
+down to the ports of every cell (depth 2), and every pin is annotated. The
+flow fails when any pin is left without activity from the VCD.
+
+The first power session read the kit's typical Liberty (release 0.1.4, in
+``$PDK_ROOT/ihp-sg13g2/libs.ref``) beside the platform's slow and fast copies
+(release 0.1.3), and OpenSTA warned of timing groups missing between the
+corners (STA-1111, on sg13g2_a21o, mux2 and mux4). All three power corners
+now come from the kit. The flow still times the design with the platform's
+slow and fast Liberty.
+
+Late inputs in the gate-level comparison
+----------------------------------------
+
+The comparison bench first changed start and rst_n anywhere between edges.
+On the routed netlist with its SDF, 112 of 23921 comparisons then differed
+from the reference, starting in the random starts. A change 9 ns after an
+edge is 1 ns before the next one, against the 2 ns input delay of the
+constraints, so the netlist missed edges that the RTL took. In gates the
+inputs now change within 2 ns after an edge, and the run shows no mismatch.
+
+Smaller slips
+-------------
+
+The clock gate's instance was first named ``cell``, which is a SystemVerilog
+keyword (a configuration), and read_slang stopped on it. The variants test of
+the sequencer bench held the printed expectation within 1e-6 of its own
+value, but the bench prints four decimals, and the 128-column steps
+(315/127 mV) do not end there. Nine read pairs of the bank missed by up to
+5e-5 mV, so the test now allows half a unit of the last decimal.

@@ -4,8 +4,59 @@ Sequencer benches
 The sequencer (``rtl/sequencer.sv``) runs each frame as a frame reset, an
 integration, the row's signal and reset samples, and a scan that reads every
 column twice, before and after its crowbar closes. Two Icarus benches check it
-in isolation from the analog channel. Both run without corners, because no
-analog corner bears on the logic.
+in isolation from the analog channel, and a third holds every build against
+the sequencer as it was before its clock gates. They run without corners,
+because no analog corner bears on the logic.
+
+Clock gating
+------------
+
+A 128-column bank holds 256 select and crowbar flops, and each of them changes
+on two clock edges of the 20 that a column's read takes, once in a frame. We
+clock them, and every other flop except the counter, through integrated clock
+gates (sg13g2_lgcp_1 in synthesis, a latch and an AND in simulation). The
+latch is open while the clock is low, so a gate's enable settles behind a
+rising edge and acts on the next one without a glitch. Every gate is enabled
+exactly on the edges where one of its flops would change, from the comparison
+of each flop's next value with its present one, so a closed gate leaves its
+flops where an ungated clock would have left them. The outputs are therefore
+the same as before, edge for edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Gate
+     - Flops behind it
+     - Enabled when
+   * - ``group[g].gate``, one per 4 columns
+     - 8 (sel and cb)
+     - a select or crowbar of its columns changes
+   * - ``block[b].gate``, one per 4 groups
+     - 4 group gates
+     - one of its groups is enabled
+   * - ``state_gate``
+     - phase, column
+     - the phase or the column changes
+   * - ``control_gate``
+     - rst_n_pix, rsel, shs, shr, park, strobe
+     - one of the six controls changes
+   * - none
+     - count
+     - every edge
+
+The two levels keep the free-running clock tree small. An idle block of 16
+columns costs one gate's clock pin, and the group gates behind it see no
+clock at all. The clock tree synthesis of the flow treats the gates as sinks
+and builds a small tree behind each of them.
+
+Note that in Icarus the gated clocks rise in the same time step as ``clk``
+but later in it. Every gated flop still reads the values from before the edge,
+because nonblocking assignments of the edge take effect only after every
+triggered process has run. The decks' d_cosim builds run the same RTL, and
+``signoff sim signoff/watcds.toml channel --corner tt`` on 1d4a912 printed a
+span of 638.36 mV and a 10 times minus 3 times saturation of -0.333 mV, as
+before the gates.
 
 Variants
 --------
@@ -45,11 +96,16 @@ what the decks and the flow run.
      - 300
      - 10
      - the settle pair's reference
-   * - flow
+   * - columns64
      - 64
      - 300
      - 1
-     - ``make flow``
+     - the benches below, as a middle width
+   * - bank
+     - 128
+     - 300
+     - 1
+     - ``make flow``, the bank of the sensor
 
 Self-checking bench
 -------------------
@@ -58,7 +114,7 @@ Self-checking bench
 real-number channel model for two frames. The first starts at 40 ns and the
 second on the next whole microsecond after the first has ended (6 us for the
 channel variant). The model reads ``tests/cases/model_tt.params``. ``make
-seq-bench`` builds the bench once for each variant, runs the five builds one
+seq-bench`` builds the bench once for each variant, runs the six builds one
 after another through ``scripts/logic_runs.tcl``, and ends with ``failures``
 and ``checks`` summed over all of them. Each line of a build's log is printed
 after the variant's name, failures with their time and reason, followed by the
@@ -126,8 +182,8 @@ exp(-90 ns / out_tau) plus 0.01 mV of rounding. With the parameters of
 hold10. A parameter file whose pole would take the tolerance past 1 mV stops
 the bench instead of widening it.
 
-On 2321d3c, ``signoff sim signoff/watcds.toml seq_bench`` made 63637 checks
-(6633 on the channel variant) with no failure, in about 3 s of CPU time.
+On 1d4a912, ``make seq-bench`` made 134330 checks (6633 on the channel
+variant, 70693 on the bank) with no failure, in 7 s of CPU time.
 ``tests/test_seq_bench.tcl`` runs every variant with a linear model, whose
 reads are known (each saturation charge gives 700 mV), and runs the channel
 and hold10 variants on a copy patched with
@@ -155,12 +211,14 @@ onto sg13g2_stdcell, mapped with the kit's typical Liberty at 1.2 V, into
 ``build/gates/<variant>/``. It also writes ``flops.svh``, which names the state
 pin of every sequential cell of the netlist, found from the cells' ff and latch
 groups in the Liberty. Icarus then runs the netlist with the kit's cell models,
-whose flops also start at X, as a real register powers up anywhere. Synthesis
-re-encodes phase one-hot, so the gate netlists hold a few more flops than the
-RTL (33 against 28 for the channel variant). A missing Yosys, kit or flop stops
-the build, and no figure is printed.
+whose flops also start at X, as a real register powers up anywhere. The gate
+netlists hold as many flops as the RTL (28 for the channel variant, 281 for
+the bank). The latches inside the clock gates are not watched. They are not
+reset, and they load their enable on every low clock phase, so they are known
+half a clock after the enables are. A missing Yosys, kit or flop stops the
+build, and no figure is printed.
 
-``make seq-reset`` prints one line for each of the ten runs and then the sums
+``make seq-reset`` prints one line for each of the twelve runs and then the sums
 over all of them:
 
 .. list-table::
@@ -178,7 +236,7 @@ over all of them:
    * - ``flops``
      - flop bits watched, summed over the runs
    * - ``runs``
-     - runs made, 10
+     - runs made, 12
 
 The output flops count in both sums, so an unreset control shows in both. From
 a clean build the test takes about 5 s, most of it in Yosys and in reading the
@@ -190,58 +248,111 @@ count (``reset_leaves_count.patch``), column (``reset_leaves_column.patch``)
 or phase (the planted fault below) out of the reset. Each RTL run must report
 exactly the bits left out, and each gate run at least one.
 
+Comparison with the ungated sequencer
+-------------------------------------
+
+``benches/verilog/seq_compare.sv`` runs a build beside
+``tests/cases/sequencer_ungated.sv``, the sequencer of commit 29eeb5a before
+its clock gates, with both on the same clock and inputs. The stimulus is one
+frame from a short start pulse, twelve start pulses of random length and
+spacing (some of them inside a frame), two resets asserted and released
+between edges during the scan, and frames back to back under a start held
+high. The random draws come from a fixed seed. In RTL the outputs of the two
+are compared just before every rising edge and 1 ps after every change of
+either, and both must change as often. ``make seq-compare`` runs every
+variant and ends with ``mismatches`` and ``compared`` summed over them. On
+1d4a912 it reported no mismatch in 72101 comparisons, 27709 of them on the
+bank, in about 15 s.
+
+``tests/test_seq_compare.tcl`` runs it on a clean copy and on two patched
+copies. With ``tests/cases/gate_misses_crowbar.patch`` the column gates open
+for select changes alone, and with the planted crowbar fault the crowbar
+closes a clock early. Both must show mismatches.
+
+The flow runs the same bench on its routed netlist (below), where the netlist's
+outputs come a clock-to-output delay after the edge, so gates are compared
+once a clock and the inputs change within 2 ns of a rising edge, as the
+constraints' input delay allows.
+
 Planted faults
 --------------
 
 ``tests/faults/crowbar_on_strobe.patch`` moves the crowbar onto the edge of
 read 1's strobe, one clock early, so read 1 is taken while the crowbar
-switches. On a copy of 2321d3c with the patch applied, ``signoff sim
-signoff/watcds.toml seq_bench`` reported 4104 failures over the five variants
-(144 on the channel variant), starting with the crowbar closing before read 1
-and a switch change on the strobe edge.
+switches. On a copy of 1d4a912 with the patch applied, ``make seq-bench``
+reported 8712 failures over the six variants (144 on the channel variant,
+4608 on the bank), starting with the crowbar closing before read 1 and a
+switch change on the strobe edge.
 
 ``tests/faults/phase_reset_dropped.patch`` takes ``phase <= IDLE`` out of the
-reset branch. In the same kind of copy the reset test reported 286 unknown flop
-bits (3 in each RTL run, 21 to 149 in gates, where the unknown phase never
-clears) and 210 unknown outputs, all of them in gates. The sequencer bench passes on it, so the fault
-is aimed at the row sequencer_reset_state.
+reset branch. In the same kind of copy ``make seq-reset`` reported 571
+unknown flop bits (3 in each RTL run, 25 to 278 in gates, where the unknown
+phase never clears) and 476 unknown outputs, all of them in gates. The
+sequencer bench passes on it, so the fault is aimed at the row
+sequencer_reset_state.
 
 Logic power
 -----------
 
-``make flow`` also reads the power that OpenROAD reports for the routed
-sequencer at the 100 MHz clock, at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) Liberty corners, and prints the higher one as ``logic_power_mw``. No
-switching activity is given to the flow, so OpenSTA falls back on its own
-default, which as its source reads is the following. The clock toggles every half period, each input (start and rst_n)
-gets 0.1 transitions a clock period with a duty of 0.5, and the activity of
-every other net is propagated through the cells' functions and across the
-flops. Most of the figure falls in the report's sequential and clock groups,
-that is in the flops and the clock tree, which switch with the clock whatever
-the data do (74 to 99 percent at the slow corner in the runs below).
+``make flow`` takes the bank build (128 columns) through the kit's stock
+OpenROAD flow on sg13g2_stdcell, timed at the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty with a 5% derate, and then measures its power from
+switching activity. ``flow/power.tcl`` writes the routed netlist without its
+fill cells and an SDF of the typical corner from the flow's own parasitics.
+Icarus runs that netlist in ``benches/verilog/seq_compare.sv`` beside the
+ungated reference, and the VCD covers two whole frames under a start held high,
+from one frame reset to the next but one (61.46 us at 100 MHz). OpenSTA then
+reads the VCD (``read_vcd -scope seq_compare/dut``) and reports the power at
+the kit's typical (1.2 V, 25 C), slow and fast Liberty. The bench prints the
+typical one as ``logic_power_mw``, the figure of the row logic_power (at most
+0.5 mW). Frames back to back are the bank's busiest use, because a wait between
+frames clocks only the counter.
 
-``make flow FLOW_SEQUENCER=channel`` runs the same flow on another variant,
-and ``tclsh flow/sequencer.tcl`` takes any parameter list. With
-``flow/sequencer.tcl`` as in commit 2321d3c, the 64-column ``make flow``, the
-4-column ``make flow FLOW_SEQUENCER=channel`` and ``tclsh flow/sequencer.tcl
-N_COLS=16 INT_CYCLES=300 SCAN_HOLD=1`` reported:
+The flow fails when the netlist leaves its reference on any clock, when
+Icarus reports an SDF error, when any pin takes its activity from anything
+but the VCD, or when a report cannot be read. Everything it writes stays under
+``build/flow``, the VCD (about 12 MB) included.
+
+On 1d4a912, ``signoff sim signoff/watcds.toml seq_flow --corner tt`` reported
+the following for the bank. The flow took 377 s of wall time with
+NUM_CORES = 2, 300 s of it in detailed routing, and the activity run and its
+reports 11 s more. The activity came from the VCD on all 7931 pins, and the
+netlist matched its reference in 23921 comparisons. A run with the core
+utilization at 30% instead of 40% took 372 s, and detailed routing as long,
+so the floorplan stays.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 40 40
+   :widths: 50 25 25
 
-   * - Columns
-     - Slow corner (mW)
-     - Fast corner (mW)
-   * - 4
-     - 0.196
-     - 0.297
-   * - 16
-     - 0.532
-     - 0.814
-   * - 64
-     - 1.260
-     - 1.940
+   * - Figure
+     - Value
+     - Row
+   * - Logic power, typical (``logic_power_mw``)
+     - 0.263 mW
+     - at most 0.5 mW
+   * - Logic power, slow
+     - 0.212 mW
+     -
+   * - Logic power, fast
+     - 0.324 mW
+     -
+   * - Worst setup slack (slow corner)
+     - 2.32 ns
+     - at least 0
+   * - Worst hold slack (fast corner)
+     - 0.15 ns
+     - at least 0
+   * - Violations after routing
+     - 0
+     - at most 0
 
-Each run met its setup and hold slack and left no routing violation. The runs
-took 92 s (4 columns), 114 s (16) and 143 s (64) of wall time.
+At typical, half of the power (0.129 mW) falls in the clock group, that is in
+the free-running tree, the gates' clock pins and the trees behind open gates,
+0.076 mW in the flops and gates themselves, and 0.059 mW in the logic. Before
+the clock gates, the flow's default activity gave 1.26 mW (slow) to 1.94 mW
+(fast) at 64 columns, about 27 uW a column, and it counted the clock pins of
+every flop on every edge, as the hardware did.
+
+``make flow FLOW_SEQUENCER=channel`` runs the same flow on another variant,
+and ``tclsh flow/sequencer.tcl`` takes any parameter list.
