@@ -13,14 +13,16 @@ SEQUENCER_channel   := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=1
 SEQUENCER_columns16 := N_COLS=16 INT_CYCLES=20 SCAN_HOLD=1
 SEQUENCER_short     := N_COLS=4 INT_CYCLES=20 SCAN_HOLD=1
 SEQUENCER_hold10    := N_COLS=4 INT_CYCLES=300 SCAN_HOLD=10
-SEQUENCER_flow      := N_COLS=64 INT_CYCLES=300 SCAN_HOLD=1
-SEQUENCER_VARIANTS  := channel columns16 short hold10 flow
+SEQUENCER_columns64 := N_COLS=64 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_bank      := N_COLS=128 INT_CYCLES=300 SCAN_HOLD=1
+SEQUENCER_VARIANTS  := channel columns16 short hold10 columns64 bank
 
 sequencer_params = $(or $(SEQUENCER_$(1)),$(error no sequencer variant named $(1)))
 
 # logic benches on every variant, seq_reset in RTL and in gates
 SEQ_BENCH_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_bench_$(variant).vvp)
 SEQ_RESET_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_reset_rtl_$(variant).vvp $(BUILD)/seq_reset_gates_$(variant).vvp)
+SEQ_COMPARE_VVP := $(foreach variant,$(SEQUENCER_VARIANTS),$(BUILD)/seq_compare_$(variant).vvp)
 
 # sequencer variants for d_cosim
 SEQUENCER_VVP := $(BUILD)/sequencer.vvp $(BUILD)/sequencer16.vvp $(BUILD)/sequencer_short.vvp
@@ -32,10 +34,10 @@ $(BUILD)/sequencer_short.vvp: PARAMS := $(SEQUENCER_short)
 # settle bench: the channel build beside its SCAN_HOLD=10 reference
 PAIR_SRC := benches/verilog/sequencer_pair.sv
 
-.PHONY: all clean drives drives-recorded layout crossings flow datasheet-runs plots seq-reset seq-bench model-transfer model-fpn
+.PHONY: all clean drives drives-recorded layout crossings flow datasheet-runs plots seq-reset seq-bench seq-compare model-transfer model-fpn
 
 all: $(SEQUENCER_VVP) $(BUILD)/sequencer_pair.vvp $(BUILD)/model_run.vvp \
-     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(BUILD)/model_fpn.vvp layout
+     $(SEQ_RESET_VVP) $(SEQ_BENCH_VVP) $(SEQ_COMPARE_VVP) $(BUILD)/model_fpn.vvp layout
 
 $(SEQUENCER_VVP): $(SEQUENCER_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s sequencer $(addprefix -Psequencer.,$(PARAMS)) -o $@ $(SEQUENCER_SRC)
@@ -107,6 +109,17 @@ seq-bench: $(SEQ_BENCH_VVP)
 	$(LOGIC_RUNS) -figures "failures checks" -plusargs +params=$(MODEL_PARAMS) \
 	  $(foreach variant,$(SEQUENCER_VARIANTS),$(variant) $(BUILD)/seq_bench_$(variant).vvp)
 
+# every variant against the sequencer before its clock gates
+UNGATED_SRC := tests/cases/sequencer_ungated.sv
+
+$(BUILD)/seq_compare_%.vvp: $(SEQUENCER_SRC) $(UNGATED_SRC) benches/verilog/seq_compare.sv Makefile | $(BUILD)
+	$(IVERILOG) $(IVFLAGS) -s seq_compare $(addprefix -Pseq_compare.,$(call sequencer_params,$*)) \
+	  -o $@ $(SEQUENCER_SRC) $(UNGATED_SRC) benches/verilog/seq_compare.sv
+
+seq-compare: $(SEQ_COMPARE_VVP)
+	$(LOGIC_RUNS) -figures "mismatches compared" \
+	  $(foreach variant,$(SEQUENCER_VARIANTS),$(variant) $(BUILD)/seq_compare_$(variant).vvp)
+
 # gate-level netlists on sg13g2_stdcell, with the list of their flops
 YOSYS      ?= yosys
 GATES      := $(BUILD)/gates
@@ -172,7 +185,7 @@ drives: scripts/drive_inc.tcl
 	tclsh scripts/drive_inc.tcl
 
 # sequencer through the stock OpenROAD flow, into build/flow
-FLOW_SEQUENCER ?= flow
+FLOW_SEQUENCER ?= bank
 
 flow:
 	tclsh flow/sequencer.tcl $(call sequencer_params,$(FLOW_SEQUENCER))
