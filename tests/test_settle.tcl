@@ -25,7 +25,7 @@ proc strobes {times} {
 
 # Reads run at 2.00, 2.10 ... 2.70 us in the copy under test and 4.0, 4.2 ... 5.4 us in the
 # reference; hold and out give each read's levels as {c0r1 c0r2 c1r1 ...}.
-proc settle_deck {name hold_dut hold_ref out_dut out_ref {ref_strobes 8}} {
+proc settle_deck {name hold_dut hold_ref out_dut out_ref {ref_strobes 8} {cm_levels {0.5426 1.3748 0.5426 1.3748}}} {
     set dut_times {}
     set ref_times {}
     for {set k 0} {$k < 8} {incr k} {
@@ -67,7 +67,12 @@ proc settle_deck {name hold_dut hold_ref out_dut out_ref {ref_strobes 8}} {
             }
         }
     }
-    set control [string map {{tran 0.2n 13.4u uic} {tran 1n 6u}} [tests::deck_control settle.sp]]
+    # static path: its output 0.060060 mV lower after the 10 mV step at 6 us
+    lassign $cm_levels cm_hs cm_hr cm_floor cm_dark
+    lappend lines "VCMOUT cm_out 0 PWL(0 2.1675 6u 2.1675 6.01u 2.16743994)"
+    lappend lines "VCMHS xcm.xstrip.xc0_hs 0 $cm_hs" "VCMHR xcm.xstrip.xc0_hr 0 $cm_hr"
+    lappend lines "VCMFLOOR xcm.floor 0 $cm_floor" "VCMDARK xcm.vpark 0 $cm_dark"
+    set control [string map {{tran 0.2n 13.4u 0 1n uic} {tran 1n 7u}} [tests::deck_control settle.sp]]
     lappend lines $control .end
     return [tests::run_deck [file join settle $name] $lines]
 }
@@ -79,7 +84,7 @@ set hold_dut {
 }
 set out_dut {2.1254 1.5109 1.5194 1.5135 2.1254 1.5110 1.5195 1.5136}
 
-# The common-mode gain is 2.6 mV over 432.9 mV, 0.0060060.
+# The static path's output falls 0.060060 mV for its 10 mV step, a common-mode gain of 0.0060060.
 set figures {error_mv raw_error_mv hold_bound_mv hold_difference_mv common_mode_gain}
 
 test settle-differential_worst {a differential hold difference adds in full, a common one through the gain} -body {
@@ -116,9 +121,13 @@ test settle-missing_strobe {a reference with a read missing must fail} -body {
     list [expr {$code != 0}] [tests::pick $output error_mv]
 } -result {1 missing}
 
-test settle-no_common_span {read 2 of both columns at one level gives no common-mode gain and must fail} -body {
-    set flat [lreplace $hold_dut 1 1 {1.4423 1.4423}]
-    lassign [settle_deck flat $flat $flat $out_dut $out_dut] code output
+test settle-common_off_level {a static path whose hold nodes miss their levels must fail} -body {
+    lassign [settle_deck off_level $hold_dut $hold_dut $out_dut $out_dut 8 {0.5446 1.3748 0.5426 1.3748}] code output
+    list [expr {$code != 0}] [tests::pick $output error_mv]
+} -result {1 missing}
+
+test settle-common_no_signal {a static path without a saturated signal must fail} -body {
+    lassign [settle_deck no_signal $hold_dut $hold_dut $out_dut $out_dut 8 {1.3748 1.3748 1.3748 1.3748}] code output
     list [expr {$code != 0}] [tests::pick $output error_mv]
 } -result {1 missing}
 
