@@ -198,18 +198,16 @@ end
 * run at their most different currents (about 280 and 150 uA), so their output resistances
 * differ most
 let cm_before = -1
-let cm_after = -1
 let cm_hs = -1
 let cm_hr = -1
 let cm_floor = -1
 let cm_dark = -1
 meas tran cm_before find v(cm_out) at=5.95u
-meas tran cm_after find v(cm_out) at=6.95u
 meas tran cm_hs find v(xcm.xstrip.xc0_hs) at=5.95u
 meas tran cm_hr find v(xcm.xstrip.xc0_hr) at=5.95u
 meas tran cm_floor find v(xcm.floor) at=5.95u
 meas tran cm_dark find v(xcm.vpark) at=5.95u
-if cm_before < 0 or cm_after < 0 or cm_hs < 0 or cm_hr < 0 or cm_floor < 0 or cm_dark < 0
+if cm_before < 0 or cm_hs < 0 or cm_hr < 0 or cm_floor < 0 or cm_dark < 0
   echo "settle: the static path's levels were not found"
   quit 1
 end
@@ -217,7 +215,15 @@ if abs(cm_hs - cm_floor) > 1m or abs(cm_hr - cm_dark) > 1m or cm_dark - cm_floor
   echo "settle: the static path's hold nodes are not at a saturated read's levels"
   quit 1
 end
-let cm_gain = abs(cm_after - cm_before)/10m
+* meas keeps six digits, so the step is taken from the output less its level before it.
+let cm_shift_mv = (v(cm_out) - cm_before)*1000
+let cm_step_mv = 1000
+meas tran cm_step_mv find cm_shift_mv at=6.95u
+if cm_step_mv > 100
+  echo "settle: the static path's output step was not found"
+  quit 1
+end
+let cm_gain = abs(cm_step_mv)/10
 echo "common_mode_gain = $&cm_gain"
 
 * Each error carries a bound for the two copies' hold-node difference at the read, which is
