@@ -29,11 +29,15 @@ XCH col0 col1 col2 col3 pix_rst_n pix_rsel d_rst_n_pix d_rsel d_shs d_shr
 + ibias vref vrst out bus_s bus_r bus_s bus_r bus_s bus_r avdd vddl 0 channel
 COUT out 0 5p
 
-* idle strip for the bank's total: every control at rest, its own bias and supply, the buses
-* held at its park level, and no pixels, so each column line sits on its clamp
+* idle strip for the bank's total: every control at rest, the buses held at its park level,
+* and no pixels, so each column line sits on its clamp. Its bias block has its own supply and
+* references, so that neither the channel's terms nor the idle columns' current take it in.
 VDDIDLE avdd_idle 0 {vdd}
-IBIASIDLE avdd ibias_idle 10u
-XBIASIDLE ibias_idle vref vrst vbnc_idle vclamp_idle vbp_idle vbo_idle vpark_idle avdd 0 bias
+VDDBIASIDLE avdd_bias_idle 0 {vdd}
+VREFIDLE vref_idle 0 1.5
+VRSTIDLE vrst_idle 0 2.5
+IBIASIDLE avdd_bias_idle ibias_idle 10u
+XBIASIDLE ibias_idle vref_idle vrst_idle vbnc_idle vclamp_idle vbp_idle vbo_idle vpark_idle avdd_bias_idle 0 bias
 XSTRIPIDLE idle_col0 idle_col1 idle_col2 idle_col3 0 avdd_idle 0 avdd_idle 0 0 0 0 avdd_idle avdd_idle avdd_idle avdd_idle
 + 0 0 0 0 avdd_idle avdd_idle avdd_idle avdd_idle ibias_idle vbnc_idle vclamp_idle vbp_idle vpark_idle vpark_idle avdd_idle 0 strip
 
