@@ -887,6 +887,91 @@ on 8 cores takes about 35 minutes, and a 2-core machine would need about
 of the sequencer (50 clocks today), which the sequencer, its bench and the
 model would have to carry as a parameter.
 
+Recorded drives and the time step
+---------------------------------
+
+The sequencer takes no input from the channel after its start, so the long
+decks (fpn, linearity, settle, idle, power and the model bench's readout and
+comparison decks) now run from its outputs recorded in Icarus.
+``benches/verilog/drive_record.sv`` runs a build with the clock, reset and
+start pulses that the d_cosim drive gives it, and ``scripts/drive_record.tcl``
+writes the edges as PWL sources with the bridges' 200 ps clock-to-q, 100 ps
+edges and 1 kohm source resistors (``build/drives``, written by ``make``). Make
+writes a drive only after a check deck has run it beside the d_cosim drive of
+the same build and every edge of every control agreed within 10 ps. All six
+drives agree to 0.00 ps (43 to 144 edges each). The channel bench keeps
+d_cosim at every corner. With the recorded drive and the old 0.2 ns step, the
+linearity deck at tt read every output within 0.001 mV of the d_cosim run.
+
+The first setting let the step grow to 5 ns. Every delta-difference output
+then came out 0.23 to 0.35 mV high (linearity, idle and the model's comparison
+at tt). A 4-column power deck that probed the nodes traced it to the dark
+pixel's photodiode, which ended the frame-reset release 0.53 mV lower than
+with 0.2 ns. The reset device's feedthrough over the 50 ns release ramp is
+integrated too coarsely, and the error stays within what reltol allows on a
+2.5 V node. Tighter tolerances did not remove it (reltol 1e-5 with trtol 1
+left 0.33 mV, and 10,792 time points), while the step cap did (0.01 mV at
+1 ns, 0.00 mV at 0.5 ns). The decks now cap the step at 1 ns. Note that
+ngspice drops trtol to 1 whenever XSPICE devices are present, so the d_cosim
+decks ran with trtol 1 and the recorded ones run with the default 7. At 1 ns,
+trtol 1 gave the same linearity reads with 46% more time points (16,627
+against 11,412), so the default stays.
+
+Each changed deck ran once at tt and once at ff_hot with the old drive and
+step (commit 29eeb5a with an ``rusage`` line added, local runs
+/work/runs/base) and with the recorded drive and the 1 ns cap (commits
+b20c8f9 and 22aecd9, /work/runs/n1). fpn ran two of its three samples.
+
+===========  ======  ===========================  =============================================
+Deck         Corner  Largest read change (mV)     Figures
+===========  ======  ===========================  =============================================
+fpn          tt      0.000 (64 reads)             dds_sigma_mv, reduction_db unchanged
+fpn          ff_hot  0.02 (64 reads)              dds_sigma_mv -0.0005 mV, reduction_db +0.04 dB
+linearity    tt      0.018 (16 outputs)           swing_mv 539.278 to 539.297
+linearity    ff_hot  0.023 (16 outputs)           swing_mv 477.735 to 477.751
+settle       tt      0.009 (16 reads)             raw_error_mv 0.136 to 0.135
+settle       ff_hot  0.027 (16 reads)             raw_error_mv 0.441 to 0.440
+idle         tt      0.009 (8 outputs)            wait_difference_mv 0.001 to 0.002
+idle         ff_hot  0.024 (8 outputs)            wait_difference_mv 0.001 to 0.001
+power        tt      every term within 0.1 uW     total_mw 3.611 to 3.311 (logic taken out)
+power        ff_hot  every term within 0.1 uW     total_mw 3.951 to 3.651 (logic taken out)
+model        tt      0.02 (9 outputs)             error_mv 1.786 to 1.776
+model        ff_hot  0.04 (9 outputs)             error_mv 2.247 to 2.218
+===========  ======  ===========================  =============================================
+
+The reads that move by more than 0.01 mV were traced. In settle at ff_hot they
+are read 1 of the two dark columns, which move by 0.027 mV in both copies, so
+the settling error does not change. In idle and the model's comparison at
+ff_hot every output moves up by 0.02 to 0.04 mV together, dark and bright
+alike. Both follow the same feedthrough error as at 5 ns, now a few hundredths
+of a millivolt, and a shift that every column shares leaves the FPN rows
+alone. In linearity the change grows with the exposure, to 0.018 mV at 1.0 and
+1.1 of saturation at tt, in read 1 only. These pixels' lines still fall by
+about 0.4 mV/ns at the output when the signal sample opens, so 0.018 mV is a
+sampling instant about 40 ps later. For scale, the 0.2 ns step itself read
+the dark outputs 0.005 to 0.006 mV from a 0.1 ns run.
+
+The cost of each deck at tt, first with the 0.2 ns step and d_cosim, then
+with the recorded drive and the 1 ns cap:
+
+======================  ==========  ==========  =======  ==========  ==========  =======
+Deck at tt              Points      Iterations  CPU (s)  Points      Iterations  CPU (s)
+======================  ==========  ==========  =======  ==========  ==========  =======
+fpn (one sample)        38,132      90,182      863      11,345      31,803      189
+linearity               38,180      92,455      865      11,412      32,931      189
+settle                  73,379      156,967     881      17,206      40,845      177
+idle                    160,685     340,992     879      36,864      86,302      139
+power                   33,281      73,479      204      8,296       20,994      51
+model, readout deck     59,237      136,197     464      16,646      45,265      77
+model, comparison deck  97,844      213,999     479      23,821      59,153      103
+======================  ==========  ==========  =======  ==========  ==========  =======
+
+CPU is the transient analysis time that ngspice prints. The 0.2 ns runs
+shared the 8 cores with up to eleven other runs, so their times are about 20%
+above those of the clean-clone CI run on b5195c0. The settle deck at 1 ns
+holds the static read path for its common-mode gain, and the power deck the
+idle strip for the bank's total.
+
 Clock power of the first clock gates
 ------------------------------------
 

@@ -404,3 +404,80 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
      - tests/test_model_bench.tcl runs the deck writer in a copy under
        ``CapsDir/Watcds``; one whole model run from such a clone is recorded in
        doc/model.rst.
+
+Review of the real-path loop and its repairs
+--------------------------------------------
+
+The loop on its real read path and the repairs that came with it were read by
+one fresh reviewer, who also ran ota_ac at a crossing and on a distributed bus,
+and measured a clean-clone CI run. RR2 and RR3 stay open until the column is
+redrawn and the output stage is drawn.
+
+.. list-table:: Review of the real-path loop and its repairs
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR1
+     - The power row added 0.30 mW for the 4-column sequencer, where the bank
+       has 128 columns. At 64 columns the flow gave 1.26 to 1.94 mW, because
+       the 2 x N_COLS select and crowbar flops took every clock edge.
+     - serious
+     - Every flop but the 9-bit counter sits behind the kit's clock gate,
+       which opens only on an edge where one of its flops would change. The
+       128-column build (``bank``) joins the variants, and the flow runs it
+       with its switching activity from a gate-level simulation of two frames.
+       The power row counts one active column and the shared path, and power
+       prints the bank's total beside it.
+     - Row ``logic_power`` (seq_flow, 0.5 mW at most); ``seq_bench``,
+       ``seq_reset`` and ``make seq-compare`` on every build; ``power``
+       prints bank_total_mw.
+   * - RR2
+     - With a distributed bus the read gain falls with the bus resistance
+       between a column and the subtractor, about 9% from the nearest to the
+       farthest column on a minimum-width bus over 128 columns.
+     - serious
+     - Open: a bus resistance from a 0.5% gain budget, mirrored banks and a
+       near-far row come with the redrawn column.
+     - None yet.
+   * - RR3
+     - One bank of hold capacitors and the OTA's three MIM capacitors exceed
+       the kit's recommended MIM total (175,976 against 174,800 um2, MIM.gR).
+     - minor
+     - Open: the OTA's bias filter becomes a MOS capacitor when the output
+       stage is drawn.
+     - None yet.
+   * - RR4
+     - Settle's hold-node bound took the common-mode gain at read 2, where it
+       is near its smallest, and its comment claimed that the columns' offsets
+       make it err high.
+     - minor
+     - A static read path in the settle deck takes the gain at a saturated
+       read 1 (the signal hold node on the clamp floor, the reset node at the
+       dark level), with both hold levels stepped together by 10 mV. The
+       comment now says what the bound covers.
+     - ``settle`` prints common_mode_gain; tests/test_settle.tcl.
+   * - RR5
+     - The README gave the hold-node coupling row as met at 0 fF, while the
+       extraction couples fs and fr to the hold nodes with a 0.124 fF
+       difference that the check leaves out.
+     - minor
+     - The README says what the check leaves out until the redrawn column
+       brings fs, fr and the buses into it.
+     - README (results, note 7).
+   * - RR6
+     - CI took 43 minutes and 274 CPU-minutes, because the 0.2 ns print step
+       set every transient deck's time points, and d_cosim's time reversal
+       kept the step there.
+     - serious
+     - The long decks run from the sequencer's outputs recorded in Icarus,
+       each drive checked against d_cosim edge by edge, and their step
+       follows ngspice's error control up to 1 ns. The channel bench keeps
+       d_cosim. Every changed deck was compared with the old step at tt and
+       ff_hot (design notes, "Recorded drives and the time step").
+     - tests/test_drive_record.tcl; the check in ``make``; CI's wall and CPU
+       time, printed by .ci/run.
