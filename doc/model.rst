@@ -224,22 +224,16 @@ reads, because it starts after they have been taken.
 Running from any path
 ---------------------
 
-ngspice lowercases the text of a ``.model`` line, the path in d_cosim's
-``sim_args`` included. The bench therefore writes its drive includes with the
-sequencer named as ``./cosim_sequencer.vvp`` and ``./cosim_sequencer_short.vvp``,
-links those names in its run folder to the builds in ``build/``, and runs
-ngspice in the run folder. signoff does the same for plain decks.
-
-A clone of commit 46866ca under ``/work/tmp-model/CapsDir/watcds`` ran the whole
-bench after ``make all`` with::
-
-    signoff sim signoff/watcds.toml model --corner tt -j 1 --out build/sim/model_caps
-
-and printed the tt figures in the table above. A clone of 1c52eb3 there, before
-the readout deck changed, had fitted exactly the parameters of a run from the
-worktree. ``tests/test_model_bench.tcl`` writes the drive for
-a project copy under ``build/tests/copies/CapsDir/Watcds`` and has ngspice run
-the sequencer through it in a short deck.
+The readout and comparison decks run from the sequencer's recorded drives in
+``build/drives`` (``make`` writes them), so no d_cosim model line names a
+path, and ngspice does not lowercase the path of an ``.include``. The
+comparison deck takes its frame starts (40 ns, 6 us and 12 us) from the drive,
+and the model run takes the same starts from the header line of
+``build/drives/drive4_compare.inc``, so the two cannot drift apart.
+``tests/test_model_bench.tcl`` reads such headers, garbled and missing ones
+included. Before the recorded drives, a clone of commit 46866ca under
+``/work/tmp-model/CapsDir/watcds`` ran the whole bench through d_cosim with
+lowercase links in its run folder.
 
 Cost
 ----
@@ -253,9 +247,10 @@ CPU time, with 364 s in the comparison, whose transient then ended at 12 us
 instead of 17.3 us. The third frame stops after the knee column's second read,
 which saves the other three columns.
 
-Every transient deck runs with a maximum step of 0.2 ns (1 ns in the pixel
-deck), which ngspice takes from the print step, and the 4 us integration of
-each frame costs as much per microsecond as the reads. No cheaper form was
-found that keeps the same exposures, read instants and steps. KLU in place of
-ngspice's own sparse solver gave the same number of time points on the pixel
-deck and saved 8% of its time.
+The readout and comparison decks now run from the recorded drives with the
+step capped at 1 ns, and the pixel deck keeps its own 1 ns print step. One tt
+run on b20c8f9, with other runs sharing the cores, took 232 s of CPU time in
+all: 77 s in the readout deck (16,646 time points against 59,237 at 0.2 ns),
+103 s in the comparison (23,821 against 97,844) and 39 s in the pixel deck.
+Its figures moved by at most 0.01 mV at tt and 0.03 mV at ff_hot
+(doc/design_notes.rst, "Recorded drives and the time step").
