@@ -50,25 +50,33 @@ $(BUILD)/sequencer_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) Makefile | $(BUILD)
 # The sequencer takes no input from the channel after its start, so the long
 # decks run from its outputs recorded in Icarus, which leaves their time step
 # to ngspice. Each drive is written only after its check against d_cosim.
-# Entries: sequencer variant, pair (0 or 1), start pulses in ns, span in ns.
+# Entries: the build (a variant, or pair for the settle pair), start pulses in
+# ns, span in ns.
 DRIVES        := $(BUILD)/drives
 RECORD_SRC    := benches/verilog/drive_record.sv
-DRIVE_drive16         := columns16 0 40 5600
-DRIVE_drive4          := channel 0 40 5800
-DRIVE_drive4_pair     := channel 1 40 13400
-DRIVE_drive4_idle     := short 0 40,3200,26400 29600
-DRIVE_drive4_compare  := channel 0 40,6000,12000 17300
-DRIVE_drive4_readout  := short 0 40,3100,6200 9300
+DRIVE_drive16         := columns16 40 5600
+DRIVE_drive4          := channel 40 5800
+DRIVE_drive4_pair     := pair 40 13400
+DRIVE_drive4_idle     := short 40,3200,26400 29600
+DRIVE_drive4_compare  := channel 40,6000,12000 17300
+DRIVE_drive4_readout  := short 40,3100,6200 9300
 DRIVE_NAMES := drive16 drive4 drive4_pair drive4_idle drive4_compare drive4_readout
 RECORDED    := $(foreach name,$(DRIVE_NAMES),$(DRIVES)/$(name).inc)
 
+# the d_cosim include and build that each build's drive is checked against
+COSIM_channel   := drive4 sequencer
+COSIM_columns16 := drive16 sequencer16
+COSIM_short     := drive4_short sequencer_short
+COSIM_pair      := drive4_pair sequencer_pair
+
 all: $(RECORDED)
 
-drive_variant = $(word 1,$(DRIVE_$(1)))
-drive_pair    = $(word 2,$(DRIVE_$(1)))
-drive_cosim   = $(if $(filter 1,$(call drive_pair,$(1))),drive4_pair,$(if $(filter columns16,$(call drive_variant,$(1))),drive16,$(if $(filter short,$(call drive_variant,$(1))),drive4_short,drive4)))
-drive_vvp     = $(BUILD)/$(if $(filter 1,$(call drive_pair,$(1))),sequencer_pair,$(if $(filter columns16,$(call drive_variant,$(1))),sequencer16,$(if $(filter short,$(call drive_variant,$(1))),sequencer_short,sequencer))).vvp
-drive_columns = $(word 2,$(subst =, ,$(word 1,$(call sequencer_params,$(call drive_variant,$(1))))))
+drive_build   = $(word 1,$(DRIVE_$(1)))
+drive_pair    = $(if $(filter pair,$(call drive_build,$(1))),1,0)
+drive_variant = $(if $(filter pair,$(call drive_build,$(1))),channel,$(call drive_build,$(1)))
+drive_columns = $(patsubst N_COLS=%,%,$(filter N_COLS=%,$(call sequencer_params,$(call drive_variant,$(1)))))
+drive_cosim   = benches/include/$(word 1,$(COSIM_$(call drive_build,$(1)))).inc
+drive_vvp     = $(BUILD)/$(word 2,$(COSIM_$(call drive_build,$(1)))).vvp
 
 $(BUILD)/record_%.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC) Makefile | $(BUILD)
 	$(IVERILOG) $(IVFLAGS) -s drive_record $(addprefix -Pdrive_record.,$(call sequencer_params,$*)) \
@@ -79,10 +87,10 @@ $(BUILD)/record_pair.vvp: $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC) Makefile | 
 	  $(addprefix -Pdrive_record.REF_,$(SEQUENCER_hold10)) -o $@ $(SEQUENCER_SRC) $(PAIR_SRC) $(RECORD_SRC)
 
 .SECONDEXPANSION:
-$(DRIVES)/%.inc: $$(BUILD)/record_$$(if $$(filter 1,$$(call drive_pair,$$*)),pair,$$(call drive_variant,$$*)).vvp \
-                 $$(call drive_vvp,$$*) benches/include/$$(call drive_cosim,$$*).inc scripts/drive_record.tcl scripts/measure.tcl | $(DRIVES)
-	tclsh scripts/drive_record.tcl $@ $< $(call drive_columns,$*) $(wordlist 2,4,$(DRIVE_$*)) \
-	  benches/include/$(call drive_cosim,$*).inc $(call drive_vvp,$*)
+$(DRIVES)/%.inc: $$(BUILD)/record_$$(call drive_build,$$*).vvp $$(call drive_vvp,$$*) $$(call drive_cosim,$$*) \
+                 scripts/drive_record.tcl scripts/measure.tcl | $(DRIVES)
+	tclsh scripts/drive_record.tcl $@ $< $(call drive_columns,$*) $(call drive_pair,$*) \
+	  $(wordlist 2,3,$(DRIVE_$*)) $(call drive_cosim,$*) $(call drive_vvp,$*)
 
 $(DRIVES):
 	mkdir -p $@
