@@ -109,8 +109,9 @@ end
 echo "total_mw = $&worst"
 
 * bank of 128 columns: the worst period above, 124 more idle columns, and the sequencer
-* d_cosim draws no supply current, so the logic counts at the limit of the logic_power row,
-* which holds the 128-column build's power from the flow with a simulation's switching activity.
+* The recorded drive draws no supply current, so the logic counts at the limit of the
+* logic_power row, which holds the 128-column build's power from the flow with a simulation's
+* switching activity.
 let iidle = 1
 meas tran iidle avg i(vddidle) from=tpark to=tpark+200n
 if iidle > 0.5
