@@ -197,40 +197,41 @@ Sweeps too long for transistors run on it as make targets (doc/records.rst).
 The sequencer is checked by a self-checking Icarus bench around the model and
 a reset test (doc/sequencer.rst) on every build that the benches and the
 flow use, the reset test in RTL and in gates, and ``flow/sequencer.tcl`` takes
-it through the kit's stock OpenROAD flow at 64 columns.
+it through the kit's stock OpenROAD flow at 128 columns, a bank.
 
 Results
 -------
 
 Every row of the specification at every corner, with the netlist that the
 figure comes from. Every figure comes from the clean-clone CI run on commit
-b5195c0 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
+a69ca68 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
 give the range over three fixed seeds.
 
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 Parameter                                            Unit  Limit         tt            ss_cold       ff_hot        Source           Status
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.12 to 0.24  0.12 to 0.24  0.12 to 0.24  extracted strip  met
-FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.1 to 19.1  16.4 to 19.6  15.3 to 18.4  extracted strip  met
+FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.0 to 19.1  16.4 to 19.4  15.3 to 18.4  extracted strip  met
 Saturation swing within 1%, 3.0 V                    mV    at least 350  539           526           478           extracted strip  met
 Readout noise of both reads, 85 C (1)                uV    at most 250   217           228           204           schematic        met
-Read settling error at 90 ns (2)                     mV    at most 1     0.140         0.156         0.451         extracted strip  met
+Read settling error at 90 ns (2)                     mV    at most 1     0.143         0.156         0.459         extracted strip  met
 OTA phase margin on the real read path (3)           deg   at least 55   77.1          84.2          65.5          extracted strip  met
-Power, 3.3 V (4)                                     mW    at most 4     3.61                                      extracted strip  met
+Power, 3.3 V (4)                                     mW    at most 4     3.31                                      extracted strip  met
 Saturated minus dark DDS output                      mV    at least 350  638           614           609           extracted strip  met
-Model against transistors (5)                        mV    at most 3     1.79          1.10          2.25          model            met
+Model against transistors (5)                        mV    at most 3     1.78          1.09          2.22          model            met
 Sequencer bench failures (6)                               at most 0     0                                         logic            met
 Sequencer reset, unknown outputs (6)                       at most 0     0                                         logic            met
-Sequencer setup slack, 64 columns (7)                ns    at least 0    5.22                                      routed           met
-Sequencer hold slack, 64 columns (7)                 ns    at least 0    0.16                                      routed           met
+Sequencer setup slack, 128 columns (7)               ns    at least 0    2.32                                      routed           met
+Sequencer hold slack, 128 columns (7)                ns    at least 0    0.15                                      routed           met
 Sequencer routing violations (7)                           at most 0     0                                         routed           met
 10 times minus 3 times saturation (8)                mV    at least -5   -0.33         -0.33         -0.31         extracted strip  met
-Read after a neighbour against after 20 us idle (8)  mV    at most 0.3   0.001         0.001         0.001         extracted strip  met
+Read after a neighbour against after 20 us idle (8)  mV    at most 0.3   0.002         0.001         0.001         extracted strip  met
 Sequencer reset, unknown flops (8)                         at most 0     0                                         logic            met
-Model, read 1 (8)                                    mV    at most 3     1.56          1.06          2.41          model            met
-Model, read 2 (8)                                    mV    at most 1.5   0.39          0.31          0.32          model            met
-Model, 1.1 of saturation (8)                         mV    at most 3     0.20          1.40          1.88          model            met
-FPN reduction, stretch                               dB    at least 20   16.1 to 19.1  16.4 to 19.6  15.3 to 18.4  extracted strip  missed
+Sequencer power, 128 columns, 100 MHz (7, 8)         mW    at most 0.5   0.263                                     routed           met
+Model, read 1 (8)                                    mV    at most 3     1.56          1.05          2.39          model            met
+Model, read 2 (8)                                    mV    at most 1.5   0.39          0.32          0.32          model            met
+Model, 1.1 of saturation (8)                         mV    at most 3     0.19          1.43          1.91          model            met
+FPN reduction, stretch                               dB    at least 20   16.0 to 19.1  16.4 to 19.4  15.3 to 18.4  extracted strip  missed
 Readout noise, stretch                               uV    at most 200   217           228           204           schematic        missed
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 
@@ -241,30 +242,57 @@ Notes:
    pixel is excluded. The read gain and the noise at the hold capacitors are
    in the next table.
 2. The raw difference from a reference copy with a ten times longer scan
-   (0.441 mV at most, at ff_hot) plus a bound for the part of the two copies'
-   hold-node difference that can reach the output (0.015 mV at most).
+   (0.440 mV at most, at ff_hot) plus a bound for the part of the two copies'
+   hold-node difference that can reach the output (0.019 mV at most). The
+   bound takes the common-mode gain at a saturated read 1 (0.013 to 0.025).
 3. The worst of a dark, a bright and a parked read, with the extracted strip,
    bus loads, park path and bias driving the subtractor. The design target of
    60 degrees holds at every corner.
-4. The worst of a dark, a saturated and a parked period. It includes the
-   current that VREF and VRST must take or give (0.07 to 0.10 mW) and
-   0.30 mW for the 4-column sequencer from the flow's power report at
-   100 MHz. At 64 columns the flow reports 1.94 mW for the sequencer.
+4. One active column and the shared path, the worst of a dark, a saturated
+   and a parked period. It includes the current that VREF and VRST must take
+   or give (0.07 to 0.10 mW) and the strip's three idle columns. The
+   sequencer's logic has a row of its own, and the power of a whole bank is
+   in the next table.
 5. The largest difference in the DDS output between the model, with the
    parameters that the model bench fitted from block runs at the same corner,
    and the transistor channel with the extracted strip, over eight reads of
    six exposures from dark to 0.9 of the saturation charge (the model bench).
 6. Icarus, where no analog corner bears on the logic (the seq_bench and
-   seq_reset benches, ``make seq-bench`` and ``make seq-reset``): 63637 checks
-   on five builds, and 597 flop bits and every output watched in RTL and on the
+   seq_reset benches, ``make seq-bench`` and ``make seq-reset``): 134330
+   checks on six builds, and 1134 flop bits and every output watched in RTL and on the
    sg13g2_stdcell netlist.
 7. The stock OpenROAD flow on sg13g2_stdcell with the slow and fast Liberty
-   corners and a 5% derate (the seq_flow bench, ``make flow``). Setup is
-   worst at the slow corner, hold at the fast one.
+   corners and a 5% derate (the seq_flow bench, ``make flow``), on the
+   128-column build. Setup is worst at the slow corner, hold at the fast one.
+   The power is the kit's typical corner with every pin's switching activity
+   from a gate-level run of two frames.
 8. Rows of the project's own: the eclipse check of the channel bench within its
    second frame, the select kick's dependence on how long a column waited (the
-   idle bench), the reset test's flop count, and the model's reads on their own
-   and at the knee.
+   idle bench), the reset test's flop count, the bank's logic power, and the
+   model's reads on their own and at the knee.
+
+Power of a bank
+---------------
+
+One output serves a bank of 128 columns. The power bench measures the active
+path (one column read, the strip's three other columns, bias, bus loads, park
+path, subtractor and references) and, on an idle strip of its own, the power
+of a column that is not read. The logic's figure is the flow's, because the
+benches drive the analog part from sources that draw nothing from VDDL. All
+at tt, from the CI run on a69ca68.
+
+==========================================================  =====  ==========
+Part                                                        mW     Source
+==========================================================  =====  ==========
+Active column and shared path, worst period, 3.3 V          3.31   power
+124 more idle columns (0.045 mW each), 3.3 V                5.61   power
+Sequencer, 128 columns, 100 MHz, 1.2 V                      0.263  seq_flow
+Bank, with the logic at its row's limit (0.5 mW)            9.42   power
+==========================================================  =====  ==========
+
+Note that the idle columns' sinks draw more than the active path, because
+every column keeps its 10 uA sink on through the whole row. With the logic's
+routed figure in place of its limit the bank comes to 9.18 mW.
 
 Read gain and noise at the hold capacitors
 ------------------------------------------

@@ -970,7 +970,9 @@ CPU is the transient analysis time that ngspice prints. The 0.2 ns runs
 shared the 8 cores with up to eleven other runs, so their times are about 20%
 above those of the clean-clone CI run on b5195c0. The settle deck at 1 ns
 holds the static read path for its common-mode gain, and the power deck the
-idle strip for the bank's total.
+idle strip for the bank's total. The clean-clone CI run on a69ca68 then took
+1131 s of wall time on 8 cores and 102.4 CPU-minutes, against 2588 s and
+274 CPU-minutes on b5195c0, and the shorter frame reset was not needed.
 
 Clock power of the first clock gates
 ------------------------------------

@@ -75,10 +75,12 @@ columns; `channel16` has sixteen).
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit
-b5195c0 (8 cores, `signoff run signoff/watcds.toml` and `signoff run
+a69ca68 (8 cores, `signoff run signoff/watcds.toml` and `signoff run
 signoff/strip.toml`, both SIGNOFF PASS). The strip is simulated from its
 capacitance-only extraction in every bench that holds it (channel, fpn,
-linearity, settle, power, idle, ota_ac, model). The pixel, bias, bus loads,
+linearity, settle, power, idle, ota_ac, model). The channel bench runs the
+sequencer through ngspice's d_cosim, and the longer decks run from its outputs
+recorded in Icarus, with their time step capped at 1 ns (see CI time). The pixel, bias, bus loads,
 level shifters and OTA are schematics with junction areas, and the OTA carries
 wire estimates on its inner nodes. `signoff sim signoff/watcds.toml BENCH
 --corner CORNER` repeats any one of them. Mismatch rows give the range over
@@ -87,27 +89,28 @@ three fixed seeds.
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
 | Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.12 to 0.24 | 0.12 to 0.24 | 0.12 to 0.24 | extracted strip | met |
-| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.1 to 19.1 | 16.4 to 19.6 | 15.3 to 18.4 | extracted strip | met (1) |
+| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.0 to 19.1 | 16.4 to 19.4 | 15.3 to 18.4 | extracted strip | met (1) |
 | Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.11 to 1.54 | 1.12 to 1.58 | 1.01 to 1.37 | extracted strip | |
 | Saturation swing within 1%, 3.0 V (linearity.swing_mv) | mV | at least 350 | 539 | 526 | 478 | extracted strip | met |
 | Readout noise of both reads at 85 C (noise.total_uv) | uV | at most 250 | 217 | 228 | 204 | schematic, estimate | met (2) |
-| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.140 | 0.156 | 0.451 | extracted strip | met (3) |
+| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.143 | 0.156 | 0.459 | extracted strip | met (3) |
 | OTA phase margin on the real read path, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 77.1 | 84.2 | 65.5 | extracted strip, schematic OTA | met (4) |
-| Power, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.61 | | | extracted strip | met (5) |
+| Power of one active column and the shared path, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.31 | | | extracted strip | met (5) |
 | Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 638 | 614 | 609 | extracted strip | met |
 | 10 times minus 3 times saturation, second frame (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | -0.33 | -0.33 | -0.31 | extracted strip | met (6) |
-| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.001 | 0.001 | 0.001 | extracted strip | met (6) |
+| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.002 | 0.001 | 0.001 | extracted strip | met (6) |
 | Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (6, 7) |
-| Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.79 | 1.10 | 2.25 | model against extracted strip | met (8) |
-| Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.56 | 1.06 | 2.41 | model against extracted strip | met (6, 8) |
-| Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.39 | 0.31 | 0.32 | model against extracted strip | met (6, 8) |
-| Model against transistors at 1.1 of saturation (model.knee_error_mv) | mV | at most 3 | 0.20 | 1.40 | 1.88 | model against extracted strip | met (6, 8) |
+| Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.78 | 1.09 | 2.22 | model against extracted strip | met (8) |
+| Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.56 | 1.05 | 2.39 | model against extracted strip | met (6, 8) |
+| Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.39 | 0.32 | 0.32 | model against extracted strip | met (6, 8) |
+| Model against transistors at 1.1 of saturation (model.knee_error_mv) | mV | at most 3 | 0.19 | 1.43 | 1.91 | model against extracted strip | met (6, 8) |
 | Sequencer bench failures, every build (seq_bench.failures) | | at most 0 | 0 | | | logic, Icarus | met (9) |
 | Sequencer reset test, unknown outputs (seq_reset.unknown_outputs) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (9) |
 | Sequencer reset test, unknown flops (seq_reset.unknown_state) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (6, 9) |
-| Sequencer worst setup slack, 64 columns (seq_flow.setup_slack_ns) | ns | at least 0 | 5.22 | | | routed, slow and fast Liberty | met (10) |
-| Sequencer worst hold slack, 64 columns (seq_flow.hold_slack_ns) | ns | at least 0 | 0.16 | | | routed, slow and fast Liberty | met (10) |
+| Sequencer worst setup slack, 128 columns (seq_flow.setup_slack_ns) | ns | at least 0 | 2.32 | | | routed, slow and fast Liberty | met (10) |
+| Sequencer worst hold slack, 128 columns (seq_flow.hold_slack_ns) | ns | at least 0 | 0.15 | | | routed, slow and fast Liberty | met (10) |
 | Sequencer violations after routing (seq_flow.route_violations) | | at most 0 | 0 | | | routed | met (10) |
+| Sequencer power of the 128-column bank at 100 MHz (seq_flow.logic_power_mw) | mW | at most 0.5 | 0.263 | | | routed, typical Liberty, simulated activity | met (6, 10) |
 
 Notes:
 
@@ -120,35 +123,57 @@ Notes:
    (doc/datasheet.rst gives the crossings too).
 3. Each read is compared with the same read of a second channel copy, with its
    own references, whose column scan is ten times longer. The first column of a
-   row, read after the buses were parked, is the worst (0.441 mV at ff_hot).
+   row, read after the buses were parked, is the worst (0.440 mV at ff_hot).
    The two copies' hold nodes differ by up to 0.59 mV at the read instants,
    nearly all of it common mode, and each read's error carries a bound for that
-   difference (0.015 mV at most), so the figure is the raw error plus the bound.
+   difference (0.019 mV at most), so the figure is the raw error plus the bound.
+   The bound takes the common mode through the read path's common-mode gain at
+   a saturated read 1, where the followers' currents differ most (0.016, 0.013
+   and 0.025 at tt, ss_cold and ff_hot).
 4. Three loops, each with its own bias, the extracted strip with column 0
    selected, the bus loads, the park path and the 3 pF buses, at each corner's
    own operating point. The design target of 60 degrees holds at every corner.
    The stand-in of the earlier runs, ideal bus sources behind 700 ohm, read 2.4
    to 5 degrees high (doc/design_notes.rst).
 5. The worst period is the saturated one. It counts the current that VREF and
-   VRST must take or give (0.07 to 0.10 mW) and 0.30 mW for the sequencer,
-   the flow's power report of the 4-column build at 100 MHz (0.196 mW slow,
-   0.297 mW fast), because its d_cosim model draws nothing.
+   VRST must take or give (0.07 to 0.10 mW). The three idle columns of the
+   strip are in it, with their sinks on. The sequencer runs at 1.2 V and serves
+   the whole bank, so its power is a row of its own (note 10), and the power
+   bench prints the bank's total beside its row (see below).
 6. A row of the project's own, not of the specification.
 7. No corner bears on the extraction. DRC has no error in the kit's KLayout
    deck and the LVS matches (`signoff run signoff/strip.toml`, SIGNOFF PASS).
    signoff/pending holds one 'tool:' row on the extraction's junction areas.
+   The check compares the switching controls' coupling to the two hold nodes
+   of a slice and the hold nodes of different slices. It leaves out the
+   follower sources fs and fr and the buses. In the extraction fs couples
+   3.207 fF to hs and fr 3.331 fF to hr, with cross terms of 0.106 and
+   0.025 fF, a difference of 0.124 fF that the row does not see. The redrawn
+   column is to bring those nets into the check.
 8. The largest difference between the model and the transistor channel, over
    eight reads of six exposures from dark to 0.9 of saturation, on the DDS
    output and on each read, and on the DDS output of a pixel at 1.1 of
    saturation in a third frame. The model's parameters come from block runs at
    the same corner (doc/model.rst).
 9. `make seq-bench` and `make seq-reset` in Icarus (doc/sequencer.rst). The
-   bench makes 63637 checks on five builds of the sequencer around the model.
-   The reset test watches 597 flop bits and every output in ten runs, each
-   build in RTL and on its sg13g2_stdcell netlist.
-10. `make flow`, the kit's stock OpenROAD flow at 64 columns with a 5% derate.
-   Setup is worst at the slow corner and hold at the fast one. The same run
-   prints 1.94 mW of logic power at 100 MHz (fast corner).
+   bench makes 134330 checks on six builds of the sequencer around the model.
+   The reset test watches 1134 flop bits and every output in twelve runs, each
+   build in RTL and on its sg13g2_stdcell netlist. `make seq-compare` holds
+   every build against the sequencer before its clock gates and finds no
+   mismatch in 72101 comparisons.
+10. `make flow`, the kit's stock OpenROAD flow at 128 columns (the bank) with a
+   5% derate. Setup is worst at the slow corner and hold at the fast one. The
+   same run simulates the routed netlist for two frames back to back and
+   reports the logic's power at 100 MHz at the kit's typical corner, with
+   every pin's activity from the simulation (0.212 mW slow, 0.324 mW fast).
+   Every flop but the counter is clocked through the kit's clock gate, which
+   opens only when one of its flops would change.
+
+A bank is 128 columns on one output. The power bench adds to the worst period
+124 more idle columns, measured on an idle strip of its own (0.045 mW a
+column at tt, mostly its 10 uA sink and the two 1.5 uA follower holds), and the
+logic at its row's limit of 0.5 mW, and prints `bank_total_mw = 9.42` at tt.
+The idle columns' sinks take 5.6 mW of it, more than the active path.
 
 The channel bench also prints each follower's current at read 1: 149 to
 151 uA dark and 280 uA on the saturated column at tt, and 120 to 123 uA dark
@@ -189,43 +214,63 @@ select switches at the bottom (doc/strip.png.txt names the commit).
 
 ## CI time
 
-`bash .ci/run` on a clean clone of b5195c0 took 2588 s of wall time on 8 cores
-and 274 CPU-minutes (user 272.1 min, system 1.6 min, from the script's own
-`times`). A second clean-clone run on 5feff5f, after README, doc/, tests/ and
-signoff/pending had changed, took 2625 s and 262 CPU-minutes and printed the
-same figures. The run on eec2ec3 took 3409 s, and one on 6eb3e5c 315 CPU-minutes. That is
-still over the 30 minutes aimed at, and over the 200 CPU-minutes that a
-2-core machine would need to finish within CI's 120 minutes. Each ngspice run
-uses one core, so a run's wall time with eight runs sharing the cores is close
-to its CPU time.
+`bash .ci/run` on a clean clone of a69ca68 took 1131 s of wall time on 8 cores
+and 102.4 CPU-minutes (user 101.4 min, system 0.9 min, from the script's own
+`times`), within the 25 minutes and 120 CPU-minutes aimed at. A 2-core machine
+would need about 51 minutes for the same CPU time; no such machine was used.
+The run on b5195c0, before the changes below, took 2588 s and 274 CPU-minutes.
+
+The cost was set by the decks' 0.2 ns print step, which also bounded the time
+step, and d_cosim's "time reversal" kept it there. The long decks now run from
+the sequencer's outputs recorded in Icarus, which `make` writes to
+build/drives after a check deck has run each beside the d_cosim drive of the
+same build and found every edge within 10 ps (all agree to 0.00 ps). Their
+step follows ngspice's error control up to 1 ns. A 5 ns cap moved every
+delta-difference output by about 0.3 mV, through the pixel's reset
+feedthrough, and at 1 ns the reads stay within 0.02 mV at tt and 0.04 mV at
+ff_hot of the 0.2 ns runs (doc/design_notes.rst, "Recorded drives and the time
+step", with the comparison of every deck at two corners). The channel bench
+keeps d_cosim, so the logic acts in the run there.
+
+Each deck's cost at tt, from ngspice's own count (`rusage`). The 0.2 ns
+figures come from runs on 29eeb5a that shared the cores with up to eleven
+others, and those at 1 ns from the CI run on a69ca68.
+
+| Deck | Span (us) | Points, 0.2 ns | Iterations | CPU (s) | Points, 1 ns | Iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| fpn, one sample (16 columns) | 5.6 | 38,132 | 90,182 | 863 | 11,339 | 31,771 | 184 |
+| linearity (16 columns) | 5.6 | 38,180 | 92,455 | 865 | 11,412 | 32,931 | 200 |
+| settle (two 4-column channels and a static read path) | 13.4 | 73,379 | 156,967 | 881 | 17,206 | 40,845 | 190 |
+| idle (4 columns) | 29.6 | 160,685 | 340,992 | 879 | 36,864 | 86,302 | 144 |
+| power (4 columns and an idle strip) | 5.8 | 33,281 | 73,479 | 204 | 8,296 | 20,994 | 55 |
+| model, readout deck | 9.3 | 59,237 | 136,197 | 464 | 16,646 | 45,265 | 78 |
+| model, comparison deck | 17.3 | 97,844 | 213,999 | 479 | 23,821 | 59,153 | 107 |
+| channel (4 columns, d_cosim, 0.2 ns) | 12 | | | | 68,629 | 151,478 | 281 |
+
+The benches of the CI run on a69ca68:
 
 | Bench | Runs | Each (s) | CPU (min) |
 |---|---|---|---|
-| fpn (16 columns, 5.6 us) | 9 | 677 to 750 | 106.8 |
-| model (three block decks and the comparison) | 3 | 730 to 757 | 37.1 |
-| linearity (16 columns, 5.6 us) | 3 | 699 to 713 | 35.2 |
-| settle (two 4-column channels, 13.4 us) | 3 | 693 to 706 | 35.0 |
-| idle (4 columns, 29.6 us) | 3 | 628 to 641 | 31.7 |
-| channel (4 columns, 12 us) | 3 | 266 to 277 | 13.6 |
-| faults (two channel runs at tt, two logic runs) | 4 | 268 in all | about 9 |
-| power, seq_flow, ota_ac, noise, seq_bench, seq_reset | 12 | 0 to 150 | 5.4 |
-| build, tests, strip.toml | | about 90 in all | about 2 |
+| fpn | 9 | 184 to 192 | 28.1 |
+| channel | 3 | 278 to 283 | 14.1 |
+| model (three block decks and the comparison) | 3 | 238 to 241 | 12.0 |
+| linearity | 3 | 198 to 202 | 10.0 |
+| settle | 3 | 191 to 196 | 9.6 |
+| idle | 3 | 142 to 147 | 7.2 |
+| seq_flow (128 columns, two cores) | 1 | 417 | about 11 |
+| faults (two channel runs at tt, two logic runs) | 4 | 258 in all | about 10 |
+| power, ota_ac, noise, seq_bench, seq_reset | 11 | 0 to 56 | about 2 |
+| build, tests, strip.toml | | about 70 in all | about 2 |
 
-In that run signoff started the benches in the order of the rows that use
-them, the locked rows first, so the eight fpn runs went first (the first
-12 minutes), then the ninth with
-linearity, settle and power, and model, channel and idle last. The rows took
-2287 s and the faults 268 s after them. With perfect packing the same CPU time
-would still need about 35 minutes on 8 cores, so the aim needs less
-simulation, not a better order. Three attempts are recorded in
-doc/design_notes.rst ("CI time"): a larger maximum time step, KLU and the short
-integration for the 4-column decks. Only KLU is kept, and the aim stays open
-in signoff/pending (ci_time), which CI prints.
+The rows took 806 s and the faults 258 s after them. The flow, at 417 s, is
+now the longest single bench.
 
 ## Running it
 
-`make` builds the sequencer variants that the decks run through ngspice's
-d_cosim, the logic benches and their gate netlists, the model's runners, and the strip's layout (`layout/strip.tcl` in Magic, into
+`make` builds the sequencer variants that the channel deck runs through
+ngspice's d_cosim, the recorded drives of the other transient decks (build/drives,
+each checked against d_cosim), the logic benches and their gate netlists, the
+model's runners, and the strip's layout (`layout/strip.tcl` in Magic, into
 build/layout/strip.gds). The whole channel (one strip, its sequencer, level shifters, bias, bus
 loads and subtractor, all as transistors) runs at the typical corner with
 
@@ -242,12 +287,14 @@ the tests and then `signoff run` on every configuration in `signoff/`:
 watcds.toml (every row of the specification) and strip.toml (DRC, LVS and the
 hold-node coupling of the drawn strip).
 
-`make flow` (the bench seq_flow) takes the sequencer at 64 columns through the
-kit's stock OpenROAD flow on sg13g2_stdcell, with the slow and fast Liberty
+`make flow` (the bench seq_flow) takes the sequencer at 128 columns through
+the kit's stock OpenROAD flow on sg13g2_stdcell, with the slow and fast Liberty
 corners and a 5% derate, and prints the worst setup and hold slack, the
 violations left after detailed routing and the logic's power at 100 MHz
-(`logic_power_mw`, the worse corner). `make flow FLOW_SEQUENCER=channel`
-runs the 4-column build instead. Everything it writes stays under build/flow.
+(`logic_power_mw`, at the kit's typical corner, from a gate-level simulation
+of whole frames). It takes about 7 minutes on two cores. `make flow
+FLOW_SEQUENCER=channel` runs the 4-column build instead. Everything it writes
+stays under build/flow.
 
 The real-number model of the channel (`model/channel.sv`, described in
 doc/model.rst) runs around the sequencer in Icarus with the parameters that the
@@ -266,9 +313,12 @@ the model:
     make seq-reset    # ends with runs, unknown_outputs, unknown_state and flops
 
 The Makefile lists the sequencer's variants once (the channel's, 16 columns,
-the short integration, the SCAN_HOLD 10 reference and the flow's 64 columns).
-The bench runs on each of them, and the reset test runs on each in RTL and on
-its netlist from Yosys mapped to sg13g2_stdcell (`make` builds both).
+the short integration, the SCAN_HOLD 10 reference, 64 columns and the bank's
+128 columns). The bench runs on each of them, and the reset test runs on each
+in RTL and on its netlist from Yosys mapped to sg13g2_stdcell (`make` builds
+both). `make seq-compare` runs every build beside the sequencer as it was
+before its clock gates (tests/cases/sequencer_ungated.sv) and counts the
+clocks at which any output differs.
 
 Two records too long for CI run on the model: `make model-transfer` (the
 transfer curve at steps of 0.01 of saturation) and `make model-fpn` (a row of
@@ -300,8 +350,8 @@ row, the four faults and the lock passed and nothing open. `signoff run
 signoff/strip.toml --release` in the same clone ended with `SIGNOFF PASS strip`,
 where signoff notes that nothing fails under the 'tool:' row strip:pex. The two
 stretch rows (FPN reduction of 20 dB, noise of 200 uV) are printed as missed
-and gate nothing. The pending row ci_time, for the CI time aimed at, was added
-after these runs.
+and gate nothing. The release run has not been repeated on a69ca68, whose CI
+run is the one above.
 
 ## Layout of the repository
 
@@ -312,8 +362,8 @@ after these runs.
 | rtl/ | the sequencer |
 | flow/ | the OpenROAD flow script of the sequencer and its report readers |
 | model/ | the real-number channel model and the fitter of the model bench |
-| benches/ | ngspice decks, their shared includes and post-processing scripts |
-| scripts/ | measurement code and the generator of the d_cosim drive includes |
+| benches/ | ngspice decks, their shared includes, post-processing scripts and the Icarus benches (verilog/) |
+| scripts/ | measurement code, the generator of the d_cosim drive includes and the writer of the recorded drives |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossings run |
 | tests/ | the test runner, its tests, test inputs (cases/) and planted faults (faults/) |
