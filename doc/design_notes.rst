@@ -974,6 +974,25 @@ idle strip for the bank's total. The clean-clone CI run on a69ca68 then took
 1131 s of wall time on 8 cores and 102.4 CPU-minutes, against 2588 s and
 274 CPU-minutes on b5195c0, and the shorter frame reset was not needed.
 
+Common-mode gain and the bank's power in the decks
+--------------------------------------------------
+
+The first settle deck with a static read path for the common-mode gain set
+its hold nodes through 1 Gohm and took two operating points after the
+transient, with both hold levels stepped by 10 mV. The operating point of the
+whole deck did not converge ("Timestep too small" on the first photodiode
+junction), so no gain came out. The static path now sets its hold nodes
+through 100 kohm and steps them inside the transient at 6 us. Its first test
+then read a gain of exactly 0.006 where 0.006006 was put in, because ``meas``
+keeps six digits and the 0.06 mV step sat on a 2.17 V level. The deck now
+measures the output less its level before the step.
+
+The first power deck with an idle strip ran the strip's bias block from the
+channel's AVDD and references, and the worst period rose by 0.34 mW at tt
+(the bias block's own current). The bias block now has its own supply and
+references, and every term of the three periods agrees with the run before
+the idle strip to 0.1 uW (design notes above, table of comparisons).
+
 Clock power of the first clock gates
 ------------------------------------
 
