@@ -1,4 +1,4 @@
-# Hold node coupling of the switching nets and of neighbouring slices, read from the extracted strip's capacitors
+# Hold node coupling of the nets that cross the slices' axes, and of neighbouring slices, read from an extraction's capacitors
 
 package require Tcl 8.6
 
@@ -6,9 +6,14 @@ namespace eval ::coupling {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?(meg|[afpnumk])?$}
     variable scales {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 {} 1.0}
 
-    # Switching nets that are their own mirror, and pairs that mirror each other
+    # Ports of every slice that are their own mirror
     variable own_mirror {col cb cb_b sel sel_b}
-    variable mirrored {shs shr shs_b shr_b}
+
+    # Shared ports that mirror each other, signal side first
+    variable shared_pairs {shs shr shs_b shr_b bus_s bus_r}
+
+    # Nets inside every slice
+    variable slice_nets {hs hr fs fr}
 }
 
 # Returns a SPICE value in base units
@@ -26,19 +31,9 @@ proc ::coupling::value {what text} {
     return $number
 }
 
-# Reads the capacitors of subcircuit strip into a dict {net net} -> farads, both orders.
-# Pieces of one net (NET__2 and the like) are folded into NET.
-proc ::coupling::read_netlist {path} {
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot open: $channel"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set caps [dict create]
-    set nets [dict create]
-    set inside 0
-    set found 0
+# Joins continuation lines. Returns {line_number fields} for every statement.
+proc ::coupling::statements {path lines} {
+    set result {}
     set line_number 0
     foreach line $lines {
         incr line_number
@@ -46,17 +41,58 @@ proc ::coupling::read_netlist {path} {
         if {[llength $fields] == 0 || [string index $line 0] eq "*"} {
             continue
         }
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "$path:$line_number: continuation with nothing to continue"
+            }
+            set last [lindex $result end]
+            lset result end 1 [concat [lindex $last 1] [regexp -all -inline {\S+} [string range $line 1 end]]]
+            continue
+        }
+        lappend result [list $line_number $fields]
+    }
+    return $result
+}
+
+# Reads the capacitors of one subcircuit. Returns {caps nets ports}: caps maps
+# {net net} to farads in both orders, nets counts the terminals on every net, and
+# ports lists the subcircuit's ports. Pieces of one net (NET__2 and the like) are
+# folded into NET.
+proc ::coupling::read_netlist {path cell} {
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot open: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set cell [string tolower $cell]
+
+    set caps [dict create]
+    set nets [dict create]
+    set ports {}
+    set inside 0
+    set found 0
+    foreach statement [statements $path $lines] {
+        lassign $statement line_number fields
         set first [string tolower [lindex $fields 0]]
         if {$first eq ".subckt"} {
-            set inside [expr {[string tolower [lindex $fields 1]] eq "strip"}]
-            incr found $inside
+            if {$inside} {
+                error "$path:$line_number: subcircuit inside subcircuit $cell"
+            }
+            set inside [expr {[string tolower [lindex $fields 1]] eq $cell}]
+            if {$inside} {
+                incr found
+                set ports [lmap port [lrange $fields 2 end] {
+                    if {[string first = $port] >= 0} continue
+                    string tolower $port
+                }]
+            }
             continue
         }
         if {$first eq ".ends"} {
             set inside 0
             continue
         }
-        if {!$inside} {
+        if {!$inside || [string index $first 0] eq "."} {
             continue
         }
         if {[string match c* $first]} {
@@ -75,7 +111,7 @@ proc ::coupling::read_netlist {path} {
             foreach key [list [list $one $two] [list $two $one]] {
                 dict set caps $key [expr {[get $caps {*}$key] + $farads}]
             }
-        } elseif {[string match x* $first] || [string match m* $first]} {
+        } else {
             foreach net [lrange $fields 1 end] {
                 if {[string first = $net] < 0} {
                     dict incr nets [piece $net]
@@ -84,12 +120,15 @@ proc ::coupling::read_netlist {path} {
         }
     }
     if {$found == 0} {
-        error "$path: no subcircuit strip"
+        error "$path: no subcircuit $cell"
+    }
+    if {$found > 1} {
+        error "$path: subcircuit $cell is defined $found times"
     }
     if {[dict size $caps] == 0} {
-        error "$path: no capacitors between nets"
+        error "$path: no capacitors between nets in $cell"
     }
-    return [list $caps $nets]
+    return [list $caps $nets $ports]
 }
 
 proc ::coupling::piece {net} {
@@ -104,20 +143,46 @@ proc ::coupling::get {caps one two} {
     return 0.0
 }
 
-# Slice indices, from the hold nodes xcN_hs and xcN_hr; both must be there
-proc ::coupling::slices {nets} {
+# Slice indices, from the col<N> ports and the xcN_ nets. Every slice from 0 up
+# must be there with its own ports and inner nets, and the shared ports too.
+proc ::coupling::slices {cell nets ports} {
+    variable own_mirror
+    variable shared_pairs
+    variable slice_nets
     set indices {}
+    foreach port $ports {
+        if {[regexp {^col([0-9]+)$} $port -> index]} {
+            lappend indices [scan $index %d]
+        }
+    }
     foreach net [dict keys $nets] {
-        if {[regexp {^xc([0-9]+)_h[sr]$} $net -> index]} {
-            lappend indices $index
+        if {[regexp {^xc([0-9]+)_} $net -> index]} {
+            lappend indices [scan $index %d]
         }
     }
     set indices [lsort -integer -unique $indices]
     if {[llength $indices] == 0} {
-        error "no hold nodes xcN_hs or xcN_hr"
+        error "$cell has no column slices (no port col<N> and no net xcN_)"
+    }
+    for {set index 0} {$index <= [lindex $indices end]} {incr index} {
+        if {$index ni $indices} {
+            error "$cell has slices up to [lindex $indices end] but none numbered $index"
+        }
+    }
+
+    foreach port $shared_pairs {
+        if {$port ni $ports} {
+            error "$cell has no port $port"
+        }
     }
     foreach index $indices {
-        foreach node {hs hr} {
+        foreach prefix $own_mirror {
+            set port $prefix$index
+            if {$port ni $ports} {
+                error "$cell has no port $port"
+            }
+        }
+        foreach node $slice_nets {
             if {![dict exists $nets xc${index}_$node]} {
                 error "slice $index has no net xc${index}_$node"
             }
@@ -126,87 +191,138 @@ proc ::coupling::slices {nets} {
     return $indices
 }
 
-# Worst difference of one slice in farads. A net that is its own mirror must couple
-# equally to hs and hr. A signal side net must couple to hs as its reset side mirror
-# couples to hr, and to hr as the mirror couples to hs.
-proc ::coupling::slice_difference {caps index} {
+# Every term that the check compares, as {kind victim farads description}. The
+# victim is the slice whose hold nodes take the kick. A net that is its own mirror
+# must couple equally to hs and hr. A signal side net must couple to hs as its reset
+# side mirror couples to hr, and to hr as its mirror couples to hs. Every slice's
+# nets are compared with every slice's hold nodes, because a neighbour's net that
+# reaches one hold node more than the other kicks this slice's read 1 as well.
+proc ::coupling::terms {caps indices} {
     variable own_mirror
-    variable mirrored
-    set hs xc${index}_hs
-    set hr xc${index}_hr
-    set worst 0.0
-    foreach port $own_mirror {
-        set net $port$index
-        set difference [expr {abs([get $caps $net $hs] - [get $caps $net $hr])}]
-        set worst [expr {max($worst, $difference)}]
+    variable shared_pairs
+    set pairs $shared_pairs
+    foreach index $indices {
+        lappend pairs xc${index}_fs xc${index}_fr
     }
-    foreach {signal reset} $mirrored {
-        set own [expr {abs([get $caps $signal $hs] - [get $caps $reset $hr])}]
-        set cross [expr {abs([get $caps $signal $hr] - [get $caps $reset $hs])}]
-        set worst [expr {max($worst, $own, $cross)}]
+
+    set result {}
+    foreach victim $indices {
+        set hs xc${victim}_hs
+        set hr xc${victim}_hr
+
+        # own mirror nets
+        foreach index $indices {
+            foreach prefix $own_mirror {
+                set net $prefix$index
+                set difference [expr {abs([get $caps $net $hs] - [get $caps $net $hr])}]
+                lappend result [list own_mirror $victim $difference "$net to $hs against $net to $hr"]
+            }
+        }
+
+        # mirrored pairs
+        foreach {signal reset} $pairs {
+            set same [expr {abs([get $caps $signal $hs] - [get $caps $reset $hr])}]
+            set cross [expr {abs([get $caps $signal $hr] - [get $caps $reset $hs])}]
+            lappend result [list mirrored $victim $same "$signal to $hs against $reset to $hr"]
+            lappend result [list mirrored $victim $cross "$signal to $hr against $reset to $hs"]
+        }
+
+        # Every hold node moves at shs and shr and at its own column's crowbar, so a
+        # capacitor to another slice's hold node kicks that slice's held level, and
+        # none of it cancels in hs minus hr.
+        foreach other $indices {
+            if {$other == $victim} {
+                continue
+            }
+            foreach node {hs hr} {
+                foreach far {hs hr} {
+                    set farads [get $caps xc${victim}_$node xc${other}_$far]
+                    lappend result [list neighbour $victim $farads "xc${victim}_$node to xc${other}_$far"]
+                }
+            }
+        }
     }
-    return $worst
+    return $result
+}
+
+# The largest term of each kind and of each slice, and over all. Returns a dict
+# of {farads description}; a description of none means that every term was zero.
+proc ::coupling::worst {terms} {
+    set result [dict create own_mirror {0.0 none} mirrored {0.0 none} neighbour {0.0 none} all {0.0 none}]
+    foreach term $terms {
+        lassign $term kind victim farads description
+        foreach key [list $kind slice$victim all] {
+            if {![dict exists $result $key] || $farads > [lindex [dict get $result $key] 0]} {
+                dict set result $key [list $farads $description]
+            }
+        }
+    }
+    return $result
 }
 
 # Largest coupling of a sample gate net to its own side's hold node, for the record
-proc ::coupling::sample_gate {caps index} {
+proc ::coupling::sample_gate {caps indices} {
     set largest 0.0
-    foreach {net node} {shs hs shs_b hs shr hr shr_b hr} {
-        set largest [expr {max($largest, [get $caps $net xc${index}_$node])}]
-    }
-    return $largest
-}
-
-# Largest coupling of either hold node of one slice to a hold node of any other slice.
-# Every hold node moves at shs and shr, and at its own column's crowbar, so any such
-# capacitor kicks the other slice's held level and none of it cancels in hs minus hr.
-proc ::coupling::neighbour {caps indices index} {
-    set largest 0.0
-    foreach node {hs hr} {
-        foreach other $indices {
-            if {$other == $index} {
-                continue
-            }
-            foreach far {hs hr} {
-                set largest [expr {max($largest, [get $caps xc${index}_$node xc${other}_$far])}]
-            }
+    foreach index $indices {
+        foreach {net node} {shs hs shs_b hs shr hr shr_b hr} {
+            set largest [expr {max($largest, [get $caps $net xc${index}_$node])}]
         }
     }
     return $largest
 }
 
-proc ::coupling::main {argv} {
-    if {[llength $argv] > 1} {
-        error "usage: coupling.tcl ?netlist?"
+proc ::coupling::arguments {argv} {
+    set usage "usage: coupling.tcl ?--cell NAME? ?netlist?"
+    set cell strip
+    set paths {}
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv word]
+        if {$word eq "--cell"} {
+            if {[llength $argv] == 0} {
+                error $usage
+            }
+            set argv [lassign $argv cell]
+        } elseif {[string index $word 0] eq "-"} {
+            error $usage
+        } else {
+            lappend paths $word
+        }
     }
-    if {[llength $argv] == 1} {
-        set path [lindex $argv 0]
+    if {[llength $paths] > 1} {
+        error $usage
+    }
+    if {[llength $paths] == 1} {
+        set path [lindex $paths 0]
     } elseif {[info exists ::env(SIGNOFF_NETLIST)]} {
         set path $::env(SIGNOFF_NETLIST)
     } else {
         error "no netlist given and SIGNOFF_NETLIST is not set"
     }
-    lassign [read_netlist $path] caps nets
+    return [list $cell $path]
+}
 
-    set worst 0.0
-    set switching 0.0
-    set coupled 0.0
-    set gate 0.0
-    set indices [slices $nets]
+proc ::coupling::femtofarads {farads} {
+    format %.6g [expr {$farads * 1e15}]
+}
+
+proc ::coupling::main {argv} {
+    lassign [arguments $argv] cell path
+    lassign [read_netlist $path $cell] caps nets ports
+    set indices [slices $cell $nets $ports]
+    set worst [worst [terms $caps $indices]]
+
     foreach index $indices {
-        set difference [slice_difference $caps $index]
-        set neighbour [neighbour $caps $indices $index]
-        set figure [expr {max($difference, $neighbour)}]
-        puts [format "slice%d_ff = %.6g" $index [expr {$figure * 1e15}]]
-        set worst [expr {max($worst, $figure)}]
-        set switching [expr {max($switching, $difference)}]
-        set coupled [expr {max($coupled, $neighbour)}]
-        set gate [expr {max($gate, [sample_gate $caps $index])}]
+        puts "slice${index}_ff = [femtofarads [lindex [dict get $worst slice$index] 0]]"
     }
-    puts [format "sample_gate_ff = %.6g" [expr {$gate * 1e15}]]
-    puts [format "switching_ff = %.6g" [expr {$switching * 1e15}]]
-    puts [format "neighbour_ff = %.6g" [expr {$coupled * 1e15}]]
-    puts [format "difference_ff = %.6g" [expr {$worst * 1e15}]]
+    puts "sample_gate_ff = [femtofarads [sample_gate $caps $indices]]"
+    foreach kind {own_mirror mirrored neighbour} {
+        lassign [dict get $worst $kind] farads description
+        puts "${kind}_ff = [femtofarads $farads]"
+        puts "${kind}_worst: $description"
+    }
+    lassign [dict get $worst all] farads description
+    puts "difference_ff = [femtofarads $farads]"
+    puts "difference_worst: $description"
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
