@@ -1061,3 +1061,22 @@ the sequencer bench held the printed expectation within 1e-6 of its own
 value, but the bench prints four decimals, and the 128-column steps
 (315/127 mV) do not end there. Nine read pairs of the bank missed by up to
 5e-5 mV, so the test now allows half a unit of the last decimal.
+
+Follower sources in the hold-coupling check
+-------------------------------------------
+
+Once the hold-coupling check took in the follower sources and the buses,
+``signoff run signoff/strip.toml`` gave 0.124 fF against 0.03 fF on the 62 um
+strip. In every slice fs couples 3.207 fF to hs and fr 3.331 fF to hr, and the
+cross terms are 0.106 and 0.025 fF. The two follower sources are not routed as
+mirrors of each other, so the row and the one-sided riser fault (whose own
+term, cb_b against the two hold nodes, reads 0.119 fF) are pending until the
+column is redrawn at a 22 um pitch with fs and fr crossing the axis in pairs.
+The buses reach no hold node in this extraction.
+
+The same run of ``scripts/pitch.tcl`` on the strip's GDS gives 271.54 um for
+four col labels (67.9 um a slice against the 62 um drawn pitch), because the
+rails are tied together in an end region that reaches 22.3 um to the left of
+the first slice. The pitch figure counts everything in the bounding box, so on
+the array the end cells count against the 22 um as well, unless they sit above
+or below the slices.

@@ -304,20 +304,29 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
      - The coupling row leaves out the follower sources and the buses, whose
        difference to the two hold nodes is 0.124 fF in the extraction.
      - serious
-     - Open. The check gains every net that crosses the slice's axis when the
-       column is redrawn at a sensor's pitch.
-     - Not covered yet.
+     - The check now compares every crossing net of every slice with every
+       slice's pair of hold nodes, fs and fr and the buses as mirrored pairs,
+       and prints the worst term of each kind with the nets that gave it. On
+       the 62 um strip it prints 0.124 fF (fs against fr), so the row stays
+       open until the column is redrawn at a sensor's pitch.
+     - ``hold_coupling`` (pending on the strip); tcltest cases of a follower
+       and a bus imbalance, a neighbour's one-sided net, and a missing fs or
+       bus port.
    * - SR4
      - The column pitch is 62 um and the strips do not tile at it.
      - serious
-     - Open, for the same redrawing.
-     - Not covered yet.
+     - Open, for the same redrawing. ``scripts/pitch.tcl`` reads an array's
+       width from its GDS and divides it by the col labels of its top cell.
+     - The row slice_pitch of the array's configuration, once the array is
+       drawn; tcltest cases on a GDS that the test writes.
    * - SR5
      - The strip holds no fill, so the chip's fill can land unevenly beside
        the sample risers.
      - serious
-     - Open, for the same redrawing.
-     - Not covered yet.
+     - Open, for the same redrawing. ``scripts/pitch.tcl`` reads an array's
+       width from its GDS and divides it by the col labels of its top cell.
+     - The row slice_pitch of the array's configuration, once the array is
+       drawn; tcltest cases on a GDS that the test writes.
    * - SR6
      - The buses are minimum-width Metal2 and the benches model each as a
        lumped 3 pF with no resistance.

@@ -99,7 +99,7 @@ three fixed seeds.
 | Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 638 | 614 | 609 | extracted strip | met |
 | 10 times minus 3 times saturation, second frame (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | -0.33 | -0.33 | -0.31 | extracted strip | met (6) |
 | Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.002 | 0.001 | 0.001 | extracted strip | met (6) |
-| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0 | | | extracted strip | met (6, 7) |
+| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0.124 | | | extracted strip | pending (6, 7) |
 | Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.78 | 1.09 | 2.22 | model against extracted strip | met (8) |
 | Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.56 | 1.05 | 2.39 | model against extracted strip | met (6, 8) |
 | Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.39 | 0.32 | 0.32 | model against extracted strip | met (6, 8) |
@@ -142,14 +142,16 @@ Notes:
    bench prints the bank's total beside its row (see below).
 6. A row of the project's own, not of the specification.
 7. No corner bears on the extraction. DRC has no error in the kit's KLayout
-   deck and the LVS matches (`signoff run signoff/strip.toml`, SIGNOFF PASS).
-   signoff/pending holds one 'tool:' row on the extraction's junction areas.
-   The check compares the switching controls' coupling to the two hold nodes
-   of a slice and the hold nodes of different slices. It leaves out the
-   follower sources fs and fr and the buses. In the extraction fs couples
-   3.207 fF to hs and fr 3.331 fF to hr, with cross terms of 0.106 and
-   0.025 fF, a difference of 0.124 fF that the row does not see. The redrawn
-   column is to bring those nets into the check.
+   deck and the LVS matches. For the hold nodes of every slice, the check
+   compares every slice's col, cb, cb_b, sel and sel_b, the mirrored pairs
+   shs and shr, shs_b and shr_b, bus_s and bus_r and every slice's fs and fr,
+   and the hold nodes of the other slices. The figure is not from the
+   clean-clone run, whose narrower check printed 0, but from `signoff run
+   signoff/strip.toml` after the check took in the follower sources and the
+   buses. In the extraction fs couples 3.207 fF to hs and fr 3.331 fF to hr,
+   which sets the 0.124 fF, so the row and its fault are pending until the
+   column is redrawn at a 22 um pitch. signoff/pending also holds a 'tool:'
+   row on the extraction's junction areas.
 8. The largest difference between the model and the transistor channel, over
    eight reads of six exposures from dark to 0.9 of saturation, on the DDS
    output and on each read, and on the DDS output of a pixel at 1.1 of
