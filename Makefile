@@ -173,17 +173,17 @@ model-fpn:
 	-$(MAKE) --no-print-directory $(BUILD)/model_fpn.vvp
 	tclsh scripts/records.tcl fpn $(BUILD)/model_fpn.vvp $(MODEL_PARAMS) $(FPN_SPREADS) $(RECORDS)
 
-# drawn strip; Magic needs the kit's start-up file
+# drawn strip and 16-column array; Magic needs the kit's start-up file
 MAGIC    ?= magic
 MAGICRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/strip.gds
+layout: $(BUILD)/layout/strip.gds $(BUILD)/layout/array.gds
 
-$(BUILD)/layout/strip.gds: layout/strip.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/strip.tcl > $(BUILD)/layout/strip.log 2>&1 || { tail -20 $(BUILD)/layout/strip.log; exit 1; }
+$(BUILD)/layout/%.gds: layout/%.tcl layout/slice.tcl | $(BUILD)/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > $(BUILD)/layout/$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 	test -s $@
 
-$(BUILD)/layout/strip.gds: | $(BUILD)/layout
+$(BUILD)/layout/array.lef: $(BUILD)/layout/array.gds
 
 $(BUILD)/layout:
 	mkdir -p $@

@@ -22,9 +22,11 @@ XMRSP col shr_b hr avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2
 XMRDN hr shr_b hr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMRDP hr shr hr avdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* hold capacitors, 1 pF each (25.8 um square at 1.5 fF/um2)
-XCS hs vss cap_cmim w=25.8u l=25.8u
-XCR hr vss cap_cmim w=25.8u l=25.8u
+* hold capacitors, 1 pF each as two devices, narrow enough for the 22 um pitch
+XCS1 hs vss cap_cmim w=17u l=19.55u
+XCS2 hs vss cap_cmim w=17u l=19.55u
+XCR1 hr vss cap_cmim w=17u l=19.55u
+XCR2 hr vss cap_cmim w=17u l=19.55u
 
 * crowbar, about 3.3 kohm at the dark hold level and 85 C, so CS and CR equalise with 1.7 ns
 XMCBN hs cb hr vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -32,9 +34,12 @@ XMCBP hs cb_b hr avdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMCDNS hs cb_b hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMCDNR hr cb_b hr vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* follower pair, body to source in their own wells; 20 um2 of gate each for gm and matching
-XMFS vss hs fs fs sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
-XMFR vss hr fr fr sg13_hv_pmos w=40u l=0.5u ng=4 as=3.4p ad=4.76p ps=20.68u pd=28.56u
+* follower pair, 20 um2 of gate each for gm and matching, as four halves in common
+* centroid (FS1 FR1 over FR2 FS2), each in its own well with the body on its source
+XMFS1 vss hs fs fs sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u
+XMFS2 vss hs fs fs sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u
+XMFR1 vss hr fr fr sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u
+XMFR2 vss hr fr fr sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=6.8p ps=20.76u pd=41.36u
 
 * follower source hold, about 1.5 uA from the bus-load gate (a 0.75/20 copy of its 40 uA diode)
 * An idle follower source would otherwise float down with its subthreshold current, so the
