@@ -19,7 +19,10 @@ proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
 }
 
+set drawn {}
+
 proc box_at {layer x1 y1 x2 y2} {
+    lappend ::drawn [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
         [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
@@ -112,6 +115,9 @@ proc place {cell x y {orientation {}}} {
 # puts the gate contact on the side away from the axis, "in" on the side towards it.
 proc device {type w l nf x d gate} {
     set cell [kit_cell $type w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1]
+    set reach [expr {($nf * ($l + 0.38) + 0.38) / 2.0 + ($type eq "sg13_hv_pmos" ? 0.62 : 0.0)}]
+    set rise [expr {$w / 2.0 + 0.62}]
+    outline [expr {$x - $reach}] [expr {$d - $rise}] [expr {$x + $reach}] [expr {$d + $rise}]
     set up [expr {($gate eq "out") == ($::side > 0)}]
     set y [expr {$::origin_y + $::side * $d}]
     if {$up} {
@@ -119,6 +125,14 @@ proc device {type w l nf x d gate} {
     } else {
         place $cell [expr {$::origin_x + $x}] [expr {$y - 0.095}] v
     }
+}
+
+# Device outline in half coordinates, which fill keeps clear of
+proc outline {x1 d1 x2 d2} {
+    set y1 [expr {$::origin_y + $::side * $d1}]
+    set y2 [expr {$::origin_y + $::side * $d2}]
+    lappend ::drawn [list device [expr {$::origin_x + $x1}] [expr {min($y1, $y2)}] \
+        [expr {$::origin_x + $x2}] [expr {max($y1, $y2)}]]
 }
 
 proc contact_x {x l nf k} {
@@ -173,6 +187,7 @@ set x_cross_hs 5.6
 set x_cross_hr 6.5
 set x_fs 11.34
 set x_fr 12.14
+set x_source 10.6
 
 # per-column nets on Metal4, the full height of the slice
 set x_cb 12.83
@@ -242,24 +257,24 @@ proc half {} {
             [expr {max($x - $sign * 1.65, $tap + $sign * 0.87)}] 12.22
         vwire metal1 $x 1.26 $d_gate 0.26
     }
-    hwire metal2 $d_own [expr {$x_left - 1.78}] $x_fs_or_fr
+    hwire metal2 $d_own [expr {$x_left - 1.78}] $x_fs
     hwire metal2 $d_other $x_right $x_fr
 
     # hold node trunk from the crossing to the riser
-    hwire metal2 $d_trunk [expr {$::side > 0 ? $x_cross_hs : $x_cross_hr}] $x_hold
+    hwire metal2 $d_trunk $x_cross_hs $x_hold
 
     # crowbar connections and the crowbar complement dummies
-    foreach x [list 13.6 16.3] {
+    foreach x [list 13.9 16.3] {
         vwire metal1 $x 0.4 $d_crowbar 0.26
         via 1 $x $d_crowbar
     }
-    hwire metal2 $d_crowbar 13.6 $x_hold
+    hwire metal2 $d_crowbar 13.9 $x_hold
     via 2 $x_hold $d_crowbar
     mos sg13_hv_nmos 0.5 0.45 1 $x_cb_b 3.0 out [list $d_crowbar $d_crowbar] 4.0
     stack $x_cb_b 4.0 2 4
 
     # substrate tie on the vss rail, clear of the quarters' strips
-    H hvpsd 6.2 12.9 21.8 13.9
+    H hvpsd 6.2 12.9 21.6 13.9
     H hvpsc 11.9 13.1 21.3 13.7
     H metal1 11.8 12.95 21.4 13.85
     for {set x 13.5} {$x < 21.0} {set x [expr {$x + 2.0}]} {
@@ -310,12 +325,14 @@ proc half {} {
     hwire metal2 $d_hold_p 8.39 $x_hold
     via 2 $x_hold $d_hold_p
     via 2 $x_bus $d_bus_p
-    via 2 $x_fs_or_fr $d_fs_p
+    vwire metal3 $x_source $d_own $d_fs_p
+    via 2 $x_source $d_own
+    via 2 $x_source $d_fs_p
     stack $x_col $d_col_p 2 4
-    H nwell 0.0 29.78 $pitch 44.72
-    tie ntap 0.7 43.1 [expr {$pitch - 0.7}] 44.1
+    H nwell 2.3 29.78 14.6 44.72
+    tie ntap 3.0 43.1 13.9 44.1
     hwire metal2 $d_avdd 0.2 [expr {$pitch - 0.2}] 1.0
-    for {set x 1.0} {$x < $pitch} {set x [expr {$x + 2.0}]} {
+    for {set x 3.5} {$x < 13.6} {set x [expr {$x + 2.0}]} {
         via 1 $x $d_avdd
     }
     via 2 $x_avdd $d_avdd
@@ -353,7 +370,6 @@ proc slice {x y} {
     set ::origin_y $y
 
     foreach ::side {1 -1} {
-        set ::x_fs_or_fr [expr {$::side > 0 ? $x_fs : $x_fr}]
         half
     }
     set ::side 1
@@ -379,19 +395,29 @@ proc slice {x y} {
         via 2 $x_hold $d
     }
 
-    # follower sources: fs and fr cross beside the right quarters
-    vwire metal3 $x_fs -$d_other $d_fs_p
-    vwire metal3 $x_fr -$d_fs_p $d_other
+    # follower sources: the own side's source runs nearer the quarters in each half, so fs
+    # and fr trade places at the axis, fs on Metal3 and fr over it on Metal4
+    vwire metal3 $x_fs 0 $d_own
+    hwire metal3 0 $x_fs $x_fr
+    vwire metal3 $x_fr -$d_other 0
+    vwire metal3 $x_fr 0.8 $d_other
+    vwire metal4 $x_fr 0 0.8
+    hwire metal4 0 $x_fs $x_fr
+    vwire metal4 $x_fs -0.8 0
+    vwire metal3 $x_fs -$d_own -0.8
+    via 3 $x_fr 0.8
+    via 3 $x_fs -0.8
     via 2 $x_fs $d_own
-    via 2 $x_fs -$d_other
+    via 2 $x_fr -$d_other
     via 2 $x_fr $d_other
-    via 2 $x_fr -$d_own
+    via 2 $x_fs -$d_own
 
     # crowbar pair on the axis, turned so that hs is above and hr below
     place [kit_cell sg13_hv_nmos w 1 l 0.45 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1] \
         [expr {$x + 13.6 - 0.095}] $y 270
     place [kit_cell sg13_hv_pmos w 1 l 0.4 nf 1 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1] \
         [expr {$x + 16.03 - 0.095}] $y 270
+    outline 12.6 -1.0 17.2 1.0
     R metal1 12.7 -0.2 12.96 0.2
     stack $x_cb 0 1 4
     R metal1 15.1 -0.2 15.36 0.2
@@ -433,7 +459,7 @@ proc end_cell {x y columns} {
     set ::origin_y $y
     set ::side 1
     set width [expr {$columns * $::pitch}]
-    tie ptap 0.3 2.0 [expr {$width - 0.3}] 3.0
+    tie ptap 0.3 0.3 [expr {$width - 0.3}] 3.1
     hwire metal2 2.5 0.2 [expr {$width - 0.2}] 1.0
     for {set position 1.0} {$position < $width} {set position [expr {$position + 2.0}]} {
         via 1 $position 2.5
@@ -463,6 +489,7 @@ proc draw_array {columns} {
         slice [expr {$column * $pitch}] $axis
     }
     draw_vias
+    draw_fill $columns $axis
 
     set top [expr {$axis + $half_height - 0.5}]
     for {set column 0} {$column < $columns} {incr column} {
@@ -496,4 +523,322 @@ proc blocks_over_plates {columns} {
                 [expr {$x + $right}] [expr {$axis + $sign * $plate_end}]
         }
     }
+}
+
+# Fill
+
+# Boxes drawn in the slice whose axis is at (x, y), in slice coordinates, sorted into the
+# classes that fill must keep clear of
+proc occupancy {x y} {
+    set classes {
+        feol {nwell hvpsd hvnsd hvpsc hvnsc device poly polycont}
+        well {nwell}
+        metal1 {metal1 via1 device}
+        metal2 {metal2 via1 via2}
+        metal3 {metal3 via2 via3}
+        metal4 {metal4 via3 via4}
+    }
+    set result [dict create]
+    foreach {class layers} $classes {
+        dict set result $class {}
+    }
+    set left [expr {$x - 2.0}]
+    set right [expr {$x + $::pitch + 2.0}]
+    foreach item $::drawn {
+        lassign $item layer x1 y1 x2 y2
+        if {$x2 < $left || $x1 > $right || abs($y1 - $y) > $::half_height + 1.0} {
+            continue
+        }
+        foreach {class layers} $classes {
+            if {$layer in $layers} {
+                dict lappend result $class [list [expr {$x1 - $x}] [expr {$y1 - $y}] [expr {$x2 - $x}] [expr {$y2 - $y}]]
+            }
+        }
+    }
+    return $result
+}
+
+proc clear_of {boxes x1 d1 x2 d2 space} {
+    foreach item $boxes {
+        lassign $item bx1 bd1 bx2 bd2
+        if {$bx1 < $x2 + $space && $bx2 > $x1 - $space && $bd1 < $d2 + $space && $bd2 > $d1 - $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc inside_any {boxes x1 d1 x2 d2 margin} {
+    foreach item $boxes {
+        lassign $item bx1 bd1 bx2 bd2
+        if {$x1 >= $bx1 + $margin && $x2 <= $bx2 - $margin && $d1 >= $bd1 + $margin && $d2 <= $bd2 - $margin} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Candidate places for a tile of width by height in the signal half, scanned on a fine grid.
+# The body is called with x and d set; a tile is taken where the body returns 1, and its
+# mirror is taken with it, so the fill is symmetric about the axis by construction.
+proc scan_tiles {width height step body} {
+    set tiles {}
+    set top [expr {$::half_height - 0.4 - $height}]
+    for {set d 0.3} {$d <= $top} {set d [expr {$d + $step}]} {
+        for {set x 0.3} {$x <= $::pitch - 0.3 - $width} {set x [expr {$x + $step}]} {
+            if {[uplevel 1 [list apply [list {x d} $body] $x $d]]} {
+                lappend tiles [list $x $d]
+            }
+        }
+    }
+    return $tiles
+}
+
+proc both_halves {x1 d1 x2 d2} {
+    return [list [list $x1 $d1 $x2 $d2] [list $x1 [expr {-$d2}] $x2 [expr {-$d1}]]]
+}
+
+# Fill pattern of one slice, as a list of {layer x1 d1 x2 d2} in slice coordinates plus
+# {via level x d}. Substrate units are a ptap with its contacts and Metal1, beside a poly
+# bar; wells get contactless ntap. Metal2 to Metal4 tiles are kept only where a via chain
+# ties them to a unit's Metal1 or to a plate's bottom plate.
+proc fill_pattern {x y} {
+    set occupied [occupancy $x $y]
+    set shapes {}
+    set plate_low [expr {$::plate_start + 0.6}]
+    set plate_high [expr {$::plate_start + 2.0 * ($::cap_l + 1.2) - 0.6}]
+    set plate_left [expr {$::cap_x - $::cap_w / 2.0}]
+    set plate_right [expr {$::cap_x + $::cap_w / 2.0}]
+
+    # substrate units
+    set existing [dict get $occupied feol]
+    set wells [dict get $occupied well]
+    set feol {}
+    set metal1 [dict get $occupied metal1]
+    set units {}
+    for {set d 0.3} {$d <= $::half_height - 3.0} {set d [expr {$d + 0.25}]} {
+        for {set x 0.3} {$x <= $::pitch - 4.25} {set x [expr {$x + 0.25}]} {
+            set fits 1
+            foreach box [both_halves $x $d [expr {$x + 3.95}] [expr {$d + 2.6}]] {
+                if {![clear_of $feol {*}$box 0.5] || ![clear_of $existing {*}$box 0.8] || ![clear_of $wells {*}$box 0.8]} {
+                    set fits 0
+                    break
+                }
+            }
+            if {!$fits} {
+                continue
+            }
+            set reach 0.0
+            foreach width {3.85 2.3} {
+                set clear 1
+                foreach box [both_halves $x $d [expr {$x + $width + 0.1}] [expr {$d + 2.6}]] {
+                    if {![clear_of $metal1 {*}$box 0.3]} {
+                        set clear 0
+                    }
+                }
+                if {$clear} {
+                    set reach $width
+                    break
+                }
+            }
+            foreach box [both_halves $x $d [expr {$x + 3.95}] [expr {$d + 2.6}]] {
+                lappend feol $box
+            }
+            foreach box [both_halves $x $d [expr {$x + 2.4}] [expr {$d + 2.6}]] {
+                lappend shapes [list psd {*}$box]
+            }
+            foreach box [both_halves [expr {$x + 2.75}] $d [expr {$x + 3.95}] [expr {$d + 2.6}]] {
+                lappend shapes [list poly {*}$box]
+            }
+            if {$reach > 0} {
+                foreach box [both_halves [expr {$x + 0.3}] [expr {$d + 0.3}] [expr {$x + 2.1}] [expr {$d + 2.3}]] {
+                    lappend shapes [list psc {*}$box]
+                }
+                foreach box [both_halves [expr {$x + 0.1}] [expr {$d + 0.1}] [expr {$x + $reach}] [expr {$d + 2.5}]] {
+                    lappend shapes [list metal1 {*}$box]
+                    lappend metal1 $box
+                    lappend units $box
+                }
+            }
+        }
+    }
+
+    # contactless substrate ties where a whole unit does not fit
+    foreach size {1.6 1.0} {
+        for {set d 0.3} {$d <= $::half_height - 0.4 - $size} {set d [expr {$d + 0.25}]} {
+            for {set x 0.3} {$x <= $::pitch - 0.3 - $size} {set x [expr {$x + 0.25}]} {
+                set fits 1
+                foreach box [both_halves $x $d [expr {$x + $size}] [expr {$d + $size}]] {
+                    if {![clear_of $feol {*}$box 0.5] || ![clear_of $existing {*}$box 0.8] || ![clear_of $wells {*}$box 0.8]} {
+                        set fits 0
+                        break
+                    }
+                }
+                if {$fits} {
+                    foreach box [both_halves $x $d [expr {$x + $size}] [expr {$d + $size}]] {
+                        lappend shapes [list psd {*}$box]
+                        lappend feol $box
+                    }
+                }
+            }
+        }
+    }
+
+    # contactless well ties in the PMOS row's well, then poly bars wherever there is room
+    set others [concat $feol [lsearch -all -inline -not -exact $existing {}]]
+    foreach box $wells {
+        set others [lsearch -all -inline -not -exact $others $box]
+    }
+    for {set d 0.3} {$d <= $::half_height - 2.4} {set d [expr {$d + 0.25}]} {
+        for {set x 0.3} {$x <= $::pitch - 2.3} {set x [expr {$x + 0.25}]} {
+            set fits 1
+            foreach box [both_halves $x $d [expr {$x + 2.0}] [expr {$d + 2.0}]] {
+                if {![inside_any $wells {*}$box 0.8] || ![clear_of $others {*}$box 0.8]} {
+                    set fits 0
+                    break
+                }
+            }
+            if {$fits} {
+                foreach box [both_halves $x $d [expr {$x + 2.0}] [expr {$d + 2.0}]] {
+                    lappend shapes [list nsd {*}$box]
+                    lappend others $box
+                    lappend feol $box
+                }
+            }
+        }
+    }
+    foreach {width height} {0.8 2.0 0.5 1.0} {
+        for {set d 0.3} {$d <= $::half_height - 0.4 - $height} {set d [expr {$d + 0.25}]} {
+            for {set x 0.3} {$x <= $::pitch - 0.3 - $width} {set x [expr {$x + 0.25}]} {
+                set fits 1
+                foreach box [both_halves $x $d [expr {$x + $width}] [expr {$d + $height}]] {
+                    if {![clear_of $others {*}$box 0.35]} {
+                        set fits 0
+                        break
+                    }
+                }
+                if {$fits} {
+                    foreach box [both_halves $x $d [expr {$x + $width}] [expr {$d + $height}]] {
+                        lappend shapes [list poly {*}$box]
+                        lappend others $box
+                    }
+                }
+            }
+        }
+    }
+
+    # Metal1 to Metal4 tiles, large ones first
+    set tiles [dict create]
+    foreach level {1 2 3 4} {
+        set boxes [dict get $occupied metal$level]
+        if {$level == 1} {
+            set boxes $metal1
+        }
+        set space [dict get {1 0.3 2 0.4 3 0.5 4 0.6} $level]
+        dict set tiles $level {}
+        set sizes {8.0 6.0 4.0 4.0 2.6 2.0}
+        if {$level == 1} {
+            lappend sizes 1.2 1.2
+        }
+        foreach {width height} $sizes {
+            for {set d 0.3} {$d <= $::half_height - 0.4 - $height} {set d [expr {$d + 0.5}]} {
+                for {set x 0.3} {$x <= $::pitch - 0.3 - $width} {set x [expr {$x + 0.5}]} {
+                    set fits 1
+                    foreach box [both_halves $x $d [expr {$x + $width}] [expr {$d + $height}]] {
+                        if {![clear_of $boxes {*}$box $space]} {
+                            set fits 0
+                            break
+                        }
+                    }
+                    if {$fits} {
+                        foreach box [both_halves $x $d [expr {$x + $width}] [expr {$d + $height}]] {
+                            lappend boxes $box
+                            dict lappend tiles $level $box
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    # ties: Metal4 to the bottom plate, then down and up through overlaps
+    # The vss rails beside the quarters anchor the chains too.
+    set rails {}
+    foreach sign {1 -1} {
+        lappend rails [list 0.0 [expr {$sign * $::d_vss - 0.2}] $::pitch [expr {$sign * $::d_vss + 0.2}]]
+    }
+    set tied [dict create 1 $units 2 $rails 3 {} 4 {} 5 {}]
+    set vias {}
+    foreach box [dict get $tiles 4] {
+        lassign $box x1 d1 x2 d2
+        set ox1 [expr {max($x1, $plate_left + 0.6)}]
+        set ox2 [expr {min($x2, $plate_right - 0.6)}]
+        set od1 [expr {max(abs($d1), abs($d2)) > $plate_high ? $plate_high : max(abs($d1), abs($d2))}]
+        set od2 [expr {min(abs($d1), abs($d2)) < $plate_low ? $plate_low : min(abs($d1), abs($d2))}]
+        if {$ox2 - $ox1 >= 0.4 && $od1 - $od2 >= 0.4} {
+            set sign [expr {$d1 + $d2 > 0 ? 1 : -1}]
+            dict lappend tied 4 $box
+            lappend vias [list 4 [expr {($ox1 + $ox2) / 2.0}] [expr {$sign * ($od1 + $od2) / 2.0}]]
+        }
+    }
+    for {set pass 0} {$pass < 3} {incr pass} {
+        foreach level {1 2 3 4 3 2 1} {
+            foreach box [dict get $tiles $level] {
+                if {$box in [dict get $tied $level]} {
+                    continue
+                }
+                foreach neighbour {-1 1} {
+                    set other [expr {$level + $neighbour}]
+                    if {$other < 1 || $other > 4} {
+                        continue
+                    }
+                    set found {}
+                    foreach candidate [dict get $tied $other] {
+                        lassign $box x1 d1 x2 d2
+                        lassign $candidate cx1 cd1 cx2 cd2
+                        set ox1 [expr {max($x1, $cx1)}]
+                        set ox2 [expr {min($x2, $cx2)}]
+                        set od1 [expr {max($d1, $cd1)}]
+                        set od2 [expr {min($d2, $cd2)}]
+                        if {$ox2 - $ox1 >= 0.4 && $od2 - $od1 >= 0.4} {
+                            set found [list [expr {($ox1 + $ox2) / 2.0}] [expr {($od1 + $od2) / 2.0}]]
+                            break
+                        }
+                    }
+                    if {$found ne {}} {
+                        dict lappend tied $level $box
+                        lappend vias [list [expr {min($level, $other)}] {*}$found]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    foreach level {1 2 3 4} {
+        foreach box [dict get $tied $level] {
+            if {$box in $units || $box in $rails} {
+                continue
+            }
+            lappend shapes [list metal$level {*}$box]
+        }
+        puts "fill: Metal$level [llength [dict get $tied $level]] of [llength [dict get $tiles $level]] tiles tied"
+    }
+    return [list $shapes $vias]
+}
+
+# Paints one slice's fill pattern into every slice of the array
+proc draw_fill {columns axis} {
+    lassign [fill_pattern $::pitch $axis] shapes vias
+    set ::side 1
+    for {set column 0} {$column < $columns} {incr column} {
+        set ::origin_x [expr {$column * $::pitch}]
+        set ::origin_y $axis
+        foreach item $shapes {
+            R {*}$item
+        }
+        foreach item $vias {
+            via {*}$item
+        }
+    }
+    draw_vias
 }
