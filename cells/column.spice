@@ -2,12 +2,13 @@
 .subckt column col shs shs_b shr shr_b sel sel_b cb cb_b vbn vbnc vclamp vbp bus_s bus_r avdd vss
 
 * cascoded sink, 10 uA from the bias unit device; the 2/0.5 um cascode keeps the floor near 0.45 V
-XMSINK ncas vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCAS col vbnc ncas vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Sink, cascode and clamp are drawn as mirrored halves, one on each side of the axis.
+XMSINK ncas vbn vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMCAS col vbnc ncas vss sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * column clamp, the same 8/0.5 um as its replica in the bias block, so the floor is the replica's source
 * Wide enough to stay near weak inversion at the 10 uA sink current, which keeps its knee short.
-XMCLAMP avdd vclamp col vss sg13_hv_nmos w=8u l=0.5u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
+XMCLAMP avdd vclamp col vss sg13_hv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * signal sample switch, minimum size for the least charge, and half-size dummies that take
 * back the hold side's share when the switch opens
@@ -49,8 +50,8 @@ XMHR fr vbp avdd avdd sg13_hv_pmos w=0.75u l=1u as=0.26p ad=0.26p ps=2.18u pd=2.
 
 * column select onto the buses, about 250 ohm at the dark bus level and 85 C
 * The NMOS half helps only on bright reads, where the bus sits low.
-XMSELSP fs sel_b bus_s avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=5.1p ad=6.84p ps=30.7u pd=41.04u
-XMSELSN fs sel bus_s vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
-XMSELRP fr sel_b bus_r avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=5.1p ad=6.84p ps=30.7u pd=41.04u
-XMSELRN fr sel bus_r vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.36p ad=2.72p ps=10.04u pd=20.08u
+XMSELSP fs sel_b bus_s avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=6.84p ad=9.54p ps=37.52u pd=56.12u
+XMSELSN fs sel bus_s vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
+XMSELRP fr sel_b bus_r avdd sg13_hv_pmos w=36u l=0.4u ng=4 as=6.84p ad=9.54p ps=37.52u pd=56.12u
+XMSELRN fr sel bus_r vss sg13_hv_nmos w=8u l=0.45u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u
 .ends column

@@ -1061,3 +1061,114 @@ the sequencer bench held the printed expectation within 1e-6 of its own
 value, but the bench prints four decimals, and the 128-column steps
 (315/127 mV) do not end there. Nine read pairs of the bank missed by up to
 5e-5 mV, so the test now allows half a unit of the last decimal.
+
+The column at a 22 um pitch
+---------------------------
+
+The slice is 22 um wide and 131 um tall, with CS above the axis and CR below
+it, and the 16-column array stands on a 6 um end cell (352 by 137 um). Each
+1 pF is two 17 by 19.55 um MIM devices (1.003 pF together, against 1.003 pF
+for the 25.8 um square). The devices sit under the plates in three rows per
+half: the follower quarters across the axis, then the NMOS row (sample switch
+and its dummy, select, sink, cascode and clamp halves) and the PMOS row in its
+own well (select, sample switch and dummy, source hold). Metal4 carries col,
+cb, cb_b, sel and sel_b the whole height of the slice, so each of them is its
+own mirror. The buses run on TopMetal2, 3 um wide, at 4.5 to 7.5 um either
+side of the axis, between vss stripes on the axis and at 9.5 to 11.5 um.
+
+What sets the pitch is the plate row across the slice: a 16.6 um top plate,
+1.64 um to the shield, the 1.64 um TopMetal1 shield and 1.64 um to the next
+plate add up to 21.5 um. At 11 um the same rules leave a 6 um top plate, so
+each 1 pF would be about 110 um long (four devices under the generator's
+30 um limit), and the follower quarters (4.1 um each, with 1.8 um between
+wells of different nets) would have to stack four high instead of two by two.
+
+Via stacks erased their own cuts
+--------------------------------
+
+In the first strip, LVS found bus_s without any of the select switches
+(`signoff run signoff/strip.toml --only drc,lvs`). The bus riser was drawn as
+one stack of vias from Metal3 to TopMetal2, and each via's pads were painted
+after the cut below it. In Magic a metal painted over a contact replaces the
+contact, so TopVia1's 1.8 um Metal5 pad erased Via4 under it. All pads are now
+painted first and all cuts after them. TopVia2 was still missing from the GDS,
+because Magic's VIA6 output needs a 1.9 um contact area (0.5 um border around
+the 0.9 um cut), and a 0.9 um square gave no cut. The via is now drawn at its
+pad size.
+
+First DRC of the 22 um slice
+----------------------------
+
+The same run reported four rules, each fixed in the slice script:
+
+- NW.e1: a tap in a thick-oxide well needs 0.62 um of NWell around it, and
+  the quarters' body taps had 0.31 um. The wells now reach 0.87 um past the tap
+  centre line, and the crowbar PMOS's well was widened the same way.
+- LU.d1: the substrate tie beside the quarters ran the full slice width with
+  contacts only on its right half, more than 6 um from its left end. The tie
+  now starts at 6.2 um.
+- M1.b: gate stubs started at the gate bar's inner edge and, being extended
+  0.2 um by the wire helper, reached the source and drain strips. They now
+  start 0.2 um further out and are 0.16 um wide.
+- V1.b: the vss rail's vias fell 0.29 um from the sink's own via on the rail.
+  The rail's vias start at 13.5 um.
+
+ThickGateOx widens the array
+----------------------------
+
+The first array measured 352.07 um across, which is over 22 um a column once
+divided by 16. Magic grows ThickGateOx 0.27 um around thick-oxide diffusion,
+and the substrate tie ended 0.2 um inside the slice's right edge. It ends at
+21.6 um now, and every diffusion keeps at least 0.3 um inside the slice.
+
+Fill for a finished tile
+------------------------
+
+Without fill the array had Activ, GatPoly and Metal1 to Metal4 under their
+minimums, while Metal5 (52%), TopMetal1 (53%) and TopMetal2 (28%) were already
+inside their ranges (`signoff run signoff/array.toml --only drc`). The slice
+script now records every box it paints and places fill in the signal half,
+keeping each tile and its mirror clear of the drawing, so the fill is
+symmetric about the axis by construction. Substrate units are a ptap with
+contacts and Metal1 beside a poly bar; where a unit does not fit, smaller
+contactless ptap squares go in, then poly bars. Metal1 to Metal4 tiles are
+kept only where a chain of vias ties them to vss, through a unit's Metal1, the
+vss rails or a plate's Metal5 above Metal4; the rest are dropped.
+
+Thick-oxide ptap fill 0.35 um from the devices gave ThickGateOx slivers and
+gaps under 0.86 um (TGO.e, TGO.f) and pSD slivers under 0.31 um (pSD.a). The
+fill is now thin-oxide psd and nsd, 0.8 um from any drawn diffusion or well
+and 0.5 um from other fill. The array then measures Activ 37.6%, GatPoly
+16.1%, Metal1 36.3%, Metal2 57.1%, Metal3 49.8%, Metal4 55.3%, Metal5 51.0%,
+TopMetal1 52.1% and TopMetal2 27.7%. The poly bars float, which the kit allows
+for poly fill. The extraction carries them as about 190 floating nodes a slice
+with only capacitors, which ngspice's transient handles.
+
+The fill makes LVS of the array slower, 353 s against 4 s without it, and
+LVS of the strip takes about 20 s.
+
+Follower sources crossing the axis
+----------------------------------
+
+The quarters are FS1 and FR1 over FR2 and FS2, so hs, hr, fs and fr each reach
+a quarter on the far side of the axis. In the first extraction
+(`signoff extract signoff/strip.toml strip`), fs coupled 4.156 fF to hs and fr
+4.268 fF to hr, a 0.112 fF difference, and the cross terms differed by
+0.052 fF. The fs vertical ran 0.8 um nearer the quarters than fr's in both
+halves and continued up past the PMOS row's hold node strips. fs and fr now
+trade places at the axis (fs on Metal3, fr over it on Metal4), so in each half
+the own side's source runs in the inner track, and both reach the PMOS rows
+on one mirrored track at 10.6 um. The differences are 0.022 fF (own) and
+0.028 fF (cross) in the strip and the array, under the 0.03 fF limit by a
+small margin. The hold node crossing between the quarters (hs on Metal3 at
+5.6 um, hr at 6.5 um) is the other asymmetry left; it lies between the
+quarters' vss drain strips.
+
+The one-sided riser fault
+-------------------------
+
+tests/faults/one_sided_riser.patch moves the signal side's hold riser
+0.3 um towards the Metal4 tracks and leaves the reset side's in place. On a
+copy of the project with the patch applied, the strip stays DRC clean and
+matching, and scripts/coupling.tcl prints a difference of 0.387 fF (sel_b to
+hs 1.293 fF, to hr 0.906 fF), against 0.0039 fF without the patch.

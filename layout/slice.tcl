@@ -578,22 +578,7 @@ proc inside_any {boxes x1 d1 x2 d2 margin} {
     return 0
 }
 
-# Candidate places for a tile of width by height in the signal half, scanned on a fine grid.
-# The body is called with x and d set; a tile is taken where the body returns 1, and its
-# mirror is taken with it, so the fill is symmetric about the axis by construction.
-proc scan_tiles {width height step body} {
-    set tiles {}
-    set top [expr {$::half_height - 0.4 - $height}]
-    for {set d 0.3} {$d <= $top} {set d [expr {$d + $step}]} {
-        for {set x 0.3} {$x <= $::pitch - 0.3 - $width} {set x [expr {$x + $step}]} {
-            if {[uplevel 1 [list apply [list {x d} $body] $x $d]]} {
-                lappend tiles [list $x $d]
-            }
-        }
-    }
-    return $tiles
-}
-
+# A box in the signal half and its mirror, so that fill is symmetric about the axis
 proc both_halves {x1 d1 x2 d2} {
     return [list [list $x1 $d1 $x2 $d2] [list $x1 [expr {-$d2}] $x2 [expr {-$d1}]]]
 }

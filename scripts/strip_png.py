@@ -1,4 +1,4 @@
-# Generates doc/strip.png, a plan view of build/layout/strip.gds, and its caption doc/strip.png.txt
+# Generates doc/CELL.png, a plan view of build/layout/CELL.gds (strip or array), and its caption
 import subprocess
 import sys
 from pathlib import Path
@@ -6,8 +6,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/layout/strip.gds"
-PNG = ROOT / "doc/strip.png"
+WIDTH = {"strip": 420, "array": 1200}
 
 # IHP SG13G2 GDS layers, drawn bottom to top
 LAYERS = [
@@ -21,16 +20,22 @@ LAYERS = [
     ("Metal5", 67, 0, 0xdcd146, 10),
     ("MIM", 36, 0, 0x268c6b, 2),
     ("TopMetal1", 126, 0, 0xffe6bf, 10),
+    ("TopMetal2", 134, 0, 0xff8000, 2),
 ]
 
 
 def main():
-    if not GDS.exists():
-        sys.exit(f"{GDS} is missing; run make layout first")
+    cell = sys.argv[1] if len(sys.argv) > 1 else "strip"
+    if cell not in WIDTH:
+        sys.exit(f"usage: strip_png.py [{' | '.join(WIDTH)}]")
+    gds = ROOT / f"build/layout/{cell}.gds"
+    png = ROOT / f"doc/{cell}.png"
+    if not gds.exists():
+        sys.exit(f"{gds} is missing; run make layout first")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.max_hier()
     view.clear_layers()
     for name, layer, datatype, colour, pattern in LAYERS:
@@ -42,12 +47,15 @@ def main():
         props.dither_pattern = pattern
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(str(PNG), 1200, 560)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = WIDTH[cell]
+    view.save_image(str(png), width, round(width * box.height() / box.width()))
 
-    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", "layout/strip.tcl"],
+    commit = subprocess.run(["git", "-C", str(ROOT), "log", "-1", "--format=%h", "--", "layout"],
                             capture_output=True, text=True, check=True).stdout.strip()
-    caption = f"doc/strip.png: scripts/strip_png.py on build/layout/strip.gds from layout/strip.tcl at commit {commit}\n"
-    PNG.with_name("strip.png.txt").write_text(caption)
+    caption = (f"doc/{cell}.png: scripts/strip_png.py {cell} on build/layout/{cell}.gds "
+               f"from layout/{cell}.tcl and layout/slice.tcl at commit {commit}\n")
+    png.with_name(f"{cell}.png.txt").write_text(caption)
 
 
 if __name__ == "__main__":
