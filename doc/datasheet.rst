@@ -181,10 +181,12 @@ the park path and the bias. The unity-gain frequency is 20.7 MHz with
 
 .. image:: strip.png
 
-The drawn strip of four column slices at a 62 um pitch: sink and clamp at the
-top, the sample and crowbar switches, CS and CR with vss shields between the
-plates, the follower pair in common centroid and the select switches at the
-bottom (layout/strip.tcl, doc/strip.png.txt names the commit).
+The drawn strip of four column slices at a 22 um pitch over the end cell: CS
+above the axis and CR mirrored below it, vss shields on TopMetal1 between the
+slices' plates, the buses on TopMetal2 along the axis and vss fill at both
+ends. The devices lie under the plates, with the follower pair in common
+centroid across the axis (layout/strip.tcl and layout/slice.tcl,
+doc/strip.png.txt names the commit).
 
 Model and sequencer
 -------------------

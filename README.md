@@ -205,12 +205,15 @@ subtractor gain of 0.313 (1.000 without the fault), a common-mode gain of
 the faulty transistors within 0.52 mV, and the channel bench in the same kind
 of copy gave a span of 215 mV against the 350 mV limit.
 
-![The drawn strip of four column slices](doc/strip.png)
+![The drawn 16-column array](doc/array.png)
 
-The strip as drawn by `layout/strip.tcl`: four slices at a 62 um pitch, each
-with its sink and clamp at the top, the sample and crowbar switches, CS and CR
-with vss shields between the plates, the follower pair common-centroid and the
-select switches at the bottom (doc/strip.png.txt names the commit).
+The 16-column array as drawn by `layout/array.tcl` and `layout/slice.tcl`:
+slices at a 22 um pitch, each 131 um tall, with CS above the axis and CR
+mirrored below it, the buses on TopMetal2 along the axis and vss fill in the
+bands at both ends, over the end cell with the substrate tie
+(doc/array.png.txt names the commit). The devices lie under the plates, with
+the follower quarters across the axis. doc/strip.png shows the strip of four
+that the 4-column benches use.
 
 ## CI time
 
