@@ -273,6 +273,33 @@ Notes:
    idle bench), the reset test's flop count, the bank's logic power, and the
    model's reads on their own and at the knee.
 
+A bank of columns
+-----------------
+
+One output, with its bus loads, park path and subtractor, serves a bank of
+128 columns. The two buses run along the bank, and the column farthest from
+the output sees the whole bus resistance in series with the subtractor's input
+resistor, so its read gain is lower than the nearest column's by about 1.5%
+for every 100 ohm. Each bus is drawn on TopMetal2, 3 um wide between vss
+shields, at the 22 um pitch, which is 0.106 ohm a column and 13.6 ohm over the
+bank, against 33 ohm for a 0.5% gain budget. The channel benches model each
+bus as a line of eight RC segments with the bank's other columns' select
+switches (the kit's transistors, off) and wire filling the 3 pF total, and
+put the columns under test at the far end. The near_far row reads a pixel at
+0.9 of the saturation charge at the nearest and the farthest column (results
+above).
+
+Neighbouring banks must be mirrored, so that every seam between two banks
+joins two far ends and the gain has no step there.
+
+A bank holds 128 x 4 x 17 x 19.55 um2 = 170,163 um2 of MIM in its hold capacitors.
+The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), about
+131 columns. With the OTA's three MIM capacitors (5,572 um2) one bank and its
+output stage come to 175,735 um2, 935 um2 over the rule, until the OTA's bias
+filter becomes a MOS capacitor (design review, RR3). A sensor wider than one
+bank uses several banks, each with its own output, and needs the foundry's
+consent for the MIM area beyond the rule.
+
 Power of a bank
 ---------------
 

@@ -407,11 +407,37 @@ proc ::pitch::measure {path name} {
     list [expr {($x1 - $x0) * $scale}] [expr {($y1 - $y0) * $scale}] $count
 }
 
+# Column count of subcircuit NAME in a netlist, from its col<N> ports
+proc ::pitch::netlist_columns {path name} {
+    if {[catch {open $path r} channel]} {
+        error "$path: cannot open: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" &&
+                [string equal -nocase [lindex $fields 1] $name]} {
+            return [columns "$name in $path" [lmap port [lrange $fields 2 end] {string tolower $port}]]
+        }
+    }
+    error "$path: no subcircuit $name"
+}
+
 proc ::pitch::main {argv} {
     if {[llength $argv] != 2} {
         error "usage: pitch.tcl GDS CELL"
     }
     lassign [measure {*}$argv] width height count
+
+    # The extraction must hold as many columns as the drawing's labels.
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set extracted [netlist_columns $::env(SIGNOFF_NETLIST) [lindex $argv 1]]
+        if {$extracted != $count} {
+            error "the GDS labels $count columns but the extracted netlist has $extracted"
+        }
+    }
     puts [format "array_width_um = %.10g" $width]
     puts [format "slice_height_um = %.10g" $height]
     puts "columns = $count"

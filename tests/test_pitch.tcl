@@ -151,12 +151,12 @@ proc match_boxes {expected actual} {
 ::tcltest::customMatch boxes match_boxes
 
 proc script_figures {args} {
-    lassign [tests::run_script scripts/pitch.tcl {} {*}$args] code output
+    lassign [tests::run_script scripts/pitch.tcl {SIGNOFF_NETLIST {}} {*}$args] code output
     list $code {*}[tests::pick $output {array_width_um slice_height_um columns slice_pitch_um}]
 }
 
 proc script_fails {args} {
-    lassign [tests::run_script scripts/pitch.tcl {} {*}$args] code output
+    lassign [tests::run_script scripts/pitch.tcl {SIGNOFF_NETLIST {}} {*}$args] code output
     list [expr {$code != 0}] [dict exists [tests::figures $output] slice_pitch_um] [regexp -line {^pitch: } $output]
 }
 
@@ -241,5 +241,40 @@ test script-fails {} -body {
     list [script_fails $path bare] [script_fails $path array] [script_fails $cut top] \
         [script_fails [file join $::tests::root build tests pitch absent.gds] top] [script_fails $path]
 } -result [lrepeat 5 {1 0 1}]
+
+# Column count cross-checked against the extracted netlist
+
+proc write_netlist {name ports} {
+    set path [file join $::tests::root build tests pitch $name]
+    set channel [open $path w]
+    puts $channel "* extracted"
+    puts $channel ".subckt top [lrange $ports 0 1]\n+ [lrange $ports 2 end]"
+    puts $channel "C1 col0 vss 1f"
+    puts $channel ".ends top"
+    close $channel
+    return $path
+}
+
+proc netlist_run {gds netlist} {
+    lassign [tests::run_script scripts/pitch.tcl [list SIGNOFF_NETLIST $netlist] $gds top] code output
+    list $code [dict exists [tests::figures $output] slice_pitch_um] [regexp -line {^pitch: } $output]
+}
+
+test netlist-agrees {} -body {
+    set gds [write_file sample.gds [sample]]
+    netlist_run $gds [write_netlist four.spice {col0 col1 col2 col3 vss}]
+} -result {0 1 0}
+
+test netlist-fails {} -body {
+    set gds [write_file sample.gds [sample]]
+    list [netlist_run $gds [write_netlist three.spice {col0 col1 col2 vss}]] \
+        [netlist_run $gds [write_netlist five.spice {col0 col1 col2 col3 col4 vss}]] \
+        [netlist_run $gds [file join $::tests::root build tests pitch absent.spice]]
+} -result [lrepeat 3 {1 0 1}]
+
+test netlist-no_subcircuit {} -body {
+    set path [write_netlist other.spice {col0 col1 col2 col3 vss}]
+    pitch::netlist_columns $path bare
+} -returnCodes error -match glob -result "*other.spice: no subcircuit bare"
 
 cleanupTests
