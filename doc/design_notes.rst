@@ -1191,3 +1191,17 @@ tests/faults/one_sided_riser.patch moves the signal side's hold riser
 copy of the project with the patch applied, the strip stays DRC clean and
 matching, and scripts/coupling.tcl prints a difference of 0.387 fF (sel_b to
 hs 1.293 fF, to hr 0.906 fF), against 0.0039 fF without the patch.
+
+Floating poly fill and the operating point
+------------------------------------------
+
+With the filled strip in place, ``signoff sim signoff/watcds.toml ota_ac
+--corner tt`` sat in dynamic gmin stepping for more than five minutes
+(/work/runs/m_ota_ac, stopped there), where the unfilled strip took seconds.
+The floating poly bars of the fill come out of the extraction as nodes with
+only capacitors, about 760 in a strip, so the operating point's matrix has no
+DC path at them. The decks' options now add ``rshunt=1e12``, a 1 Tohm
+resistor from every node to ground. The same bench then gave 77.2 degrees at
+tt (/work/runs/m_ota_ac2). At 3 V such a resistor draws 3 pA, which moves a
+1 pF hold node by 3 uV in a microsecond, far below the junction leakage that
+the benches already carry.

@@ -198,7 +198,7 @@ must turn a met row into a missed one.
 | subtractor_feedback_wl.patch | the subtractor's feedback resistor with its width and length swapped | function_typical |
 | crowbar_on_strobe.patch | the crowbar closing on read 1's strobe edge in the sequencer | sequencer_bench |
 | phase_reset_dropped.patch | the sequencer's phase register left out of its reset | sequencer_reset_state |
-| one_sided_riser.patch (signoff/strip.toml) | the crowbar complement cb_b routed through one riser on the signal side only | hold_coupling |
+| one_sided_riser.patch (signoff/strip.toml) | the signal side's hold riser drawn 0.3 um nearer the Metal4 control tracks, the reset side's left in place | hold_coupling |
 
 The subtractor fault moves the model's figures. On a copy of d2a9507 with the
 patch applied, `signoff sim signoff/watcds.toml model --corner tt` fitted a
@@ -216,6 +216,24 @@ bands at both ends, over the end cell with the substrate tie
 (doc/array.png.txt names the commit). The devices lie under the plates, with
 the follower quarters across the axis. doc/strip.png shows the strip of four
 that the 4-column benches use.
+
+| Layout figure | Value | Source |
+|---|---|---|
+| Column pitch (pitch.slice_pitch_um, row slice_pitch, at most 22 um) | 22.0 um | array width 352 um over 16 col labels, read from the GDS |
+| Slice height | 131 um | layout/slice.tcl; the end cell adds 6 um to the array (352 x 137 um) |
+| Area per column | 2,882 um2 | 3,013 um2 with its share of the end cell |
+| MIM per column | 1,329 um2 | four 17 x 19.55 um plates, 1.003 pF a hold node |
+| Bus | TopMetal2, 3 um | 0.106 ohm a column, 13.6 ohm over a 128-column bank |
+| Bus capacitance per column (extracted wiring) | 23.7 fF | build/extracted/array.spice, each bus |
+| Hold-node coupling (coupling.difference_ff, row hold_coupling) | 0.028 fF | strip and array, set by fs and fr against hs and hr |
+| Density of the array (Activ, GatPoly, Metal1 to Metal5, TopMetal1, TopMetal2) | 37.6, 16.1, 36.3, 57.1, 49.8, 55.3, 51.0, 52.1, 27.7 % | the kit's density deck, signoff/array.toml |
+
+The pitch is set by the hold plates: two 17 um MIM plates a node, a
+TopMetal1 vss shield between neighbouring slices' plates, and the TopMetal1
+width and space of 1.64 um. An 11 um pitch would leave a 6 um plate, so
+each 1 pF would be about 110 um long (four devices under the generator's
+30 um limit), and the follower quarters would stack four high
+(doc/design_notes.rst, "The column at a 22 um pitch").
 
 ## CI time
 
@@ -363,7 +381,7 @@ run is the one above.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: pixel, column, strip, bias, bus_load, level_shifter, ota, subtractor, and the channel top levels |
-| layout/ | the Magic script that draws the strip |
+| layout/ | the Magic scripts that draw the column slice, the strip of four and the 16-column array with its LEF |
 | rtl/ | the sequencer |
 | flow/ | the OpenROAD flow script of the sequencer and its report readers |
 | model/ | the real-number channel model and the fitter of the model bench |
