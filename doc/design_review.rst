@@ -264,7 +264,7 @@ Review of the signed-off channel
 After every row was met, the signed-off channel was read once more as at a
 design review, with its cells, benches, drawn strip, extraction, model, logic
 benches and flow. The findings and their repairs follow. SR3 to SR6 concern
-the drawn strip and stay open until the column is redrawn at a sensor's pitch.
+the drawn strip and were closed when the column was redrawn at a 22 um pitch.
 
 .. list-table:: Review of the signed-off channel
    :header-rows: 1
@@ -304,35 +304,42 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
      - The coupling row leaves out the follower sources and the buses, whose
        difference to the two hold nodes is 0.124 fF in the extraction.
      - serious
-     - The check now compares every crossing net of every slice with every
+     - The check compares every crossing net of every slice with every
        slice's pair of hold nodes, fs and fr and the buses as mirrored pairs,
-       and prints the worst term of each kind with the nets that gave it. On
-       the 62 um strip it prints 0.124 fF (fs against fr), so the row stays
-       open until the column is redrawn at a sensor's pitch.
-     - ``hold_coupling`` (pending on the strip); tcltest cases of a follower
-       and a bus imbalance, a neighbour's one-sided net, and a missing fs or
-       bus port.
+       and prints the worst term of each kind with the nets that gave it. In
+       the redrawn slice fs and fr trade tracks at the axis, which brought
+       their difference from 0.112 to 0.028 fF.
+     - ``hold_coupling`` in signoff/strip.toml and signoff/array.toml
+       (0.028 fF); the fault ``one_sided_riser.patch``; tcltest cases of a
+       follower and a bus imbalance, a neighbour's one-sided net, and a
+       missing fs or bus port.
    * - SR4
      - The column pitch is 62 um and the strips do not tile at it.
      - serious
-     - Open, for the same redrawing. ``scripts/pitch.tcl`` reads an array's
-       width from its GDS and divides it by the col labels of its top cell.
-     - The row slice_pitch of the array's configuration, once the array is
-       drawn; tcltest cases on a GDS that the test writes.
+     - The slice is redrawn at 22 um with CS over CR and the devices under
+       the plates, the substrate tie in an end cell under the array, and the
+       16-column array is a cell of its own, which the 16-column benches
+       simulate from its extraction.
+     - Row ``slice_pitch`` (22.0 um, read from the GDS and checked against
+       the extraction's column count); DRC and LVS of the array and the strip.
    * - SR5
      - The strip holds no fill, so the chip's fill can land unevenly beside
        the sample risers.
      - serious
-     - Open, for the same redrawing. ``scripts/pitch.tcl`` reads an array's
-       width from its GDS and divides it by the col labels of its top cell.
-     - The row slice_pitch of the array's configuration, once the array is
-       drawn; tcltest cases on a GDS that the test writes.
+     - Fill is drawn in the slice, tied to vss where it is metal and
+       mirrored about the axis by construction, and the array is signed off
+       as a finished tile.
+     - Density of the array (signoff/array.toml, ``density = true``);
+       ``hold_coupling`` on the filled array.
    * - SR6
      - The buses are minimum-width Metal2 and the benches model each as a
        lumped 3 pF with no resistance.
      - serious
-     - Open, for the same redrawing and a distributed bus in the benches.
-     - Not covered yet.
+     - Each bus is drawn on TopMetal2, 3 um wide between vss shields with
+       equal neighbours (13.6 ohm over 128 columns). The channel benches model
+       each bus as eight RC segments of the bank's other columns' select
+       switches and wire, with the columns under test at the far end.
+     - ``settle`` and ``fpn`` on the distributed bus (cells/bank_bus.spice).
    * - SR7
      - The settle figure was smaller than the difference between the two
        copies' hold nodes at the read instants.
@@ -414,13 +421,66 @@ the drawn strip and stay open until the column is redrawn at a sensor's pitch.
        ``CapsDir/Watcds``; one whole model run from such a clone is recorded in
        doc/model.rst.
 
+Review of the planned bank and column at pitch
+----------------------------------------------
+
+The plan to define the channel as a bank of 128 columns, to redraw the column
+at a sensor's pitch and to draw the output stage was read by one fresh
+reviewer before any of it was built. PC4 concerns the output stage, which is
+still a schematic, and stays open with it.
+
+.. list-table:: Review of the planned bank and column at pitch
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC1
+     - The planned bus model left out the columns' own load, about 15 fF of
+       select-switch junction and overlap a column, so 3 pF of wire stood for
+       about 500 columns, and a dark read after a saturated one would slew
+       for 35 to 60 ns.
+     - serious
+     - The channel is a bank of 128 columns. Each bus is a line of eight RC
+       segments holding the bank's other columns' select switches (the kit's
+       transistors, off) and wire, 3 pF in all, with the columns under test at
+       the far end.
+     - ``settle`` on the distributed bus at every corner.
+   * - PC2
+     - At 22 um, neighbouring slices' hold plates 1.64 um apart couple about
+       2.6 fF, so a column's crowbar moves its neighbour's read 1 by about
+       1.5 mV, and an equal-coupling check prints zero for it.
+     - serious
+     - A TopMetal1 vss shield runs between neighbouring slices' plates, each
+       1 pF is two MIM devices, and the check keeps the term for hold nodes of
+       different slices.
+     - ``hold_coupling`` on the array (hold nodes of different slices couple
+       0.0039 fF at most).
+   * - PC3
+     - A 22 by 90 um slice with stacked plates has about 76% Metal5 and 73%
+       TopMetal1, over the kit's maximums, so a finished tile fails density.
+     - serious
+     - The slice is 131 um tall, with fill drawn in it.
+     - Density of the array (Metal5 51.0%, TopMetal1 52.1%).
+   * - PC5
+     - The kit recommends at most 174,800 um2 of MIM on a chip (MIM.gR),
+       about 131 columns, while the 16-column tile passes DRC.
+     - serious
+     - The bank is 128 columns. The datasheet states the rule, the bank's MIM
+       total, and that a larger sensor uses several banks with the foundry's
+       consent for the MIM area.
+     - Datasheet, "A bank of columns".
+
 Review of the real-path loop and its repairs
 --------------------------------------------
 
 The loop on its real read path and the repairs that came with it were read by
 one fresh reviewer, who also ran ota_ac at a crossing and on a distributed bus,
-and measured a clean-clone CI run. RR2 and RR3 stay open until the column is
-redrawn and the output stage is drawn.
+and measured a clean-clone CI run. RR3 stays open until the output stage is
+drawn.
 
 .. list-table:: Review of the real-path loop and its repairs
    :header-rows: 1
@@ -450,9 +510,11 @@ redrawn and the output stage is drawn.
        between a column and the subtractor, about 9% from the nearest to the
        farthest column on a minimum-width bus over 128 columns.
      - serious
-     - Open: a bus resistance from a 0.5% gain budget, mirrored banks and a
-       near-far row come with the redrawn column.
-     - None yet.
+     - The buses are drawn 3 um wide on TopMetal2 (13.6 ohm over the bank,
+       against 33 ohm for a 0.5% budget), the benches carry the bank's bus
+       as a distributed line, and neighbouring banks are mirrored so that
+       seams join like ends (datasheet).
+     - Row ``near_far`` (0.5% of the span at most, every corner).
    * - RR3
      - One bank of hold capacitors and the OTA's three MIM capacitors exceed
        the kit's recommended MIM total (175,976 against 174,800 um2, MIM.gR).
