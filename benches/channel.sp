@@ -1,6 +1,7 @@
 watcds channel: one strip with its sequencer, delta-difference reads of dark, middle and saturated pixels over two frames
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include benches/include/drive4.inc
 

@@ -1,6 +1,7 @@
 watcds fpn: dark column fixed-pattern noise of 16 Monte Carlo columns, read with and without the crowbar step
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include build/drives/drive16.inc
 .include benches/include/supplies.inc

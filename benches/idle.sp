@@ -1,6 +1,7 @@
 watcds idle: each column read right after its neighbour and again after 20 us of idle
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include build/drives/drive4_idle.inc
 .include benches/include/supplies.inc

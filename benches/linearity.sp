@@ -1,6 +1,7 @@
 watcds linearity: 16 columns from dark to beyond saturation, delta-difference output against exposure
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include build/drives/drive16.inc
 .include benches/include/supplies.inc

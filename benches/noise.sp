@@ -2,6 +2,7 @@ watcds noise: estimate of the readout noise from .noise of the sampling and read
 
 .include cells/subtractor.spice
 .include cells/column.spice
+.include cells/bank_bus.spice
 .include benches/include/photodiode.inc
 
 * dark levels; the photodiode and the hold capacitors are held by sources, which short their
@@ -26,13 +27,13 @@ VSBUS sbus 0 2.4
 * CR floats behind its open switch; a noiseless 1 Gohm gives it a DC level
 RHRDC col xsample.hr 1g noisy=0
 
-* read phase: a column selected onto the buses, crowbar open, holds at the dark level
+* read phase: a column at the far end of the bank buses, selected, crowbar open, holds at the dark level
 VHS xread.hs 0 dc {vhold} ac 1
 VHR xread.hr 0 {vhold}
-XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd ibias vbnc vclamp vbp bus_s bus_r avdd 0 column
+XREAD rcol 0 avdd 0 avdd avdd 0 0 avdd ibias vbnc vclamp vbp far_s far_r avdd 0 column
+XBUSS bus_s far_s vpark vbp avdd 0 bank_bus columns=127
+XBUSR bus_r far_r vpark vbp avdd 0 bank_bus columns=127
 XLOAD bus_s bus_r vbp vpark 0 avdd avdd 0 bus_load
-CBUSS bus_s 0 3p
-CBUSR bus_r 0 3p
 XSUB bus_r bus_s vref out vbo avdd 0 subtractor
 COUT out 0 5p
 
@@ -47,10 +48,10 @@ XCBBIAS cbibias cbref vrst cbvbnc cbvclamp cbvbp cbvbo cbvpark avdd 0 bias
 VCBHOLD cbhold 0 dc {vhold} ac 1
 RCBHS cbhold xcrowbar.hs 1g noisy=0
 RCBHR cbhold xcrowbar.hr 1g noisy=0
-XCROWBAR cbcol 0 avdd 0 avdd avdd 0 avdd 0 cbibias cbvbnc cbvclamp cbvbp cbbus_s cbbus_r avdd 0 column
+XCROWBAR cbcol 0 avdd 0 avdd avdd 0 avdd 0 cbibias cbvbnc cbvclamp cbvbp cbfar_s cbfar_r avdd 0 column
+XCBBUSS cbbus_s cbfar_s cbvpark cbvbp avdd 0 bank_bus columns=127
+XCBBUSR cbbus_r cbfar_r cbvpark cbvbp avdd 0 bank_bus columns=127
 XCBLOAD cbbus_s cbbus_r cbvbp cbvpark 0 avdd avdd 0 bus_load
-CCBBUSS cbbus_s 0 3p
-CCBBUSR cbbus_r 0 3p
 XCBSUB cbbus_r cbbus_s cbref cbout cbvbo avdd 0 subtractor
 CCBOUT cbout 0 5p
 

@@ -1,5 +1,7 @@
 watcds ota_ac: loop gain of the subtractor on the real read path at a dark, a bright and a parked read
 
+.include cells/bank_bus.spice
+
 * Middlebrook's method: a voltage run through the 0 V probe between the OTA output and out
 * and a current run into out give T = (Tv Ti - 1) / (Tv + Ti + 2) without opening the loop.
 
@@ -13,7 +15,7 @@ VRST vrst vss 2.5
 
 * strip with column 0 selected, sample and crowbar switches open, no pixels on the column lines
 XSTRIP floor col1 col2 col3 vss avdd vss avdd sel vss vss vss sel_b avdd avdd avdd
-+ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp in_s in_r avdd vss strip
++ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp far_s far_r avdd vss strip
 
 * hold nodes
 * 1 Gohm puts each hold node's pole near 160 Hz, far below the OTA's first pole (about
@@ -30,10 +32,11 @@ RHR2 xstrip.xc2_hr vpark 1G
 RHS3 xstrip.xc3_hs vpark 1G
 RHR3 xstrip.xc3_hr vpark 1G
 
-* bus loads, park path and wire; the buses take the subtractor's names in_s and in_r
+* bank buses with the strip at the far end, bus loads and park path at the near end,
+* which takes the subtractor's names in_s and in_r
+XBUSS in_s far_s vpark vbp avdd vss bank_bus columns=124
+XBUSR in_r far_r vpark vbp avdd vss bank_bus columns=124
 XLOAD in_s in_r vbp vpark park park_b avdd vss bus_load
-CBUSS in_s vss 3p
-CBUSR in_r vss 3p
 
 * subtractor with the probe at the OTA output
 * The four resistors copy XR1 to XR4 of cells/subtractor.spice exactly.

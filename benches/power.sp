@@ -2,6 +2,7 @@ watcds power: one active column plus the shared path and its references, worst o
 * The three idle columns of the strip keep their sinks on, so they are counted too.
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include build/drives/drive4.inc
 .include benches/include/supplies.inc

@@ -1,6 +1,7 @@
 watcds settle: each read at its strobe against the same columns read with a ten times longer column scan
 
 .include cells/channel.spice
+.include cells/bank_bus.spice
 .include cells/subtractor.spice
 .include build/drives/drive4_pair.inc
 .include benches/include/supplies.inc
@@ -69,7 +70,7 @@ XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
 VREF vref vss 1.5
 VRST vrst vss 2.5
 XSTRIP floor col1 col2 col3 vss avdd vss avdd avdd vss vss vss vss avdd avdd avdd
-+ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ vss vss vss vss avdd avdd avdd avdd ibias vbnc vclamp vbp far_s far_r avdd vss strip
 VSTEPS hs_level floor PWL(0 0 6u 0 6.01u 10m)
 VSTEPR hr_level vpark PWL(0 0 6u 0 6.01u 10m)
 RHS0 xstrip.xc0_hs hs_level 100k
@@ -80,9 +81,9 @@ RHS2 xstrip.xc2_hs vpark 100k
 RHR2 xstrip.xc2_hr vpark 100k
 RHS3 xstrip.xc3_hs vpark 100k
 RHR3 xstrip.xc3_hr vpark 100k
+XBUSS bus_s far_s vpark vbp avdd vss bank_bus columns=124
+XBUSR bus_r far_r vpark vbp avdd vss bank_bus columns=124
 XLOAD bus_s bus_r vbp vpark vss avdd avdd vss bus_load
-CBUSS bus_s vss 3p
-CBUSR bus_r vss 3p
 XSUB bus_r bus_s vref out vbo avdd vss subtractor
 CLOAD out vss 5p
 .ends cmpath

@@ -30,15 +30,17 @@ XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
 
 * column strips
 XSTRIP0 col0 col1 col2 col3 shs shs_b shr shr_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
-+ cb0 cb1 cb2 cb3 cb_b0 cb_b1 cb_b2 cb_b3 ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ cb0 cb1 cb2 cb3 cb_b0 cb_b1 cb_b2 cb_b3 ibias vbnc vclamp vbp far_s far_r avdd vss strip
 
-* shared path; load_* and sub_* meet bus_* through the bench's ammeters
+* shared path at the near end; load_* and sub_* meet bus_* through the bench's ammeters
 XLOAD load_s load_r vbp vpark park park_b avdd vss bus_load
 XSUB sub_r sub_s vref out vbo avdd vss subtractor
 
-* wire estimates: buses across the sensor, row lines across a row of pixels
-CBUSS bus_s vss 3p
-CBUSR bus_r vss 3p
+* bank buses, the strip at the far end and the bank's other 124 columns along the line
+XBUSS bus_s far_s vpark vbp avdd vss bank_bus columns=124
+XBUSR bus_r far_r vpark vbp avdd vss bank_bus columns=124
+
+* wire estimates: row lines across a row of pixels
 CROWRST pix_rst_n vss 1p
 CROWSEL pix_rsel vss 1p
 .ends channel
@@ -97,21 +99,23 @@ XBIAS ibias vref vrst vbnc vclamp vbp vbo vpark avdd vss bias
 
 * column strips
 XSTRIP0 col0 col1 col2 col3 shs shs_b shr shr_b sel0 sel1 sel2 sel3 sel_b0 sel_b1 sel_b2 sel_b3
-+ cb0 cb1 cb2 cb3 cb_b0 cb_b1 cb_b2 cb_b3 ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ cb0 cb1 cb2 cb3 cb_b0 cb_b1 cb_b2 cb_b3 ibias vbnc vclamp vbp far_s far_r avdd vss strip
 XSTRIP1 col4 col5 col6 col7 shs shs_b shr shr_b sel4 sel5 sel6 sel7 sel_b4 sel_b5 sel_b6 sel_b7
-+ cb4 cb5 cb6 cb7 cb_b4 cb_b5 cb_b6 cb_b7 ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ cb4 cb5 cb6 cb7 cb_b4 cb_b5 cb_b6 cb_b7 ibias vbnc vclamp vbp far_s far_r avdd vss strip
 XSTRIP2 col8 col9 col10 col11 shs shs_b shr shr_b sel8 sel9 sel10 sel11 sel_b8 sel_b9 sel_b10 sel_b11
-+ cb8 cb9 cb10 cb11 cb_b8 cb_b9 cb_b10 cb_b11 ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ cb8 cb9 cb10 cb11 cb_b8 cb_b9 cb_b10 cb_b11 ibias vbnc vclamp vbp far_s far_r avdd vss strip
 XSTRIP3 col12 col13 col14 col15 shs shs_b shr shr_b sel12 sel13 sel14 sel15 sel_b12 sel_b13 sel_b14 sel_b15
-+ cb12 cb13 cb14 cb15 cb_b12 cb_b13 cb_b14 cb_b15 ibias vbnc vclamp vbp bus_s bus_r avdd vss strip
++ cb12 cb13 cb14 cb15 cb_b12 cb_b13 cb_b14 cb_b15 ibias vbnc vclamp vbp far_s far_r avdd vss strip
 
-* shared path; load_* and sub_* meet bus_* through the bench's ammeters
+* shared path at the near end; load_* and sub_* meet bus_* through the bench's ammeters
 XLOAD load_s load_r vbp vpark park park_b avdd vss bus_load
 XSUB sub_r sub_s vref out vbo avdd vss subtractor
 
-* wire estimates: buses across the sensor, row lines across a row of pixels
-CBUSS bus_s vss 3p
-CBUSR bus_r vss 3p
+* bank buses, the four strips at the far end and the bank's other 112 columns along the line
+XBUSS bus_s far_s vpark vbp avdd vss bank_bus columns=112
+XBUSR bus_r far_r vpark vbp avdd vss bank_bus columns=112
+
+* wire estimates: row lines across a row of pixels
 CROWRST pix_rst_n vss 1p
 CROWSEL pix_rsel vss 1p
 .ends channel16

@@ -3,6 +3,7 @@ watcds model comparison: the channel on transistors at six exposures over two fr
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/channel.spice
+.include @ROOT@/cells/bank_bus.spice
 .include @ROOT@/cells/subtractor.spice
 .include @ROOT@/build/drives/drive4_compare.inc
 .include @ROOT@/benches/include/supplies.inc

@@ -72,6 +72,7 @@ CCOL6 col6 0 2p
 CCOL7 col7 0 2p
 
 * columns, never selected onto the buses
+* Sources hold the buses, because no column is read here, so the bank bus model has no part.
 XSTRIP0 col0 col1 col2 col3 shs shs_b shr shr_b 0 0 0 0 avdd avdd avdd avdd
 + 0 0 0 0 avdd avdd avdd avdd ibias vbnc vclamp vbp bus_s bus_r avdd 0 strip
 XSTRIP1 col4 col5 col6 col7 shs shs_b shr shr_b 0 0 0 0 avdd avdd avdd avdd

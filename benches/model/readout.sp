@@ -3,6 +3,7 @@ watcds model bench, read path: one strip, bus loads and subtractor read at known
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/cells/channel.spice
+.include @ROOT@/cells/bank_bus.spice
 .include @ROOT@/cells/subtractor.spice
 .include @ROOT@/build/drives/drive4_readout.inc
 .include @ROOT@/benches/include/supplies.inc

@@ -10,6 +10,8 @@ XSUB in_r in_s vref out vbo avdd 0 subtractor
 COUT out 0 5p
 
 * bus levels through the select switches' resistance
+* The fit takes the subtractor from its own input nodes, so the bank bus in front of them is
+* left to the read decks, where it falls into the followers' fitted gain.
 VINR inr_src 0 2.3
 VINS ins_src 0 2.3
 RINR inr_src in_r 250
