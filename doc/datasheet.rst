@@ -64,7 +64,7 @@ ibias                              in         AVDD    10 uA bias current into th
 vref                               in         AVDD    output reference, 1.5 V
 vrst                               in         AVDD    pixel reset level, 2.5 V
 out                                out        AVDD    out = VREF + (bus_r - bus_s), 5 pF load
-bus_s, bus_r                       inout      AVDD    horizontal buses, 3 pF wire estimate each
+bus_s, bus_r                       inout      AVDD    near ends of the bank buses (cells/bank_bus.spice)
 load_s, load_r, sub_s, sub_r       inout      AVDD    tied to bus_s and bus_r (the benches put ammeters between)
 avdd, vddl, vss                    supply             3.3 V analog, 1.2 V logic, ground
 =================================  =========  ======  ==========================================================
