@@ -1205,3 +1205,16 @@ resistor from every node to ground. The same bench then gave 77.2 degrees at
 tt (/work/runs/m_ota_ac2). At 3 V such a resistor draws 3 pA, which moves a
 1 pF hold node by 3 uV in a microsecond, far below the junction leakage that
 the benches already carry.
+
+The bank line against the drawn bus
+-----------------------------------
+
+The bank line in cells/bank_bus.spice keeps 3 pF a bus in all, with the
+select switches' junction areas read from the 62 um strip's extraction and
+the rest as wire (9 fF a column). The 22 um array extracts 23.7 fF of bus
+wiring a column (its TopMetal2 bus between vss shields and the via stack down
+to the switches), so a full bank of the drawn slice comes to about 4.9 pF a
+bus. One settle run at ff_hot with the line's total raised to 4.9 pF, on a
+copy of 2c61cd2 (/work/runs/bus49_settle_ff), gave 0.493 mV against 0.457 mV
+with 3 pF, within the 1 mV limit. The benches keep 3 pF until the line takes
+its figures from the drawn slice, which signoff/pending lists.
