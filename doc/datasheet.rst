@@ -292,6 +292,24 @@ above).
 Neighbouring banks must be mirrored, so that every seam between two banks
 joins two far ends and the gain has no step there.
 
+========================================  =============  ===========================================
+Bank line figure                          Value          Source
+========================================  =============  ===========================================
+Columns in a bank                         128
+Pitch                                     22 um          the drawn array (row slice_pitch)
+Bus sheet resistance                      0.0145 ohm/sq  TopMetal2 (the kit's ITF gives 0.011)
+Nearest to farthest column                13.5 ohm       127 pitches of 0.106 ohm
+Select switches of a column, off          14.4 fF        kit models at 2.35 V, junctions of the 62 um strip's extraction
+Wire a column                             9.0 fF         the rest of the 3 pF estimate
+Bus wiring of a drawn column              23.7 fF        extraction of the 22 um array, not yet in the line
+========================================  =============  ===========================================
+
+A minimum-width bus would cost far more. With the line set to 640 ohm from
+end to end, ota_ac read the bright point's output 7.5% to 13% closer to VREF,
+and a phase margin of 74.4, 82.2 and 61.8 degrees at tt, ss_cold and ff_hot,
+against 77.1, 84.2 and 65.5 on the TopMetal2 bus (single ``signoff sim`` runs
+on the 62 um strip, commit 90337bd).
+
 A bank holds 128 x 4 x 17 x 19.55 um2 = 170,163 um2 of MIM in its hold capacitors.
 The kit recommends at most 174,800 um2 of MIM on a chip (rule MIM.gR), about
 131 columns. With the OTA's three MIM capacitors (5,572 um2) one bank and its

@@ -1218,3 +1218,23 @@ bus. One settle run at ff_hot with the line's total raised to 4.9 pF, on a
 copy of 2c61cd2 (/work/runs/bus49_settle_ff), gave 0.493 mV against 0.457 mV
 with 3 pF, within the 1 mV limit. The benches keep 3 pF until the line takes
 its figures from the drawn slice, which signoff/pending lists.
+
+Bank bus capacitance
+--------------------
+
+The first AC run of one column's off select switches (an ngspice ``.ac``
+point at 1 MHz on the two kit devices, the follower side held at 2.0 V) gave
+17.6 fF on the bus at 2.35 V and tt, where about 15 fF was expected. The scratch deck had put the
+extraction's follower-side junction areas (9.54 um2 on the PMOS) on the bus,
+because the column's schematic has the bus on the switches' source terminal,
+and the extracted fingers have it on either terminal. Counted by the terminal
+that touches ``bus_s``, the extraction gives 6.84 um2 and 37.52 um of PMOS
+junction and 1.52 um2 and 8.76 um of NMOS junction a column, and the same run
+gives 14.4 fF (11.3 fF PMOS, 3.1 fF NMOS), which ``bus_switch_cap`` in
+cells/bank_bus.spice holds.
+
+The line scales one PMOS and one NMOS over a segment's 16 columns, and the
+kit's models give the scaled pair 13.9 fF a column, 3% less than a single
+column's. A whole bank on the line therefore comes to 2.94 pF a bus, not 3 pF.
+With a strip at the far end (124 columns on the line and the strip's own
+extraction) the bus is 2.98 pF.
