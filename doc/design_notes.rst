@@ -1215,8 +1215,11 @@ the rest as wire (9 fF a column). The 22 um array extracts 23.7 fF of bus
 wiring a column (its TopMetal2 bus between vss shields and the via stack down
 to the switches), so a full bank of the drawn slice comes to about 4.9 pF a
 bus. One settle run at ff_hot with the line's total raised to 4.9 pF, on a
-copy of 2c61cd2 (/work/runs/bus49_settle_ff), gave 0.493 mV against 0.457 mV
-with 3 pF, within the 1 mV limit. The benches keep 3 pF until the line takes
+copy of 2c61cd2 (/work/runs/bus49_settle_ff), gave 0.493 mV, within the
+1 mV limit. With 3 pF the clean-clone CI run on 6bd48f8, whose circuit is
+that of 2c61cd2, printed 0.510 mV at ff_hot, so the larger line did not make
+settle worse at that corner. (An earlier version of this note compared 0.493
+mV with 0.457 mV, a figure of the 62 um strip.) The benches keep 3 pF until the line takes
 its figures from the drawn slice, which signoff/pending lists.
 
 Bank bus capacitance
@@ -1238,3 +1241,41 @@ kit's models give the scaled pair 13.9 fF a column, 3% less than a single
 column's. A whole bank on the line therefore comes to 2.94 pF a bus, not 3 pF.
 With a strip at the far end (124 columns on the line and the strip's own
 extraction) the bus is 2.98 pF.
+
+Read 1 of the first frame and the hold capacitors' coupling
+-----------------------------------------------------------
+
+The clean-clone CI run on 6bd48f8 missed model_read1 at ff_hot (3.014 mV
+against 3 mV), where the 62 um strip had given 2.39 mV. Model runs at ff_hot
+on 7d2a28b (62 um strip), 040b6f3 (22 um strip, lumped buses) and b645512
+(22 um strip, bank line), in /work/runs/model_ff_*, gave 2.386, 3.028 and
+3.014 mV, so the move came with the redrawn slice, not with the bank line.
+
+The comparison deck starts with empty hold capacitors, and a copy of it with
+frame 2 at frame 1's exposures (/work/runs/frameA, all nodes saved) read
+frame 1 1.6 to 2.0 mV lower than frame 2 on read 1 and the same on read 2.
+The column lines and hs at the end of the signal sample agree in both frames
+to 0.01 mV. The difference comes in the reset sample that follows: CR charges
+from 0 V to 1.43 V in frame 1 and only from its crowbar level in frame 2, and
+hs moves by 2.35 mV and 0.2 mV with it. The 22 um extraction has 0.82 fF from
+hs to hr and 0.73 fF from hs to fr in one slice, where CS sits over CR; the
+share of CR's step that reaches CS came out at 0.0016 at ff_hot against
+0.0007 on the 62 um strip (least squares over the readout deck's twelve
+samples). The model had no such term, so its sample pedestal took up the
+first frame's step as an average over three frames.
+
+The fix is in the model, because the term is the circuit's: the model now
+adds ``sample_s_coupling`` times CR's step at the reset sample to CS, the
+model bench fits it with the pedestal and slope, and the sequencer bench's
+expected output carries it from frame to frame. With it, model runs on the
+working tree (/work/runs/m2_tt, m2_ss_cold, m2_ff_hot) gave read-1 errors of
+1.340, 1.328 and 2.205 mV and output errors of 1.565, 1.386 and 2.009 mV at
+tt, ss_cold and ff_hot; the fitted coupling was 0.00142, 0.00130 and 0.00156.
+The residuals of the readout deck's CS samples fell from 1.8 mV at most to
+1.3 mV at ff_hot.
+
+In steady state CR steps from the last row's crowbar level, about half the
+last row's signal above its reset level, so a saturated row leaves about
+0.0016 x 0.3 V = 0.5 mV on the held signal of the next row read in that
+column. The layout keeps that coupling; a slice that routes hs and hr apart
+at the axis would lower it.

@@ -3,7 +3,8 @@
 // Real-number model of the watcds column channel, driven by the sequencer's
 // controls. Each photodiode discharges from its reset level by its own charge
 // law, the column line follows it down to the clamp floor, and the hold
-// capacitors take the column line when shs and shr fall. The crowbar pulls both
+// capacitors take the column line when shs and shr fall; CR's step at its
+// sample couples into the CS held just before. The crowbar pulls both
 // capacitors to their weighted mean, and the selected column's follower pair
 // drives the subtractor, whose output settles with one pole. Everything is
 // recomputed on control edges, and out is the real output port.
@@ -28,7 +29,7 @@ module channel_model #(
     // take it over, so no photodiode discharges further.
     localparam real PD_LOWEST = 0.3;
 
-    localparam int PARAMETER_COUNT = 44;
+    localparam int PARAMETER_COUNT = 45;
 
     // references
     real vrst, vref;
@@ -42,7 +43,7 @@ module channel_model #(
     real col_floor, clamp_slope, col_lag, reset_residue;
 
     // sampling and crowbar
-    real sample_s_pedestal, sample_r_pedestal, sample_slope;
+    real sample_s_pedestal, sample_r_pedestal, sample_slope, sample_s_coupling;
     real crowbar_weight, crowbar_shift;
 
     // follower pair, buses and subtractor
@@ -141,6 +142,7 @@ module channel_model #(
             41: return "sub_offset";
             42: return "sub_common_gain";
             43: return "out_tau";
+            44: return "sample_s_coupling";
             default: return "";
         endcase
     endfunction
@@ -192,6 +194,7 @@ module channel_model #(
             41: sub_offset = value;
             42: sub_common_gain = value;
             43: out_tau = value;
+            44: sample_s_coupling = value;
         endcase
     endtask
 
@@ -445,9 +448,13 @@ module channel_model #(
             if (shs === 1'b0 && last_shs === 1'b1)
                 for (int k = 0; k < N_COLS; k++)
                     hold_s[k] = sampled(column_line(k, now), sample_s_pedestal);
+            // CR's step from its last level reaches the held CS through their coupling.
             if (shr === 1'b0 && last_shr === 1'b1)
-                for (int k = 0; k < N_COLS; k++)
-                    hold_r[k] = sampled(reset_level(k, now), sample_r_pedestal);
+                for (int k = 0; k < N_COLS; k++) begin
+                    level = sampled(reset_level(k, now), sample_r_pedestal);
+                    hold_s[k] += sample_s_coupling * (level - hold_r[k]);
+                    hold_r[k] = level;
+                end
 
             // crowbar
             for (int k = 0; k < N_COLS; k++) begin

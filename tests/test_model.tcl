@@ -43,6 +43,15 @@ test model-linear {eight reads of a linear channel} -body {
 } -match near -result {0 {~ 0 0 1e-3} {~ 100 1e-5} {~ 250 1e-5} {~ 400 1e-5}
     {~ 500 1e-5} {~ 600 1e-5} {~ 0 0 1e-3} {~ 200 1e-5}}
 
+# With 1% of CR's step at the reset sample reaching CS, frame 1 reads 14 mV
+# low (CR steps from 0 V to 1.4 V) and frame 2 moves by 0.005 V per volt of
+# frame 1's output, because CR steps from frame 1's crowbar level.
+test model-coupling {CR's step at its sample couples into CS} -body {
+    lassign [run_model model_params_coupling] code output
+    list $code {*}[lmap {read1 read2 dds} [reads $output] {set dds}]
+} -match near -result {0 {~ -14 1e-4} {~ 86 1e-4} {~ 236 1e-4} {~ 386 1e-4}
+    {~ 500.07 1e-4} {~ 599.57 1e-4} {~ -1.18 1e-4} {~ 198.07 1e-4}}
+
 test model-crowbar {read 2 of the linear channel sits at VREF} -body {
     lassign [run_model model_params_linear] code output
     lsort -unique [lmap {read1 read2 dds} [reads $output] {set read2}]

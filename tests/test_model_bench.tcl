@@ -102,4 +102,47 @@ test exposure_parameters-frames {three frames, the knee first in the third} -bod
     bench::exposure_parameters
 } -result {.param xa0=0 xa1=0.18 xa2=0.36 xa3=0.54 xb0=0.72 xb1=0.90 xb2=0 xb3=0.36 xc0=1.1 xc1=0 xc2=0 xc3=0}
 
+# Sample fit: three frames of four columns made with a 15 mV CS pedestal,
+# -0.02 per volt below col_reset, 13 mV on CR and 0.002 of CR's step from its
+# level before the frame (0 V in frame 1, then the crowbar mean of read 2)
+proc sample_case {coupling {drop {}}} {
+    set col_reset 1.43
+    set signals {{1.35 1.10 0.85 0.65} {0.61 1.25 1.00 0.75} {0.80 0.70 1.30 1.05}}
+    set resets {{1.37 1.37 1.37 1.37} {1.33 1.33 1.33 1.33} {1.40 1.40 1.40 1.40}}
+    set samples {}
+    set points {}
+    set before {0.0 0.0 0.0 0.0}
+    for {set frame 0} {$frame < 3} {incr frame} {
+        set sample [list [expr {$frame + 1}]]
+        lappend sample {*}[lindex $signals $frame] {*}[lindex $resets $frame]
+        lappend samples $sample
+        for {set column 0} {$column < 4} {incr column} {
+            set signal [lindex $signals $frame $column]
+            set reset [lindex $resets $frame $column]
+            set hr [expr {$reset + 0.013 - 0.02 * ($reset - $col_reset)}]
+            set hs [expr {$signal + 0.015 - 0.02 * ($signal - $col_reset)
+                          + $coupling * ($hr - [lindex $before $column])}]
+            set mean [expr {($hs + $hr) / 2.0}]
+            lset before $column $mean
+            if {[list $frame $column] ne $drop} {
+                dict set points $frame $column 0 [list 0 $hs $hr]
+                dict set points $frame $column 1 [list 0 $mean $mean]
+            }
+        }
+    }
+    bench::sample_fit $samples $points $col_reset
+}
+
+test sample_fit-known {pedestals, slope and coupling of a made-up readout} -body {
+    sample_case 0.002
+} -match near -result {{~ 0.015 1e-9} {~ 0.013 1e-9} {~ -0.02 1e-9} {~ 0.002 1e-9}}
+
+test sample_fit-sign {a coupling of the other sign} -body {
+    lindex [sample_case -0.004] 3
+} -match near -result {{~ -0.004 1e-9}}
+
+test sample_fit-missing {a read left out must fail} -body {
+    sample_case 0.002 {1 2}
+} -returnCodes error -match glob -result {*no read 1 of frame 2 column 2*}
+
 cleanupTests

@@ -357,6 +357,51 @@ proc bench::readout_levels {} {
     return [join $lines \n]
 }
 
+# Pedestals against the column line at each sample, and the share of CR's
+# step at the reset sample that reaches CS. samples holds a frame number (from
+# 1), four signal and four reset levels of the column lines; points holds, by
+# frame, column and read, {t hs hr ...}. CR steps from its level before the
+# frame: 0 V in the first frame, because the deck's hold capacitors start
+# empty, and after that the crowbar level of the frame before, read at its
+# read 2. Returns {pedestal_s pedestal_r slope coupling}.
+proc bench::sample_fit {samples points col_reset} {
+    set rows {}
+    set signal_offsets {}
+    set reset_points {}
+    foreach sample $samples {
+        set frame [expr {int([lindex $sample 0]) - 1}]
+        for {set column 0} {$column < 4} {incr column} {
+            set signal [lindex $sample [expr {1 + $column}]]
+            set reset [lindex $sample [expr {5 + $column}]]
+            if {![dict exists $points $frame $column 0]} {
+                error "model: no read 1 of frame [expr {$frame + 1}] column $column"
+            }
+            lassign [dict get $points $frame $column 0] t hs hr
+            if {$frame == 0} {
+                set before 0.0
+            } elseif {![dict exists $points [expr {$frame - 1}] $column 1]} {
+                error "model: no read 2 of frame $frame column $column"
+            } else {
+                lassign [dict get $points [expr {$frame - 1}] $column 1] t_before hs_before before
+            }
+            lappend rows [list 1.0 [expr {$signal - $col_reset}] [expr {$hr - $before}]]
+            lappend signal_offsets [expr {$hs - $signal}]
+            lappend reset_points [list $reset $hr]
+        }
+    }
+    if {[llength $rows] < 4} {
+        error "model: [llength $rows] samples cannot fit a pedestal, slope and coupling"
+    }
+    lassign [fit::least_squares $rows $signal_offsets] pedestal_s slope coupling
+    set pedestal_r 0.0
+    foreach point $reset_points {
+        lassign $point reset hr
+        set pedestal_r [expr {$pedestal_r + ($hr - $reset - $slope * ($reset - $col_reset))
+                              / [llength $reset_points]}]
+    }
+    return [list $pedestal_s $pedestal_r $slope $coupling]
+}
+
 proc bench::readout_fit {log data col_reset} {
     set samples [fit::tagged_lines $log sample 9 3]
     set parks [fit::tagged_lines $log park 4 3]
@@ -376,28 +421,8 @@ proc bench::readout_fit {log data col_reset} {
                  $bus_s $bus_r $out]
     }
 
-    # pedestals against the column line at each sample
-    set signal_offsets {}
-    set signal_excess {}
-    set reset_points {}
-    foreach sample $samples {
-        set frame [expr {int([lindex $sample 0]) - 1}]
-        for {set column 0} {$column < 4} {incr column} {
-            set signal [lindex $sample [expr {1 + $column}]]
-            set reset [lindex $sample [expr {5 + $column}]]
-            lassign [dict get $points $frame $column 0] t hs hr
-            lappend signal_excess [expr {$signal - $col_reset}]
-            lappend signal_offsets [expr {$hs - $signal}]
-            lappend reset_points [list $reset $hr]
-        }
-    }
-    lassign [fit::line $signal_excess $signal_offsets] pedestal_s sample_slope
-    set pedestal_r 0.0
-    foreach point $reset_points {
-        lassign $point reset hr
-        set pedestal_r [expr {$pedestal_r + ($hr - $reset - $sample_slope * ($reset - $col_reset))
-                              / [llength $reset_points]}]
-    }
+    lassign [sample_fit $samples $points $col_reset] pedestal_s pedestal_r sample_slope \
+        sample_s_coupling
 
     # crowbar, against the levels of read 1
     set spread {}
@@ -455,6 +480,7 @@ proc bench::readout_fit {log data col_reset} {
     dict set result sample_s_pedestal $pedestal_s
     dict set result sample_r_pedestal $pedestal_r
     dict set result sample_slope $sample_slope
+    dict set result sample_s_coupling $sample_s_coupling
     dict set result crowbar_weight $crowbar_weight
     dict set result crowbar_shift $crowbar_shift
     dict set result bus_park_s $park_s
@@ -558,6 +584,7 @@ namespace eval bench {
         col_reset v 1 pixel_gain {} 1 pixel_curve per_v 1 pixel_cubic per_v2 1
         pixel_overdrive mv 1e3 col_floor v 1 clamp_slope mv 1e3 col_lag ns 1e9 reset_residue {} 1
         sample_s_pedestal mv 1e3 sample_r_pedestal mv 1e3 sample_slope {} 1
+        sample_s_coupling {} 1
         crowbar_weight {} 1 crowbar_shift mv 1e3
         follower_s_gain {} 1 follower_r_gain {} 1 follower_s_curve per_v 1 follower_r_curve per_v 1
         follower_s_coupling {} 1

@@ -433,45 +433,74 @@ module seq_bench #(
              + model_value("sub_common_gain") * 0.5 * (bus_r + bus_s);
     endfunction
 
-    // settled delta-difference output of column k, in mV
-    function automatic real expected_dds(input int k, input real exposure);
-        real amps, idle, taken, selected, depth, hold_s, hold_r, mean, read1, read2;
-        amps = exposure * QSAT / WINDOW;
-
-        // The photodiode starts pd_release above VRST and its photocurrent
-        // pd_start_delay after the release. It follows the idle law until the
-        // row select rises with shs, steps by pd_select there and then follows
-        // the selected law. The column line lags it by col_lag.
-        idle = INT_CYCLES * CLOCK_NS * 1e-9;
-        taken = law_charge(-model_value("pd_release"), model_value("pd_cap"), model_value("pd_cap_rise"))
-              + amps * (idle - model_value("pd_start_delay"));
-        depth = law_depth(taken, model_value("pd_cap"), model_value("pd_cap_rise"));
-        depth -= model_value("pd_select") + model_value("pd_select_slope") * depth;
-        selected = law_charge(depth, model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
-        depth = law_depth(selected + amps * (SIGNAL_CYCLES * CLOCK_NS * 1e-9 - model_value("col_lag")),
-                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
-
-        hold_s = held(column_level(depth), "s");
-
-        // The row reset starts one clock after shs falls, and the reset level
-        // keeps reset_residue of the line's step from its level there.
-        depth = law_depth(selected + amps * ((SIGNAL_CYCLES + 1) * CLOCK_NS * 1e-9 - model_value("col_lag")),
-                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
-        hold_r = held(model_value("col_reset")
-                      + model_value("reset_residue") * (column_level(depth) - model_value("col_reset")), "r");
-
-        mean = model_value("crowbar_weight") * hold_s + (1.0 - model_value("crowbar_weight")) * hold_r
-             + model_value("crowbar_shift");
-        read1 = output_of(k, hold_s, hold_r);
-        read2 = output_of(k, mean, mean);
-        return (read1 - read2) * 1e3;
-    endfunction
-
     // exposures, as fractions of the saturation charge
     // Frame 1 climbs from dark to 0.9 in even steps across the row and frame 2
     // falls in odd steps to a dark last column, so no two lit columns share an
     // exposure. Four columns get 0, 0.3, 0.6, 0.9 and 0.75, 0.45, 0.15, 0.
     real exposure [FRAMES][N_COLS];
+
+    // Charge taken by the selected photodiode at the row select. It starts
+    // pd_release above VRST and its photocurrent pd_start_delay after the
+    // release, and follows the idle law until the row select rises with shs,
+    // where it steps by pd_select and then follows the selected law.
+    function automatic real selected_charge(input real amps);
+        real idle, taken, depth;
+        idle = INT_CYCLES * CLOCK_NS * 1e-9;
+        taken = law_charge(-model_value("pd_release"), model_value("pd_cap"), model_value("pd_cap_rise"))
+              + amps * (idle - model_value("pd_start_delay"));
+        depth = law_depth(taken, model_value("pd_cap"), model_value("pd_cap_rise"));
+        depth -= model_value("pd_select") + model_value("pd_select_slope") * depth;
+        return law_charge(depth, model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+    endfunction
+
+    // The column line lags the photodiode by col_lag. The row reset starts one
+    // clock after shs falls, and the reset level keeps reset_residue of the
+    // line's step from its level there.
+    function automatic real expected_hold_r(input real exposure);
+        real amps, depth;
+        amps = exposure * QSAT / WINDOW;
+        depth = law_depth(selected_charge(amps)
+                          + amps * ((SIGNAL_CYCLES + 1) * CLOCK_NS * 1e-9 - model_value("col_lag")),
+                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+        return held(model_value("col_reset")
+                    + model_value("reset_residue") * (column_level(depth) - model_value("col_reset")), "r");
+    endfunction
+
+    // CS, with the share of CR's step from hr_start at the reset sample
+    function automatic real expected_hold_s(input real exposure, input real hr_start);
+        real amps, depth;
+        amps = exposure * QSAT / WINDOW;
+        depth = law_depth(selected_charge(amps) + amps * (SIGNAL_CYCLES * CLOCK_NS * 1e-9 - model_value("col_lag")),
+                          model_value("pd_selected_cap"), model_value("pd_selected_cap_rise"));
+        return held(column_level(depth), "s")
+             + model_value("sample_s_coupling") * (expected_hold_r(exposure) - hr_start);
+    endfunction
+
+    function automatic real crowbar_level(input real hold_s, input real hold_r);
+        return model_value("crowbar_weight") * hold_s + (1.0 - model_value("crowbar_weight")) * hold_r
+             + model_value("crowbar_shift");
+    endfunction
+
+    // CR's level before a frame's reset sample: empty at power-up, then the
+    // crowbar level that the frame before left
+    function automatic real hold_r_start(input int frame, input int k);
+        real level;
+        level = 0.0;
+        for (int f = 0; f < frame; f++)
+            level = crowbar_level(expected_hold_s(exposure[f][k], level), expected_hold_r(exposure[f][k]));
+        return level;
+    endfunction
+
+    // settled delta-difference output of column k in a frame, in mV
+    function automatic real expected_dds(input int frame, input int k, input real exposure);
+        real hold_s, hold_r, mean, read1, read2;
+        hold_r = expected_hold_r(exposure);
+        hold_s = expected_hold_s(exposure, hold_r_start(frame, k));
+        mean = crowbar_level(hold_s, hold_r);
+        read1 = output_of(k, hold_s, hold_r);
+        read2 = output_of(k, mean, mean);
+        return (read1 - read2) * 1e3;
+    endfunction
 
     function automatic real exposure_of(input int frame, input int k);
         int steps;
@@ -502,7 +531,7 @@ module seq_bench #(
                 read1_taken[k] = 0;
                 dds_mv[frame][k] = (read1_level[k] - out) * 1e3;
                 dds_done[frame][k] = 1;
-                expected = expected_dds(k, exposure[frame][k]);
+                expected = expected_dds(frame, k, exposure[frame][k]);
                 $display("read frame %0d column %0d exposure %.2f dds_mv %.4f expected_mv %.4f",
                          frame + 1, k, exposure[frame][k], dds_mv[frame][k], expected);
                 check((dds_mv[frame][k] - expected <= tolerance_mv)
@@ -510,8 +539,8 @@ module seq_bench #(
                       $sformatf("frame %0d column %0d at %.2f qsat reads %.4f mV, expected %.4f mV",
                                 frame + 1, k, exposure[frame][k], dds_mv[frame][k], expected));
                 if (exposure[frame][k] == 0.0)
-                    check(dds_mv[frame][k] - expected_dds(k, 0.0) <= DARK_WINDOW_MV
-                          && expected_dds(k, 0.0) - dds_mv[frame][k] <= DARK_WINDOW_MV,
+                    check(dds_mv[frame][k] - expected_dds(frame, k, 0.0) <= DARK_WINDOW_MV
+                          && expected_dds(frame, k, 0.0) - dds_mv[frame][k] <= DARK_WINDOW_MV,
                           $sformatf("dark column %0d reads %.4f mV", k, dds_mv[frame][k]));
             end
         end
