@@ -45,7 +45,9 @@ We follow one column through a frame.
    ``sample_slope`` per volt of the line below ``col_reset``. When ``shr`` falls
    CR takes the reset level the same way with ``sample_r_pedestal``. The line
    has not quite settled from its signal level by then, so ``reset_residue`` of
-   that step remains. The pedestals include the select kick that each column
+   that step remains. CR's step from its last level (0 V after power-up, then
+   the last crowbar level) reaches the CS just held by ``sample_s_coupling``,
+   which the drawn slice's hs-hr and hs-fr capacitances set. The pedestals include the select kick that each column
    gets when its ``sel`` rises, because they are measured at read 1.
 6. While ``sel[k]`` is high the column drives the buses. Each follower gives
    ``offset + gain h + curve h^2``, with an offset for each column position in
@@ -123,7 +125,8 @@ the comparison run.
      - the channel with its sequencer (INT_CYCLES 20), the column lines driven
        through 5 kOhm at twelve known signal and three reset levels over three
        frames, each column high in one frame and low in another
-     - pedestals, crowbar, followers, park levels, output time constant
+     - pedestals, CR-to-CS coupling, crowbar, followers, park levels, output
+       time constant
    * - ``subtractor.sp``
      - the subtractor with the bias, DC sweeps of both inputs, fitted where
        bus_r - bus_s lies between -0.05 and 0.75 V
