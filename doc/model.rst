@@ -179,9 +179,12 @@ transistor reads. Read 2 is held to half of the output's 3 mV, so that the
 errors of both reads together stay within it. The knee row was added because
 it is met with more than 1 mV to spare at every corner.
 
-The tt run is the one from a path with capitals described in the next section,
-on 46866ca. ff_hot ran in the project's worktree on 46866ca and ss_cold on
-20eedc0, whose bench is the same.
+The figures below are from the 22 um strip with the CR-to-CS coupling in the
+model: tt from ``signoff sim signoff/watcds.toml model --corner tt`` on
+f9a760d (/work/runs/m3_tt), ss_cold and ff_hot from the same command on the
+working tree just before f9a760d, whose bench differs only in that the
+pedestal fit was not yet its own procedure (/work/runs/m2_ss_cold,
+m2_ff_hot). The fitted coupling was 0.00142, 0.00130 and 0.00156.
 
 .. list-table::
    :header-rows: 1
@@ -193,24 +196,34 @@ on 46866ca. ff_hot ran in the project's worktree on 46866ca and ss_cold on
      - ff_hot
    * - ``error_mv``
      - 3
-     - 1.765
-     - 1.020
-     - 2.214
+     - 1.565
+     - 1.386
+     - 2.009
    * - ``read1_error_mv``
      - 3
-     - 1.543
-     - 1.002
-     - 2.373
+     - 1.340
+     - 1.328
+     - 2.205
    * - ``read2_error_mv``
      - 1.5
-     - 0.376
-     - 0.349
-     - 0.326
+     - 0.368
+     - 0.353
+     - 0.363
    * - ``knee_error_mv``
      - 3
-     - 0.141
-     - 1.587
-     - 1.943
+     - 0.193
+     - 1.442
+     - 1.823
+
+Without the coupling term the 22 um strip gave 3.014 mV on read 1 at ff_hot
+in the clean-clone CI run on 6bd48f8, a missed row (doc/design_notes.rst,
+"Read 1 of the first frame and the hold capacitors' coupling").
+
+On the 62 um strip, before the term, the tt run from a path with capitals
+described in the next section (46866ca), ff_hot in the project's worktree on
+46866ca and ss_cold on 20eedc0 gave 1.765, 1.020 and 2.214 mV on the output,
+1.543, 1.002 and 2.373 mV on read 1, 0.376, 0.349 and 0.326 mV on read 2 and
+0.141, 1.587 and 1.943 mV at the knee.
 
 The clean-clone CI run on b5195c0, after the OTA's compensation changed,
 printed 1.786, 1.102 and 2.247 mV on the output, 1.563, 1.062 and 2.414 mV on

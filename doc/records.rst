@@ -8,9 +8,12 @@ short record into ``build/records/`` and prints the record. A run that fails is
 recorded too, with its reason, and the target then exits non-zero.
 
 Every figure below comes from the model, not from the schematic or the
-extracted strip. Both records were run on commit d1efda0, with the parameters
-that the model bench fitted at tt on 46866ca (``tests/cases/model_tt.params``,
-whose first line names the run that wrote it).
+extracted strip. Both records were run on commit 6741f48, with the parameters
+that the model bench fitted at tt on f9a760d with the 22 um strip
+(``tests/cases/model_tt.params``, whose first line names the run that wrote
+it). The model's hold capacitors start empty, as the transistor decks' do, so
+every column's first CR step (0 V to the reset level) reaches CS through the
+fitted coupling (0.00142), as in the first frame of the transistor decks.
 
 Transfer
 --------
@@ -29,18 +32,20 @@ sweep. The swing within 1% is found as in the linearity bench.
    * - read pairs
      - 301
    * - dark output
-     - 6.23 mV
+     - 5.72 mV
    * - slope of the fitted line
-     - 544.8 mV per saturation charge
+     - 542.7 mV per saturation charge
    * - largest deviation up to 0.9 of saturation
-     - 0.29% of the full swing
+     - 0.32% of the full swing
    * - full swing
-     - 640.3 mV
+     - 637.4 mV
    * - swing within 1% of a best-fit line
-     - 540.0 mV
+     - 537.9 mV
 
-The parameters of 23b6b07 gave 6.05 mV, 545.0 mV, 0.29%, 640.7 mV and
-540.4 mV. The tt fit of 46866ca differs in its read path parameters, after the
+The parameters of 46866ca (62 um strip, no coupling term), run on d1efda0,
+gave 6.23 mV, 544.8 mV, 0.29%, 640.3 mV and 540.0 mV, and those of 23b6b07
+gave 6.05 mV, 545.0 mV, 0.29%, 640.7 mV and 540.4 mV. The tt fit of 46866ca
+differs from 23b6b07's in its read path parameters, after the
 readout deck was changed to give every column levels over the whole range
 (doc/design_notes.rst).
 
@@ -61,8 +66,8 @@ in every fourth strip of four: on CS in the second, on the s follower's offset
 in the third and on the r follower's in the fourth. For read 1 and for the
 delta-difference output it then fits one level for each slice and one gain for
 each step. The second run draws the row and divides each draw by its gain. At
-tt the pedestal on CS reaches the output with -0.7750, and the offsets reach
-read 1 with -0.9960 (s) and 0.9044 (r), because the s follower follows 0.10 of
+tt the pedestal on CS reaches the output with -0.7736, and the offsets reach
+read 1 with -0.9960 (s) and 0.9035 (r), because the s follower follows 0.10 of
 bus_r. The record of 23b6b07 divided the residue by the linear read gain of
 0.889 instead, which leaves out the followers' curvature and the s follower's
 coupling to bus_r, so its residue was 13% small and its delta-difference sigma
@@ -81,7 +86,7 @@ output through the measured gains.
    * - read 1 sigma
      - 1.56 mV
      - 1.506 mV
-     - 1.503 mV
+     - 1.504 mV
    * - delta-difference sigma
      - 0.25 mV
      - 0.237 mV
