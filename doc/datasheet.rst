@@ -369,3 +369,21 @@ The gain spreads from 0.62 to 0.79 at 85 C and reaches 0.83 at ss_cold_3v6 and
 -20 C. A converter behind the channel sees the output figures. A sensor-level
 noise budget that starts at the photodiode should use the hold-capacitor
 figures and the pixel's own conversion gain.
+
+Memory from row to row
+----------------------
+
+CS lies over CR in the 22 um slice, and the extraction gives 0.82 fF from hs
+to hr and 0.73 fF from hs to fr within a slice. When CR takes the reset level,
+0.13 to 0.16% of its step reaches the CS sampled just before it (the model
+bench's ``sample_s_coupling``: 0.00142 at tt, 0.00130 at ss_cold, 0.00156 at
+ff_hot, doc/model.rst). CR steps from the crowbar level that the column's last
+row left, which lies about half of that row's held signal below the reset
+level. A row read after a saturated one in the same column therefore reads
+about 0.5 mV low at the output, about 0.08% of the span, an estimate from the
+fitted coupling and a held signal of about 0.85 V, not a bench figure. After
+power-up the hold capacitors are empty and CR steps by its whole level, so
+the first row reads 1.6 to 2.0 mV low on read 1 at ff_hot (the comparison
+deck's first frame against a second frame at the same exposures,
+doc/design_notes.rst). The model carries the term, so the model rows include
+both cases.

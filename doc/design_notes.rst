@@ -1279,3 +1279,32 @@ last row's signal above its reset level, so a saturated row leaves about
 0.0016 x 0.3 V = 0.5 mV on the held signal of the next row read in that
 column. The layout keeps that coupling; a slice that routes hs and hr apart
 at the axis would lower it.
+
+CI time on the filled slice
+---------------------------
+
+The clean-clone CI run on e547412 took 3303 s and 276.7 CPU-minutes, where
+a69ca68 (the 62 um strip, no fill) took 1131 s and 102.4 CPU-minutes. Every
+transistor deck is 2 to 2.5 times slower at the same number of time points:
+one fpn sample 436 to 574 s against 184 s (11,357 points at tt against
+11,339), the channel deck 680 to 693 s against 281 s, settle 565 to 584 s
+against 191 s. The extraction of the 16-column array holds 20,244
+capacitors and 3040 nodes that are floating poly fill bars, which signoff
+ties to ground through 1e15 ohm each.
+
+A floating node with only capacitors can be removed exactly: each pair of
+its neighbours gains the series value of their two capacitors to it. In a
+scratch copy of the CI run's fpn deck at tt, sample 1 (/work/runs/fpncost),
+that reduction left 2,635 capacitors in the array. Run side by side on an
+idle machine, the reduced deck took 301 s and the deck as extracted 525 s,
+and all 16 columns' reads agreed to the 10 uV that the deck prints. The
+floating poly bars therefore cost about 40% of the 16-column decks and carry
+nothing that the reads see. The reduced netlist is not used by any bench,
+because the benches simulate what signoff extracts.
+
+The fix belongs in layout/slice.tcl: tie the poly bars of the fill to vss
+through a contact to the substrate units' Metal1, and draw no poly bar where
+no Metal1 can reach it. It was not made in this change, and ci_time is back in
+signoff/pending. The rest of the slowdown, from 184 s to about 300 s a fpn
+sample, comes with the filled slice's tied metal fill and its larger
+extraction, and has not been traced.
