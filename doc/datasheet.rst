@@ -206,34 +206,39 @@ Results
 
 Every row of the specification at every corner, with the netlist that the
 figure comes from. Every figure comes from the clean-clone CI run on commit
-a69ca68 (``signoff run signoff/watcds.toml``, SIGNOFF PASS). Mismatch rows
-give the range over three fixed seeds.
+e547412 (``signoff run`` on signoff/watcds.toml, signoff/strip.toml and
+signoff/array.toml, each SIGNOFF PASS). The strip and the array are the
+22 um slices' extractions with their fill, and every read bench has the
+bank's bus line. Mismatch rows give the range over three fixed seeds.
 
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 Parameter                                            Unit  Limit         tt            ss_cold       ff_hot        Source           Status
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
-Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.12 to 0.24  0.12 to 0.24  0.12 to 0.24  extracted strip  met
-FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.0 to 19.1  16.4 to 19.4  15.3 to 18.4  extracted strip  met
-Saturation swing within 1%, 3.0 V                    mV    at least 350  539           526           478           extracted strip  met
+Dark column FPN after DDS, 3.0 V                     mV    at most 1     0.20 to 0.24  0.19 to 0.24  0.20 to 0.22  extracted array  met
+FPN reduction against no crowbar, 3.0 V              dB    at least 12   16.2 to 16.9  16.7 to 17.5  15.6 to 15.9  extracted array  met
+Saturation swing within 1%, 3.0 V                    mV    at least 350  537           524           475           extracted array  met
 Readout noise of both reads, 85 C (1)                uV    at most 250   217           228           204           schematic        met
-Read settling error at 90 ns (2)                     mV    at most 1     0.143         0.156         0.459         extracted strip  met
-OTA phase margin on the real read path (3)           deg   at least 55   77.1          84.2          65.5          extracted strip  met
-Power, 3.3 V (4)                                     mW    at most 4     3.31                                      extracted strip  met
-Saturated minus dark DDS output                      mV    at least 350  638           614           609           extracted strip  met
-Model against transistors (5)                        mV    at most 3     1.78          1.09          2.22          model            met
+Read settling error at 90 ns (2)                     mV    at most 1     0.169         0.161         0.510         extracted strip  met
+OTA phase margin on the real read path (3)           deg   at least 55   77.2          84.2          65.8          extracted strip  met
+Power, 3.3 V (4)                                     mW    at most 4     3.34                                      extracted strip  met
+Saturated minus dark DDS output                      mV    at least 350  636           612           606           extracted strip  met
+Model against transistors (5)                        mV    at most 3     1.56          1.39          2.01          model            met
 Sequencer bench failures (6)                               at most 0     0                                         logic            met
 Sequencer reset, unknown outputs (6)                       at most 0     0                                         logic            met
 Sequencer setup slack, 128 columns (7)               ns    at least 0    2.32                                      routed           met
 Sequencer hold slack, 128 columns (7)                ns    at least 0    0.15                                      routed           met
 Sequencer routing violations (7)                           at most 0     0                                         routed           met
-10 times minus 3 times saturation (8)                mV    at least -5   -0.33         -0.33         -0.31         extracted strip  met
-Read after a neighbour against after 20 us idle (8)  mV    at most 0.3   0.002         0.001         0.001         extracted strip  met
+10 times minus 3 times saturation (8)                mV    at least -5   -0.44         -0.42         -0.42         extracted strip  met
+Read after a neighbour against after 20 us idle (8)  mV    at most 0.3   0.003         0.001         0.002         extracted strip  met
 Sequencer reset, unknown flops (8)                         at most 0     0                                         logic            met
 Sequencer power, 128 columns, 100 MHz (7, 8)         mW    at most 0.5   0.263                                     routed           met
-Model, read 1 (8)                                    mV    at most 3     1.56          1.05          2.39          model            met
-Model, read 2 (8)                                    mV    at most 1.5   0.39          0.32          0.32          model            met
-Model, 1.1 of saturation (8)                         mV    at most 3     0.19          1.43          1.91          model            met
-FPN reduction, stretch                               dB    at least 20   16.0 to 19.1  16.4 to 19.4  15.3 to 18.4  extracted strip  missed
+Model, read 1 (8)                                    mV    at most 3     1.34          1.33          2.21          model            met
+Model, read 2 (8)                                    mV    at most 1.5   0.37          0.35          0.36          model            met
+Model, 1.1 of saturation (8)                         mV    at most 3     0.19          1.44          1.82          model            met
+Farthest against nearest column (8)                  %     at most 0.5   0.16          0.13          0.20          extracted strip  met
+Hold-node coupling, strip and array (8)              fF    at most 0.03  0.028                                     extracted        met
+Column pitch of the array (8)                        um    at most 22    22.0                                      drawn array      met
+FPN reduction, stretch                               dB    at least 20   16.2 to 16.9  16.7 to 17.5  15.6 to 15.9  extracted array  missed
 Readout noise, stretch                               uV    at most 200   217           228           204           schematic        missed
 ===================================================  ====  ============  ============  ============  ============  ===============  ======
 
@@ -244,11 +249,11 @@ Notes:
    pixel is excluded. The read gain and the noise at the hold capacitors are
    in the next table.
 2. The raw difference from a reference copy with a ten times longer scan
-   (0.440 mV at most, at ff_hot) plus a bound for the part of the two copies'
-   hold-node difference that can reach the output (0.019 mV at most). The
+   (0.477 mV at most, at ff_hot) plus a bound for the part of the two copies'
+   hold-node difference that can reach the output (0.033 mV at ff_hot). The
    bound takes the common-mode gain at a saturated read 1 (0.013 to 0.025).
 3. The worst of a dark, a bright and a parked read, with the extracted strip,
-   bus loads, park path and bias driving the subtractor. The design target of
+   bank line, bus loads, park path and bias driving the subtractor. The design target of
    60 degrees holds at every corner.
 4. One active column and the shared path, the worst of a dark, a saturated
    and a parked period. It includes the current that VREF and VRST must take
@@ -270,8 +275,10 @@ Notes:
    from a gate-level run of two frames.
 8. Rows of the project's own: the eclipse check of the channel bench within its
    second frame, the select kick's dependence on how long a column waited (the
-   idle bench), the reset test's flop count, the bank's logic power, and the
-   model's reads on their own and at the knee.
+   idle bench), the reset test's flop count, the bank's logic power, the
+   model's reads on their own and at the knee, the near and far columns of
+   the bank's line (the near_far bench), and the drawn slice's hold-node
+   coupling and pitch (signoff/strip.toml, signoff/array.toml).
 
 A bank of columns
 -----------------
@@ -326,20 +333,20 @@ path (one column read, the strip's three other columns, bias, bus loads, park
 path, subtractor and references) and, on an idle strip of its own, the power
 of a column that is not read. The logic's figure is the flow's, because the
 benches drive the analog part from sources that draw nothing from VDDL. All
-at tt, from the CI run on a69ca68.
+at tt, from the CI run on e547412.
 
 ==========================================================  =====  ==========
 Part                                                        mW     Source
 ==========================================================  =====  ==========
-Active column and shared path, worst period, 3.3 V          3.31   power
+Active column and shared path, worst period, 3.3 V          3.34   power
 124 more idle columns (0.045 mW each), 3.3 V                5.61   power
 Sequencer, 128 columns, 100 MHz, 1.2 V                      0.263  seq_flow
-Bank, with the logic at its row's limit (0.5 mW)            9.42   power
+Bank, with the logic at its row's limit (0.5 mW)            9.45   power
 ==========================================================  =====  ==========
 
 Note that the idle columns' sinks draw more than the active path, because
 every column keeps its 10 uA sink on through the whole row. With the logic's
-routed figure in place of its limit the bank comes to 9.18 mW.
+routed figure in place of its limit the bank comes to 9.22 mW.
 
 Read gain and noise at the hold capacitors
 ------------------------------------------
@@ -349,16 +356,16 @@ the output has a gain below 1 (the follower pair, the select switch and the
 subtractor's input resistors), so the same noise is larger when referred to
 the hold capacitors, where the signal charge sits. The noise bench measures the
 gain with a 1 kHz ``.ac`` point at the dark level and prints the total both
-ways. Corners are from the CI run on b5195c0, crossings from
-``signoff sim crossings/crossings.toml noise`` on 6511d2a (doc/crossings.rst).
-All at 85 C.
+ways. Corners are from the CI run on e547412, crossings from
+``signoff sim crossings/crossings.toml noise`` on 6511d2a with the 62 um
+strip, not rerun on the 22 um slice (doc/crossings.rst). All at 85 C.
 
 =================  =========  ===============  ====================
 Corner             Read gain  Output (uV rms)  Hold capacitors (uV)
 =================  =========  ===============  ====================
-tt                 0.717      217              303
-ss_cold            0.748      228              304
-ff_hot             0.666      204              307
+tt                 0.715      217              303
+ss_cold            0.746      228              305
+ff_hot             0.664      204              308
 ss_cold_3v6        0.766      230              301
 ff_hot_3v0         0.651      203              311
 ss_bcs_cold_3v0    0.618      201              325

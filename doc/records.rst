@@ -101,4 +101,6 @@ came out 3.5% (offsets) and 5.2% (residue) under the intended spreads, and the
 row reproduces its draws to 0.2%. The model removes the follower offsets
 entirely, so only the residue is left after the crowbar. The reduction of
 16.05 dB lies in the range that the fpn bench printed at tt on the extracted
-strip (16.0 to 19.1 dB over three seeds).
+62 um strip in the CI run on a69ca68 (16.0 to 19.1 dB over three seeds) and
+just below the range on the extracted 22 um array in the CI run on e547412
+(16.2 to 16.9 dB).

@@ -26,7 +26,7 @@ cross-coupled level shifters carry its controls into the AVDD domain.
 ```
 
 The output is out = VREF + (bus_r - bus_s). It sits near VREF (1.5 V) in the
-dark and rises with light. For example, in the idle bench at tt a pixel at 60%
+dark and rises with light. For example, in the idle bench at tt (CI run on a69ca68) a pixel at 60%
 of saturation gives read 1 at 1.831 V and read 2 (crowbar closed) at 1.512 V,
 so the converter takes 319 mV, and the follower pair's offset, present in both
 reads, drops out.
@@ -74,47 +74,47 @@ columns; `channel16` has sixteen).
 
 ## Results
 
-The latest clean-clone run of `bash .ci/run`, on commit 6bd48f8 with the
-column redrawn at a 22 um pitch and the bank buses in the benches, ended with
-signoff/array.toml and signoff/strip.toml at SIGNOFF PASS and
-signoff/watcds.toml at SIGNOFF FAIL. In that run, 23 of 24 rows were met and
-every fault was caught. The missed row is model_read1, 3.014 mV at ff_hot
-against 3 mV (2.39 mV on the 62 um strip), and it is not yet traced. That run
-gave hold_coupling 0.028 fF on the strip and the array, slice_pitch 22.0 um,
-settle 0.169, 0.161 and 0.510 mV, phase margin 77.2, 84.3 and 65.8 degrees,
-swing 537, 524 and 475 mV, and power 3.34 mW. The table below still holds the
-earlier run on a69ca68 (62 um strip, lumped buses).
-
 Every figure below comes from one clean-clone run of `bash .ci/run` on commit
-a69ca68 (8 cores, `signoff run signoff/watcds.toml` and `signoff run
-signoff/strip.toml`, both SIGNOFF PASS). The strip is simulated from its
-capacitance-only extraction in every bench that holds it (channel, fpn,
-linearity, settle, power, idle, ota_ac, model). The channel bench runs the
-sequencer through ngspice's d_cosim, and the longer decks run from its outputs
-recorded in Icarus, with their time step capped at 1 ns (see CI time). The pixel, bias, bus loads,
-level shifters and OTA are schematics with junction areas, and the OTA carries
-wire estimates on its inner nodes. `signoff sim signoff/watcds.toml BENCH
---corner CORNER` repeats any one of them. Mismatch rows give the range over
-three fixed seeds.
+e547412 (8 cores; `signoff run` on signoff/array.toml, signoff/strip.toml and
+signoff/watcds.toml, all three SIGNOFF PASS; exit 0). The 4-column benches
+(channel, settle, power, idle, ota_ac, near_far, model) simulate the strip of
+four 22 um slices from its capacitance-only extraction, and the 16-column
+benches (fpn, linearity) the extracted 16-column array, both with their fill.
+Every read bench has each bus as the bank's distributed line
+(cells/bank_bus.spice) with the columns under test at its far end. The channel
+bench runs the sequencer through ngspice's d_cosim, and the longer decks run
+from its outputs recorded in Icarus, with their time step capped at 1 ns (see
+CI time). The pixel, bias, bus loads, level shifters and OTA are schematics
+with junction areas, and the OTA carries wire estimates on its inner nodes.
+`signoff sim signoff/watcds.toml BENCH --corner CORNER` repeats any one of
+them. Mismatch rows give the range over three fixed seeds.
+
+The run before, on 6bd48f8, missed model_read1 at ff_hot (3.014 mV against
+3 mV): the 22 um slice couples 0.16% of CR's step at the reset sample into
+CS, which the model then left out. The model now carries that coupling
+(doc/design_notes.rst, "Read 1 of the first frame and the hold capacitors'
+coupling"; doc/datasheet.rst, "Memory from row to row").
 
 | Row | Unit | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.12 to 0.24 | 0.12 to 0.24 | 0.12 to 0.24 | extracted strip | met |
-| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.0 to 19.1 | 16.4 to 19.4 | 15.3 to 18.4 | extracted strip | met (1) |
-| Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.11 to 1.54 | 1.12 to 1.58 | 1.01 to 1.37 | extracted strip | |
-| Saturation swing within 1%, 3.0 V (linearity.swing_mv) | mV | at least 350 | 539 | 526 | 478 | extracted strip | met |
+| Dark column FPN after DDS, 3.0 V (fpn.dds_sigma_mv) | mV | at most 1 | 0.20 to 0.24 | 0.19 to 0.24 | 0.20 to 0.22 | extracted array | met |
+| FPN reduction against no crowbar, 3.0 V (fpn.reduction_db) | dB | at least 12 | 16.2 to 16.9 | 16.7 to 17.5 | 15.6 to 15.9 | extracted array | met (1) |
+| Read-1 sigma without crowbar, 3.0 V (fpn.read1_sigma_mv) | mV | printed | 1.35 to 1.56 | 1.41 to 1.61 | 1.19 to 1.38 | extracted array | |
+| Saturation swing within 1%, 3.0 V (linearity.swing_mv) | mV | at least 350 | 537 | 524 | 475 | extracted array | met |
 | Readout noise of both reads at 85 C (noise.total_uv) | uV | at most 250 | 217 | 228 | 204 | schematic, estimate | met (2) |
-| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.143 | 0.156 | 0.459 | extracted strip | met (3) |
-| OTA phase margin on the real read path, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 77.1 | 84.2 | 65.5 | extracted strip, schematic OTA | met (4) |
-| Power of one active column and the shared path, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.31 | | | extracted strip | met (5) |
-| Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 638 | 614 | 609 | extracted strip | met |
-| 10 times minus 3 times saturation, second frame (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | -0.33 | -0.33 | -0.31 | extracted strip | met (6) |
-| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.002 | 0.001 | 0.001 | extracted strip | met (6) |
-| Strip hold-node coupling (coupling.difference_ff, signoff/strip.toml) | fF | at most 0.03 | 0.028 (run on 6bd48f8) | | | extracted 22 um strip | met (6, 7) |
-| Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.78 | 1.09 | 2.22 | model against extracted strip | met (8) |
-| Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.56 | 1.05 | 2.39 | model against extracted strip | met (6, 8) |
-| Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.39 | 0.32 | 0.32 | model against extracted strip | met (6, 8) |
-| Model against transistors at 1.1 of saturation (model.knee_error_mv) | mV | at most 3 | 0.19 | 1.43 | 1.91 | model against extracted strip | met (6, 8) |
+| Read settling error at 90 ns (settle.error_mv) | mV | at most 1 | 0.169 | 0.161 | 0.510 | extracted strip | met (3) |
+| OTA phase margin on the real read path, worst of dark, bright and parked (ota_ac.phase_margin_deg) | deg | at least 55 | 77.2 | 84.2 | 65.8 | extracted strip, schematic OTA | met (4) |
+| Power of one active column and the shared path, worst of dark, saturated and parked period, 3.3 V (power.total_mw) | mW | at most 4 | 3.34 | | | extracted strip | met (5) |
+| Saturated minus dark DDS output (channel.span_mv) | mV | at least 350 | 636 | 612 | 606 | extracted strip | met |
+| 10 times minus 3 times saturation, second frame (channel.sat10x_minus_sat3x_mv) | mV | at least -5 | -0.44 | -0.42 | -0.42 | extracted strip | met (6) |
+| Read after a neighbour against read after 20 us idle (idle.wait_difference_mv) | mV | at most 0.3 | 0.003 | 0.001 | 0.002 | extracted strip | met (6) |
+| Farthest against nearest column of the bank at 0.9 of saturation, share of the span (near_far.difference_pct) | % | at most 0.5 | 0.16 | 0.13 | 0.20 | extracted strip on the bank line | met (6, 11) |
+| Column pitch of the 16-column array (pitch.slice_pitch_um, signoff/array.toml) | um | at most 22 | 22.0 | | | drawn array | met (6) |
+| Hold-node coupling, strip and 16-column array (coupling.difference_ff, signoff/strip.toml and signoff/array.toml) | fF | at most 0.03 | 0.028 | | | extracted 22 um strip and array | met (6, 7) |
+| Model against transistors, DDS output (model.error_mv) | mV | at most 3 | 1.56 | 1.39 | 2.01 | model against extracted strip | met (8) |
+| Model against transistors, read 1 (model.read1_error_mv) | mV | at most 3 | 1.34 | 1.33 | 2.21 | model against extracted strip | met (6, 8) |
+| Model against transistors, read 2 (model.read2_error_mv) | mV | at most 1.5 | 0.37 | 0.35 | 0.36 | model against extracted strip | met (6, 8) |
+| Model against transistors at 1.1 of saturation (model.knee_error_mv) | mV | at most 3 | 0.19 | 1.44 | 1.82 | model against extracted strip | met (6, 8) |
 | Sequencer bench failures, every build (seq_bench.failures) | | at most 0 | 0 | | | logic, Icarus | met (9) |
 | Sequencer reset test, unknown outputs (seq_reset.unknown_outputs) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (9) |
 | Sequencer reset test, unknown flops (seq_reset.unknown_state) | | at most 0 | 0 | | | logic, Icarus, RTL and gates | met (6, 9) |
@@ -128,16 +128,16 @@ Notes:
 1. The stretch target of 20 dB is missed at every corner.
 2. An estimate from .noise of the sampling and read phases plus the sampled
    kT/C of CS and CR at the corner's MIM value, and the crowbar's noise in
-   read 2 (24 to 32 uV). The stretch target of 200 uV is missed. The read gain
-   from a hold capacitor to the output is 0.717, 0.748 and 0.666 at 85 C, so
-   the same noise referred to the hold capacitors is 303, 304 and 307 uV
+   read 2 (25 to 32 uV). The stretch target of 200 uV is missed. The read gain
+   from a hold capacitor to the output is 0.715, 0.746 and 0.664 at 85 C, so
+   the same noise referred to the hold capacitors is 303, 305 and 308 uV
    (doc/datasheet.rst gives the crossings too).
 3. Each read is compared with the same read of a second channel copy, with its
    own references, whose column scan is ten times longer. The first column of a
-   row, read after the buses were parked, is the worst (0.440 mV at ff_hot).
-   The two copies' hold nodes differ by up to 0.59 mV at the read instants,
-   nearly all of it common mode, and each read's error carries a bound for that
-   difference (0.019 mV at most), so the figure is the raw error plus the bound.
+   row, read after the buses were parked, is the worst (0.477 mV at ff_hot).
+   The two copies' hold nodes differ at the read instants, nearly all of it
+   common mode, and each read's error carries a bound for that difference
+   (0.033 mV at ff_hot), so the figure is the raw error plus the bound.
    The bound takes the common mode through the read path's common-mode gain at
    a saturated read 1, where the followers' currents differ most (0.016, 0.013
    and 0.025 at tt, ss_cold and ff_hot).
@@ -176,20 +176,26 @@ Notes:
    every pin's activity from the simulation (0.212 mW slow, 0.324 mW fast).
    Every flop but the counter is clocked through the kit's clock gate, which
    opens only when one of its flops would change.
+11. A pixel at 0.9 of the saturation charge read at the nearest and at the
+   farthest column of the bank's line (benches/near_far.sp), as a share of the
+   dark-to-saturation span at the same corner. The far column reads 1.0, 0.8
+   and 1.2 mV lower at tt, ss_cold and ff_hot.
 
 A bank is 128 columns on one output. The power bench adds to the worst period
 124 more idle columns, measured on an idle strip of its own (0.045 mW a
 column at tt, mostly its 10 uA sink and the two 1.5 uA follower holds), and the
-logic at its row's limit of 0.5 mW, and prints `bank_total_mw = 9.42` at tt.
+logic at its row's limit of 0.5 mW, and prints `bank_total_mw = 9.45` at tt.
 The idle columns' sinks take 5.6 mW of it, more than the active path.
 
-The channel bench also prints each follower's current at read 1: 149 to
-151 uA dark and 280 uA on the saturated column at tt, and 120 to 123 uA dark
-at ff_hot, so every follower keeps at least 100 uA. With no column selected
-the buses park at 2.357 V (tt), 2.410 V (ss_cold) and 2.269 V (ff_hot), and
-the output waits within 17 mV of VREF. The first frame of the channel bench
-reads the dark pixel 0.87 to 1.09 mV lower than the second, because a run's
-first row is sampled onto empty hold capacitors (doc/design_notes.rst). The
+In the CI run on a69ca68 (62 um strip) the channel bench printed each
+follower's current at read 1: 149 to 151 uA dark and 280 uA on the saturated column at tt, and 120 to 123 uA dark
+at ff_hot, so every follower keeps at least 100 uA. In the run on e547412,
+with no column selected, the buses park at 2.357 V (tt), 2.410 V (ss_cold)
+and 2.269 V (ff_hot), and the output waits within 17 mV of VREF. The first
+frame of the channel bench reads the dark pixel 1.74 to 2.03 mV lower than
+the second (0.87 to 1.09 mV on the 62 um strip), because a run's first row is
+sampled onto empty hold capacitors, and CR's whole step at the reset sample
+then reaches CS (doc/design_notes.rst). The
 crossings of supply, temperature and passives that the corners leave out are
 recorded in doc/crossings.rst.
 
@@ -205,6 +211,12 @@ must turn a met row into a missed one.
 | crowbar_on_strobe.patch | the crowbar closing on read 1's strobe edge in the sequencer | sequencer_bench |
 | phase_reset_dropped.patch | the sequencer's phase register left out of its reset | sequencer_reset_state |
 | one_sided_riser.patch (signoff/strip.toml) | the signal side's hold riser drawn 0.3 um nearer the Metal4 control tracks, the reset side's left in place | hold_coupling |
+
+In the CI run on e547412 every fault was caught: crowbar_phase with a span of
+0 mV and subtractor_feedback_wl with 213.6 mV (function_typical, at least
+350 mV), crowbar_on_strobe with 8712 bench failures, phase_reset_dropped with
+571 unknown flop bits, and one_sided_riser in signoff/strip.toml with 0.387 fF
+(hold_coupling, at most 0.03 fF).
 
 The subtractor fault moves the model's figures. On a copy of d2a9507 with the
 patch applied, `signoff sim signoff/watcds.toml model --corner tt` fitted a
@@ -243,11 +255,40 @@ each 1 pF would be about 110 um long (four devices under the generator's
 
 ## CI time
 
-`bash .ci/run` on a clean clone of a69ca68 took 1131 s of wall time on 8 cores
-and 102.4 CPU-minutes (user 101.4 min, system 0.9 min, from the script's own
-`times`), within the 25 minutes and 120 CPU-minutes aimed at. A 2-core machine
-would need about 51 minutes for the same CPU time; no such machine was used.
-The run on b5195c0, before the changes below, took 2588 s and 274 CPU-minutes.
+`bash .ci/run` on a clean clone of e547412 took 3303 s of wall time on 8
+cores and 276.7 CPU-minutes (user 275.2 min, system 1.5 min, from the script's
+own `times`), against the 30 minutes and about 200 CPU-minutes aimed at, so
+the aim is missed and stands in signoff/pending as ci_time. A 2-core machine
+would need about 140 minutes for the same CPU time; no such machine was used.
+The run on a69ca68, with the unfilled 62 um strip, took 1131 s and 102.4
+CPU-minutes, and the run on 6bd48f8, the first on the filled 22 um slice,
+2156 s and 187.1 CPU-minutes while helpers shared the machine. The filled
+strip and array make every transistor deck 2 to 2.5 times slower at the same
+number of time points; about 40% of that is the fill's floating poly bars
+(doc/design_notes.rst, "CI time on the filled slice").
+
+The benches of the CI run on e547412, each deck's time from ngspice's own
+count:
+
+| Bench | Runs | Each (s) | CPU (min) |
+|---|---|---|---|
+| fpn (16-column array) | 9 | 426 to 574 | 68.3 |
+| model (three block decks and the comparison) | 3 | 859 to 928 | 44.1 |
+| channel (4 columns, d_cosim) | 3 | 680 to 693 | 34.4 |
+| linearity (16-column array) | 3 | 566 to 625 | 30.1 |
+| settle | 3 | 565 to 584 | 28.7 |
+| idle | 3 | 305 to 364 | 17.2 |
+| near_far (new) | 3 | 103 to 115 | 5.4 |
+| power | 1 | 147 | 2.5 |
+| seq_flow (128 columns, two cores) | 1 | 635 wall | about 15 |
+| faults (two channel runs at tt, two logic runs) | 4 | 707 wall in all | about 24 |
+| array.toml (DRC with density, LVS 462 s, extraction, LEF, coupling, pitch) | 1 | 547 wall | about 9 |
+| ota_ac, noise, seq_bench, seq_reset, strip.toml, build, tests | | | about 6 |
+
+The rows took 2004 s and the faults 707 s after them.
+
+The rest of this section describes the decks' time step, set when the CI run
+on a69ca68 was brought within the aim.
 
 The cost was set by the decks' 0.2 ns print step, which also bounded the time
 step, and d_cosim's "time reversal" kept it there. The long decks now run from
@@ -275,24 +316,6 @@ others, and those at 1 ns from the CI run on a69ca68.
 | model, readout deck | 9.3 | 59,237 | 136,197 | 464 | 16,646 | 45,265 | 78 |
 | model, comparison deck | 17.3 | 97,844 | 213,999 | 479 | 23,821 | 59,153 | 107 |
 | channel (4 columns, d_cosim, 0.2 ns) | 12 | | | | 68,629 | 151,478 | 281 |
-
-The benches of the CI run on a69ca68:
-
-| Bench | Runs | Each (s) | CPU (min) |
-|---|---|---|---|
-| fpn | 9 | 184 to 192 | 28.1 |
-| channel | 3 | 278 to 283 | 14.1 |
-| model (three block decks and the comparison) | 3 | 238 to 241 | 12.0 |
-| linearity | 3 | 198 to 202 | 10.0 |
-| settle | 3 | 191 to 196 | 9.6 |
-| idle | 3 | 142 to 147 | 7.2 |
-| seq_flow (128 columns, two cores) | 1 | 417 | about 11 |
-| faults (two channel runs at tt, two logic runs) | 4 | 258 in all | about 10 |
-| power, ota_ac, noise, seq_bench, seq_reset | 11 | 0 to 56 | about 2 |
-| build, tests, strip.toml | | about 70 in all | about 2 |
-
-The rows took 806 s and the faults 258 s after them. The flow, at 417 s, is
-now the longest single bench.
 
 ## Running it
 
