@@ -171,7 +171,10 @@ photocurrent is scaled to the variant's own window from the frame reset release
 to the fall of shs ((INT_CYCLES + 100) clocks, 4 us for the channel). Every
 read must lie within the tolerance of its expectation, the dark reads within
 3 mV of the dark level, and the outputs must rise with exposure across both
-frames.
+frames. The expectation carries each column's hold state from frame to frame:
+CR starts empty and then at the last frame's crowbar level, and
+``sample_s_coupling`` of its step at the reset sample reaches CS
+(tests/test_seq_bench.tcl has a known answer with a coupling of 0.01).
 
 The tolerance is the settling that the model's output pole leaves in a read
 pair, because the expectation is the settled output. Each read comes 9 x

@@ -54,6 +54,20 @@ test seq_bench-select {known read pairs with the photodiode's steps} -body {
     1 0 {~ 40 1e-6} 1  1 1 {~ 286.75 1e-6} 1  1 2 {~ 533.5 1e-6} 1  1 3 {~ 780.25 1e-6} 1
     2 0 {~ 656.875 1e-6} 1  2 1 {~ 410.125 1e-6} 1  2 2 {~ 163.375 1e-6} 1  2 3 {~ 40 1e-6} 1}
 
+# With 1% of CR's step coupled into CS, frame 1 reads 13 mV low (CR steps from
+# 0 V to the 1.3 V reset level) and frame 2 moves by 0.005 of frame 1's output
+# (CR steps from frame 1's crowbar level, half the output below the reset).
+test seq_bench-coupling {the CR-to-CS coupling carried from frame to frame} -body {
+    lassign [run_bench [copy_sources coupling] [tests::case_path seq_bench_coupling.params]] code output
+    set result [list $code {*}[tests::pick $output failures]]
+    foreach {- frame column dds expected} [read_pairs $output] {
+        lappend result $frame $column $expected [expr {abs($dds - $expected) <= 0.01}]
+    }
+    set result
+} -match near -result {0 0
+    1 0 {~ -13 1e-6} 1  1 1 {~ 197 1e-6} 1  1 2 {~ 407 1e-6} 1  1 3 {~ 617 1e-6} 1
+    2 0 {~ 525.065 1e-6} 1  2 1 {~ 314.015 1e-6} 1  2 2 {~ 102.965 1e-6} 1  2 3 {~ -3.085 1e-6} 1}
+
 test seq_bench-gain_doubled {a model that doubles its reads fails every read pair} -body {
     set folder [copy_sources gain_doubled]
     exec patch -s -p1 -d $folder -i [tests::case_path model_gain_doubled.patch]
