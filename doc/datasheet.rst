@@ -253,8 +253,8 @@ Notes:
    hold-node difference that can reach the output (0.033 mV at ff_hot). The
    bound takes the common-mode gain at a saturated read 1 (0.013 to 0.025).
 3. The worst of a dark, a bright and a parked read, with the extracted strip,
-   bank line, bus loads, park path and bias driving the subtractor. The design target of
-   60 degrees holds at every corner.
+   bank line, bus loads, park path and bias driving the subtractor. The design
+   target of 60 degrees holds at every corner.
 4. One active column and the shared path, the worst of a dark, a saturated
    and a parked period. It includes the current that VREF and VRST must take
    or give (0.07 to 0.10 mW) and the strip's three idle columns. The

@@ -1219,8 +1219,8 @@ copy of 2c61cd2 (/work/runs/bus49_settle_ff), gave 0.493 mV, within the
 1 mV limit. With 3 pF the clean-clone CI run on 6bd48f8, whose circuit is
 that of 2c61cd2, printed 0.510 mV at ff_hot, so the larger line did not make
 settle worse at that corner. (An earlier version of this note compared 0.493
-mV with 0.457 mV, a figure of the 62 um strip.) The benches keep 3 pF until the line takes
-its figures from the drawn slice, which signoff/pending lists.
+mV with 0.457 mV, a figure of the 62 um strip.) The benches keep 3 pF until
+the line takes its figures from the drawn slice, which signoff/pending lists.
 
 Bank bus capacitance
 --------------------
@@ -1274,10 +1274,11 @@ tt, ss_cold and ff_hot; the fitted coupling was 0.00142, 0.00130 and 0.00156.
 The residuals of the readout deck's CS samples fell from 1.8 mV at most to
 1.3 mV at ff_hot.
 
-In steady state CR steps from the last row's crowbar level, about half the
-last row's signal above its reset level, so a saturated row leaves about
-0.0016 x 0.3 V = 0.5 mV on the held signal of the next row read in that
-column. The layout keeps that coupling; a slice that routes hs and hr apart
+In steady state CR steps from the last row's crowbar level, which lies
+about half of that row's held signal below the reset level, so a saturated
+row (about 0.85 V held) leaves about 0.0016 x 0.43 V = 0.7 mV on CS in the
+next row read in that column, about 0.5 mV at the output, an estimate from
+the fitted coupling. The layout keeps that coupling; a slice that routes hs and hr apart
 at the axis would lower it.
 
 CI time on the filled slice
@@ -1286,7 +1287,7 @@ CI time on the filled slice
 The clean-clone CI run on e547412 took 3303 s and 276.7 CPU-minutes, where
 a69ca68 (the 62 um strip, no fill) took 1131 s and 102.4 CPU-minutes. Every
 transistor deck is 2 to 2.5 times slower at the same number of time points:
-one fpn sample 436 to 574 s against 184 s (11,357 points at tt against
+one fpn sample 426 to 574 s against 184 s (11,357 points at tt against
 11,339), the channel deck 680 to 693 s against 281 s, settle 565 to 584 s
 against 191 s. The extraction of the 16-column array holds 20,244
 capacitors and 3040 nodes that are floating poly fill bars, which signoff

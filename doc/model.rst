@@ -47,8 +47,9 @@ We follow one column through a frame.
    has not quite settled from its signal level by then, so ``reset_residue`` of
    that step remains. CR's step from its last level (0 V after power-up, then
    the last crowbar level) reaches the CS just held by ``sample_s_coupling``,
-   which the drawn slice's hs-hr and hs-fr capacitances set. The pedestals include the select kick that each column
-   gets when its ``sel`` rises, because they are measured at read 1.
+   which the drawn slice's hs-hr and hs-fr capacitances set. The pedestals
+   include the select kick that each column gets when its ``sel`` rises,
+   because they are measured at read 1.
 6. While ``sel[k]`` is high the column drives the buses. Each follower gives
    ``offset + gain h + curve h^2``, with an offset for each column position in
    the strip of four. The subtractor holds its inverting input halfway between

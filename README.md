@@ -26,10 +26,10 @@ cross-coupled level shifters carry its controls into the AVDD domain.
 ```
 
 The output is out = VREF + (bus_r - bus_s). It sits near VREF (1.5 V) in the
-dark and rises with light. For example, in the idle bench at tt (CI run on a69ca68) a pixel at 60%
-of saturation gives read 1 at 1.831 V and read 2 (crowbar closed) at 1.512 V,
-so the converter takes 319 mV, and the follower pair's offset, present in both
-reads, drops out.
+dark and rises with light. For example, in the idle bench at tt (CI run on
+a69ca68) a pixel at 60% of saturation gives read 1 at 1.831 V and read 2
+(crowbar closed) at 1.512 V, so the converter takes 319 mV, and the follower
+pair's offset, present in both reads, drops out.
 
 Between rows a park path holds both buses at the dark bus level, so the output
 waits at VREF and the first column of a row starts from a settled loop. Each
@@ -157,7 +157,7 @@ Notes:
    compares every slice's col, cb, cb_b, sel and sel_b, the mirrored pairs
    shs and shr, shs_b and shr_b, bus_s and bus_r and every slice's fs and fr,
    and the hold nodes of the other slices. On the 22 um slice fs and fr set
-   the figure (0.028 fF, run on 6bd48f8).
+   the figure (0.028 fF, run on e547412).
 8. The largest difference between the model and the transistor channel, over
    eight reads of six exposures from dark to 0.9 of saturation, on the DDS
    output and on each read, and on the DDS output of a pixel at 1.1 of
@@ -188,15 +188,14 @@ logic at its row's limit of 0.5 mW, and prints `bank_total_mw = 9.45` at tt.
 The idle columns' sinks take 5.6 mW of it, more than the active path.
 
 In the CI run on a69ca68 (62 um strip) the channel bench printed each
-follower's current at read 1: 149 to 151 uA dark and 280 uA on the saturated column at tt, and 120 to 123 uA dark
-at ff_hot, so every follower keeps at least 100 uA. In the run on e547412,
+follower's current at read 1: 149 to 151 uA dark and 280 uA on the saturated
+column at tt, and 120 to 123 uA dark at ff_hot, so every follower keeps at least 100 uA. In the run on e547412,
 with no column selected, the buses park at 2.357 V (tt), 2.410 V (ss_cold)
 and 2.269 V (ff_hot), and the output waits within 17 mV of VREF. The first
 frame of the channel bench reads the dark pixel 1.74 to 2.03 mV lower than
 the second (0.87 to 1.09 mV on the 62 um strip), because a run's first row is
 sampled onto empty hold capacitors, and CR's whole step at the reset sample
-then reaches CS (doc/design_notes.rst). The
-crossings of supply, temperature and passives that the corners leave out are
+then reaches CS (doc/design_notes.rst). The crossings of supply, temperature and passives that the corners leave out are
 recorded in doc/crossings.rst.
 
 ## Planted faults
