@@ -29,27 +29,29 @@ proc run_lines {output} {
     return $runs
 }
 
-# With the linear chain of seq_bench_linear.params every saturation charge gives
-# 700 mV, so frame 1 expects 0, 210, 420 and 630 mV and frame 2 expects 525,
-# 315, 105 and 0 mV.
-test seq_bench-linear {known read pairs and no failure} -body {
-    lassign [run_bench [copy_sources linear] [tests::case_path seq_bench_linear.params]] code output
+# Runs the channel build on a copy with a parameter file and returns its exit
+# code, its failures, and frame, column, expectation and whether the read lies
+# within 0.01 mV of it for every read pair
+proc known_pairs {name params} {
+    lassign [run_bench [copy_sources $name] [tests::case_path $params]] code output
     set result [list $code {*}[tests::pick $output failures]]
     foreach {- frame column dds expected} [read_pairs $output] {
         lappend result $frame $column $expected [expr {abs($dds - $expected) <= 0.01}]
     }
-    set result
+    return $result
+}
+
+# With the linear chain of seq_bench_linear.params every saturation charge gives
+# 700 mV, so frame 1 expects 0, 210, 420 and 630 mV and frame 2 expects 525,
+# 315, 105 and 0 mV.
+test seq_bench-linear {known read pairs and no failure} -body {
+    known_pairs linear seq_bench_linear.params
 } -match near -result {0 0
     1 0 {~ 0 0 1e-6} 1  1 1 {~ 210 1e-6} 1  1 2 {~ 420 1e-6} 1  1 3 {~ 630 1e-6} 1
     2 0 {~ 525 1e-6} 1  2 1 {~ 315 1e-6} 1  2 2 {~ 105 1e-6} 1  2 3 {~ 0 0 1e-6} 1}
 
 test seq_bench-select {known read pairs with the photodiode's steps} -body {
-    lassign [run_bench [copy_sources select] [tests::case_path seq_bench_select.params]] code output
-    set result [list $code {*}[tests::pick $output failures]]
-    foreach {- frame column dds expected} [read_pairs $output] {
-        lappend result $frame $column $expected [expr {abs($dds - $expected) <= 0.01}]
-    }
-    set result
+    known_pairs select seq_bench_select.params
 } -match near -result {0 0
     1 0 {~ 40 1e-6} 1  1 1 {~ 286.75 1e-6} 1  1 2 {~ 533.5 1e-6} 1  1 3 {~ 780.25 1e-6} 1
     2 0 {~ 656.875 1e-6} 1  2 1 {~ 410.125 1e-6} 1  2 2 {~ 163.375 1e-6} 1  2 3 {~ 40 1e-6} 1}
@@ -58,12 +60,7 @@ test seq_bench-select {known read pairs with the photodiode's steps} -body {
 # 0 V to the 1.3 V reset level) and frame 2 moves by 0.005 of frame 1's output
 # (CR steps from frame 1's crowbar level, half the output below the reset).
 test seq_bench-coupling {the CR-to-CS coupling carried from frame to frame} -body {
-    lassign [run_bench [copy_sources coupling] [tests::case_path seq_bench_coupling.params]] code output
-    set result [list $code {*}[tests::pick $output failures]]
-    foreach {- frame column dds expected} [read_pairs $output] {
-        lappend result $frame $column $expected [expr {abs($dds - $expected) <= 0.01}]
-    }
-    set result
+    known_pairs coupling seq_bench_coupling.params
 } -match near -result {0 0
     1 0 {~ -13 1e-6} 1  1 1 {~ 197 1e-6} 1  1 2 {~ 407 1e-6} 1  1 3 {~ 617 1e-6} 1
     2 0 {~ 525.065 1e-6} 1  2 1 {~ 314.015 1e-6} 1  2 2 {~ 102.965 1e-6} 1  2 3 {~ -3.085 1e-6} 1}
